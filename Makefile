@@ -1,0 +1,27 @@
+# onpole: characterise, write Liberty, test
+
+CORNER ?= tt_025C_1v80
+WORKERS ?=
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+ONPOLE := $(VENV)/bin/onpole
+LIB := build/lib/$(CORNER)/onpole_sky130_fd_sc_hd__$(CORNER).lib
+
+.PHONY: lib test
+
+# Main job: CSM models and Liberty of the first cells at one corner
+lib: $(VENV)/.installed
+	$(ONPOLE) characterise --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
+	$(ONPOLE) liberty --corner $(CORNER)
+
+# Tests: pytest, then signoff whole; pytest's exit 5 (nothing collected) fails too
+test: lib
+	$(PYTHON) -m pytest tests; status=$$?; \
+	if [ $$status -ne 0 ]; then echo "pytest failed with exit status $$status"; exit 1; fi
+	signoff run signoff/onpole.toml
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@

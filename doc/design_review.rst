@@ -1,0 +1,321 @@
+Design review
+=============
+
+This page is onpole's own table of the faults that reviews found in the plan, and of
+what onpole does about each one. The rows give, in the project's own words, the findings
+of the plan's design review (Design review of the onpole architecture) and of a second
+review of the plan. The design itself is described in onpole architecture.
+
+Read a row from left to right. The failing case says what would go wrong without the fix.
+The severity is the one that the review gave. The fix column names the code in onpole
+that holds the fix. For a part that is not built yet, it names the part's row in
+signoff/pending and gives the rule that the part will follow. The last column names the
+pytest test or the run that covers the row. A test marked "to be added" does not exist
+yet. Where a later row changes an earlier fix, the later row stands, and the
+earlier row points to it.
+
+Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation,
+playback of the model into lumped loads and the Liberty writer. The wire model, the stage
+calculation, SDF, the comparison with OpenSTA, the accuracy gates, the deliberate faults,
+XSPICE playback and two-stage cells are not built yet. You run the tests with
+``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 36 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in onpole, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - A net with fewer than two poles breaks the Padé step. On a single resistor
+       ``y2 y4 - y3^2`` is exactly zero, so ``a2`` is roundoff and gives a positive pole or
+       a division by zero, and a lone capacitor gives 0/0.
+     - severe
+     - Not built yet. Listed in signoff/pending as ``project:wire:order_from_hankel``.
+       The order is chosen first from the two Hankel determinants, each divided by its
+       larger term. Order zero is a capacitor, order one the exact pi load with a one-pole
+       transfer, and only order two uses the S2P form. Case 27 changes the test for order
+       zero.
+     - Order tests on one-resistor nets and a lone capacitor, to be added with the wire
+       model.
+   * - 2
+     - Two of the three deliberate faults end in a crash, which signoff does not count as
+       a catch. The pole fit shifted to m0 to m3 gives a positive pole on every net, and
+       the transposed nand3_2 current table never reaches the 20 % and 80 % thresholds.
+     - severe
+     - A playback point whose output does not reach its thresholds within the step count,
+       leaves the table grid or is rejected at the smallest step is a failed item with its
+       last output voltage and a reason, never an exception (``play_batch`` in
+       onpole/csm/playback.py). ``onpole liberty`` leaves a cell with failed points out of
+       the file. The pole fit and the [[fault]] entries are not built yet. Listed as
+       ``project:fault:poles_from_m0_to_m3``, ``project:fault:current_table_transposed`` and ``project:fault:residue_from_driving_point``. Each fault will name the check that fails on a
+       value (onpole architecture, section Deliberate faults).
+     - Test to be added for a playback that stalls short of its thresholds. The faults
+       run in ``signoff run`` once their entries exist.
+   * - 3
+     - The paper's closed-form noise misses on ordinary coupled lines, because the
+       aggressor's admittance leaves out the victim line's own mode. On two 1 mm met1
+       lines with 40 % coupling and a 150 ohm holder the peak is 10 to 24 % high.
+     - severe
+     - Not built yet. Listed as ``project:noise:prima_two_port``. The gated noise figure
+       comes from a two-port PRIMA reduction with three block moments. The closed form
+       stays as the paper's column (onpole architecture, section S2P wire model).
+     - Coupled cases in the noise gate, to be added with the part.
+   * - 4
+     - A linear victim holder misses the noise bound. An a21oi_1 held low has a chord
+       conductance of 0.73 of its slope at 0.4 V, and its peak comes out 10.7 to 12.4 %
+       above the linear prediction.
+     - severe
+     - The current tables already reach 0.5 V beyond each rail (``voltage_axis`` in
+       onpole/csm/characterise.py). A playback state that leaves the grid is a failed
+       item with its value. Integrating the victim driver's CSM current with its input
+       held is not built yet. Listed as ``project:noise:held_victim_csm``.
+     - tests/test_model.py::test_point_past_edge_raises and
+       test_one_point_past_edge_in_array_raises (a table refuses a point off its grid).
+       Test to be added for the failed item in playback.
+   * - 5
+     - A small-signal input capacitance leaves out the Miller charge. On clkbuf_4 the
+       charge over swing gives 1.71 fF against 0.94 fF to ground, and nand3_2 receiver
+       loads came out 1.2 to 3.7 fF low, 2 to 6 % of the stage delay.
+     - serious
+     - Pin capacitance is the charge over swing at the pin for each edge, in a transient
+       with the output switching into 5 fF (``pin_charge`` in
+       onpole/csm/characterise.py). The largest value over the side states is written as
+       the pin's rise or fall capacitance. Receiver loads in the stage calculation are not
+       built yet. Listed as ``project:stage:receiver_charge_over_swing``.
+     - Test to be added. signoff's arcs check compares the pin capacitance by charge over
+       swing in ``signoff run``.
+   * - 6
+     - Yosys cannot map a design onto the six named cells, because ABC finds no inverter
+       and no two-input NAND.
+     - serious
+     - inv_1 is characterised and written. nand2_1 and the mapping of a small design are
+       not built yet. Listed as ``project:liberty:mapping_cells``. A cell that mapping
+       needs and that misses is left out and listed as a miss.
+     - ``signoff run`` judges inv_1 in its liberty check, where Yosys reads the file, and
+       in its arcs check. A Yosys mapping test is to be added.
+   * - 7
+     - A glitch input crosses 50 % three times. A first-crossing delay jumps from 43.5 ps
+       to 115.8 ps when a one-pole stand-in changes by 4 %.
+     - severe
+     - Not built yet. Row 20 and case 24 replace the rule of this row. Listed as
+       ``project:stage:delay_from_causing_crossing``.
+     - As case 24.
+   * - 8
+     - If a net class can be dropped from the claim list, the stage gate passes while
+       OpenSTA times the dropped arcs with its own calculator, which is -27 to +37 % off
+       on such nets. Timed paths then mix calculators silently.
+     - serious
+     - Not built yet. Listed as ``project:gates:untimed_paths``. No net class is dropped.
+       A path through a listed miss is printed as untimed with its name, and a gated path
+       on which OpenSTA reports an unannotated arc fails. Case 23 sets how a wire miss is
+       charged.
+     - Path gate with report_annotated_delay, to be added with the part.
+   * - 9
+     - 3D current tables on a fine grid cost hours. One 181-point slice of the xnor2_1
+       output stage takes 13 s, so six 181^3 tables take about 120 min on 2 cores.
+     - severe
+     - 2D current tables use 61 x 61 points (``dc_current``) and tables with a modelled
+       internal node 41^3 points (``dc_current_node``), both in
+       onpole/csm/characterise.py.
+     - tests/test_model.py::test_smooth_function_within_limits (a 61 x 61 table off the
+       grid and in the last interval) and test_cubic_value_and_slope. Tests of the 3D
+       table, with the 181-point slice off the grid, are to be added.
+   * - 10
+     - Capacitance tables on the current grid cost hours and memory. An AC point costs
+       about 5 ms, and 400 kept plots held 300 MB, which at 181^2 points would be 22 GB a
+       worker.
+     - severe
+     - Row 15 sets the grid, which is 29 points a voltage axis in 2D and 21 in 3D
+       (``CAPACITANCE_POINTS`` and ``NODE_CAPACITANCE_POINTS``). Each AC plot is destroyed
+       right after it is written to the raw file, to keep a worker's ngspice memory flat
+       (``capacitance`` and ``capacitance_node`` in onpole/csm/characterise.py).
+     - tests/test_ngspice.py::test_appended_plots (plots appended to one raw file are
+       read back in order). Tests to be added for a worker's memory over a capacitance
+       sweep and for the 3D grid against a 29-point slice.
+   * - 11
+     - The kit's 7-point slew axis leaves 9.2 % between its points, and a scalar BDF
+       integration took 0.2 s, so a 12 x 12 playback of 40 transitions would take 10 to
+       86 min on 2 cores.
+     - serious
+     - Liberty tables use 12 x 12 geometric grids from 10 ps and 0.5 fF up to a range set
+       for each cell (``grid`` in onpole/liberty.py). Playback integrates every point of a
+       cell's tables at once, with an implicit trapezoidal step vectorised over points
+       (``play_batch`` in onpole/csm/playback.py). ``onpole liberty`` prints the number of waveforms and the time.
+     - Tests to be added for the grid and for playback, with a benchmark of the time a
+       waveform against 20 ms. signoff's arcs check judges each table at a grid point and
+       between points.
+   * - 12
+     - The three deliberate faults replay the truth runs on the clean and the faulted
+       copy (3 x 2 x 10 min), and one truth point per claim needs about 300 runs, not 150.
+     - serious
+     - Not built yet. Listed as ``project:truth:stored_results``. Truth results are
+       written to build/truth, and the gate commands read them and recompute only onpole's
+       side. The validation set is about 300 stages.
+     - ``signoff run`` with the [[fault]] entries, once they exist.
+   * - 13
+     - The stage error budget of 2 + 1.5 + 1.5 % equals the 5 % bound and leaves nothing
+       for the integrator and the truth's own measurement.
+     - serious
+     - Not built yet. Listed as ``project:stage:error_budget``. The budget is 1.5 % for
+       the driver, 1.5 % for the load, 1 % for the receiver and 1 % for integration and
+       measurement, with a truth step of at most 1 ps.
+     - Stage gate, to be added with the part.
+   * - 14
+     - The paper's residue matching, with m0* and m1* and no direct term, fails away from
+       the far end. A load with a true delay of 0.04 ps got 26 to 32 ps, and met1 branches
+       came out 13 to 22 % fast.
+     - severe
+     - Not built yet. Listed as ``project:wire:two_two_pade``. Waveforms use the [2/2]
+       partial Padé at each load, with a direct term and two residues that match m0*, m1*
+       and m2*. The paper's [1/2] form, its table and its noise formula stay as the
+       paper's metric.
+     - Wire study against ngspice on the linear net, to be added with the part.
+   * - 15
+     - The fix of row 10 was too coarse, and the plan's capacitance model was wrong. On
+       nand3_2 constant capacitances missed by 5.7 ps, a Miller term from C12 by 24.6 ps,
+       and an 11-point grid passed only by the 2 ps floor.
+     - severe
+     - Capacitance tables use 29 points a voltage axis. ``C21 = dQ_out/dV_in`` comes from
+       the output current with the input port driven (``capacitance`` in
+       onpole/csm/characterise.py), and playback uses it as the Miller term
+       (``Batch.rate`` in onpole/csm/playback.py). Two-stage cells are not built yet, and
+       characterisation stops on a cell with more than one stage. Listed as
+       ``project:driver:two_stage_cells``.
+     - The grid and the C21 term rest on the planning measurement in onpole architecture,
+       section Current-source model. signoff's arcs check judges the written cells against
+       ngspice. tests/test_cells.py::test_buf_8_has_two_stages finds the two stages of
+       buf_8. Test to be added for C21 against C12 in playback.
+   * - 16
+     - The two-branch load of a short net can hold a femtosecond branch. On 30 um of met1
+       a 2.5 fs branch made one buf_8 stage take 44,766 solver evaluations and 9.5 s.
+     - serious
+     - Not built yet. Listed as ``project:wire:fast_branch_merge``. A branch faster than
+       a stated fraction of the integration step is merged into the driver node's
+       capacitance, which leaves the exact pi load.
+     - Short-net stage tests, to be added with the part.
+   * - 17
+     - Scalar integration makes the calculator barely faster than the simulator it
+       replaces, at 0.25 to 0.6 s a stage in SciPy against 1.2 to 2.8 s for ngspice.
+     - serious
+     - Liberty playback already steps all points of a cell together in NumPy, with an
+       implicit trapezoidal step and analytic table derivatives (``play_batch``). The stage
+       integrator is not built yet. Listed as ``project:stage:batched_integration``. It
+       will step stages in NumPy batches with a fixed implicit step.
+     - Benchmark of the cost per stage, to be added with the part.
+   * - 18
+     - The [2/2] transfer fails on stars with very different branches. On a star of 1 mm
+       met1, 60 um li1 and 200 um li1 with a 20 ps ramp, the 200 um load is 15.7 % late
+       and crosses 20 % three times, and the met1 load dips to -0.59 V.
+     - severe
+     - Not built yet. Listed as ``project:wire:m3_check_per_load``. A net keeps the S2P
+       load only if the m3* that the [2/2] model predicts at every load is within 1 % of
+       the path-traced m3*, measured as case 22 sets. Otherwise PRIMA reduces the net with
+       six states. A wrong-sign pole stays a failed item.
+     - Wire tests with the star of case 22, to be added with the part.
+   * - 19
+     - The claim rule charged a wire-model miss to the driver. One tree miss would take
+       buf_8 and clkbuf_4 out of a Liberty that signoff passes and fail CI for good.
+     - severe
+     - Liberty membership depends on each cell's own tables only. ``onpole liberty``
+       leaves out a cell that signoff/pending lists as
+       ``onpole:liberty:CELL/CORNER/present``, and stops with an error on a cell with
+       failed points that is not listed (onpole/cli.py). Charging a miss to the smallest
+       part and comparing the misses with the pending list in CI are not built yet.
+       Listed as ``project:gates:miss_list_in_ci``. Case 23 sets how a wire miss is
+       charged.
+     - Test to be added for reading the pending list. ``signoff run`` fails on a pending
+       row under which nothing fails.
+   * - 20
+     - The last-crossing rule jumps on a glitch after the edge. A bump that reaches
+       0.92 V in the truth and 0.88 V in the model moves the last crossing by about
+       300 ps.
+     - serious
+     - Not built yet. Case 24 replaces this rule. Listed as
+       ``project:stage:delay_from_causing_crossing``.
+     - As case 24.
+   * - 21
+     - Modelling an internal node because a validation case missed tunes the model on
+       the validation set, and two modelled nand3_2 stack nodes would make 4D tables of
+       about 19 min an arc.
+     - serious
+     - The node to model is chosen from the netlist by a fixed rule. It is a channel node
+       of a transistor that the switching pin drives, which the side inputs do not tie to
+       a rail (``modelled_nodes`` in onpole/cells.py). Such an arc gets 41^3 current and
+       21^3 capacitance tables. More than one such node of one kind is an error, so no 4D
+       table is made. The validation set, with a fresh seed range after each model
+       change, is not built yet. Listed as ``project:gates:fresh_validation_seeds``.
+     - Test to be added for ``modelled_nodes``.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised six further cases, numbered on from the table above.
+Each is resolved as fixed, already handled, not built yet, still open (and listed), or
+wrong. The figures of cases 22 and 27 come from a numerical check with the exact modal
+solution of each RC net, which was run again for this page and gave the same output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 48
+
+   * - No.
+     - Failing case
+     - Resolution
+     - Rule and test
+   * - 22
+     - The m3* check divides each load's m3* difference by the largest m3* magnitude on
+       the net. On a star of 4 kohm with 100 fF, 1.2 kohm with 50 fF and 200 ohm with
+       50 fF it keeps S2P, although the 60 ps load's predicted m3* is 3.7 times the true
+       one and its 20 to 80 % step slew comes out 45 ps against 83 ps. With a 50 ps ramp
+       that load dips to -0.125 V (a dip of -0.22 V needs a 28 ps ramp). The step delay
+       is 3 % off at the 60 ps load and 100 % off at the 10 ps load.
+     - not built yet
+     - The S2P part will divide by each load's own m3* magnitude with an absolute floor,
+       and send the net to PRIMA if any load fails. With that divisor the check sends this
+       star to PRIMA for every floor tried. The star goes in as a test case. Listed as
+       ``project:wire:m3_check_per_load``.
+   * - 23
+     - Wire misses excluded by validation net name protect no user net.
+     - not built yet
+     - A wire miss will be charged to a net class defined by properties that the SDF
+       writer computes from any SPEF net. Every net of that class is left out of the SDF
+       until all its validation cases pass. Listed as
+       ``project:gates:wire_miss_by_net_class``.
+   * - 24
+     - A last-crossing delay pairs unrelated edges when the driver filters a glitch after
+       the edge. An output crossing at 200 ps less an input crossing at 440 ps gives a
+       delay of -240 ps instead of 100 ps.
+     - not built yet
+     - The stage delay will be measured from the input crossing that caused the main
+       output edge, and always gated with its bound. Glitch bumps are judged separately.
+       This replaces the rules of rows 7 and 20. Listed as
+       ``project:stage:delay_from_causing_crossing``.
+   * - 25
+     - The stage, noise and path gates judge only one corner within the budget.
+     - not built yet
+     - The fixed validation cases will be spread over all three corners, and a corner's
+       SDF stays pending until its gates run. Listed as ``project:gates:every_corner``.
+   * - 26
+     - The plan allows a wider accuracy bound, up to twice the specification, for a class
+       of arcs with a measured reason.
+     - fixed
+     - onpole does not use it. The bound is the specification's, and a missed arc or cell
+       is left out and listed with its measured error. signoff/onpole.toml sets no
+       ``wider`` key under ``[models]``. Test to be added (tests/test_signoff_config.py).
+   * - 27
+     - The order test cannot tell a series RC net with no driver-node capacitor (1 kohm
+       with 50 fF at the load) from a lone capacitor. Both Hankel determinants are exactly
+       zero, and the normalised ratio is 0 here and 0/0 for a lone capacitor, so the net
+       reads as order zero and loses its 34.7 ps wire delay.
+     - not built yet
+     - Order zero only when y2 is zero. When y2 is nonzero and both determinants vanish,
+       the net is order one, and its pi load has zero near capacitance. The check found
+       that pi load exact for this net. The net goes into the order tests. Listed as
+       ``project:wire:order_one_without_near_cap``.

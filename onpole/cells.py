@@ -1,0 +1,265 @@
+"""Cell netlists and logic"""
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from onpole.kit import SUPPLY_PINS
+
+GROUND_NETS = ("VGND", "VNB")
+POWER_NETS = ("VPWR", "VPB")
+
+
+class NetlistError(Exception):
+    """A cell is missing from the netlist, or its subcircuit cannot be read."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    devices: tuple
+    path: Path
+
+    @property
+    def inputs(self):
+        """Ports that reach only transistor gates."""
+        channel = {net for device in self.devices for net in (device.drain, device.source)}
+        return tuple(p for p in self.ports if p not in SUPPLY_PINS and p not in channel)
+
+    @property
+    def outputs(self):
+        channel = {net for device in self.devices for net in (device.drain, device.source)}
+        return tuple(p for p in self.ports if p not in SUPPLY_PINS and p in channel)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def read_subcircuit(path, cell):
+    """Read one .subckt of a SPICE netlist with its transistors."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: netlist not found")
+    inside = None
+    devices = []
+    for line in _logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = tuple(words[2:])
+            continue
+        if inside is None:
+            continue
+        if keyword == ".ends":
+            if not devices:
+                raise NetlistError(f"{path}: subcircuit {cell} has no transistors")
+            return Subcircuit(name=cell, ports=inside, devices=tuple(devices), path=path)
+        if keyword.startswith(("x", "m")) and len(words) >= 6 and "fet" in words[5]:
+            devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5]))
+        else:
+            raise NetlistError(f"{path}: subcircuit {cell}: line not understood: {line}")
+    if inside is not None:
+        raise NetlistError(f"{path}: subcircuit {cell} has no .ends")
+    raise NetlistError(f"{path}: no subcircuit {cell}")
+
+
+def channel_connected_components(subcircuit):
+    """Group transistors whose channels connect through non-supply nets."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in subcircuit.devices:
+        ends = [n for n in (device.drain, device.source) if n not in SUPPLY_PINS]
+        for net in ends:
+            find(net)
+        if len(ends) == 2:
+            parent[find(ends[0])] = find(ends[1])
+    components = {}
+    for device in subcircuit.devices:
+        ends = [n for n in (device.drain, device.source) if n not in SUPPLY_PINS]
+        if not ends:
+            raise NetlistError(f"{subcircuit.name}: {device.name} connects only supplies")
+        components.setdefault(find(ends[0]), []).append(device)
+    return list(components.values())
+
+
+def stages(subcircuit):
+    """Each stage as (output node, gate nets, internal nodes)."""
+    gates = {device.gate for device in subcircuit.devices}
+    result = []
+    for component in channel_connected_components(subcircuit):
+        nodes = {n for d in component for n in (d.drain, d.source) if n not in SUPPLY_PINS}
+        outputs = sorted(n for n in nodes if n in gates or n in subcircuit.outputs)
+        if len(outputs) != 1:
+            raise NetlistError(f"{subcircuit.name}: a stage drives {len(outputs)} nodes: {outputs}")
+        inputs = sorted({d.gate for d in component})
+        result.append((outputs[0], tuple(inputs), tuple(sorted(nodes - set(outputs)))))
+    return result
+
+
+# Logic function
+
+def vectors(inputs):
+    """All input states, as dicts, in binary counting order."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def arcs_from_truth(inputs, truth):
+    """Sensitised arcs: (pin, side state, sense) wherever toggling pin toggles the output.
+
+    truth maps a tuple of input bits (in the order of inputs) to 0 or 1.
+    """
+    arcs = []
+    for index, pin in enumerate(inputs):
+        others = [p for p in inputs if p != pin]
+        for side_bits in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, side_bits))
+            low = truth[tuple(state.get(p, 0) if p != pin else 0 for p in inputs)]
+            high = truth[tuple(state.get(p, 0) if p != pin else 1 for p in inputs)]
+            if low != high:
+                sense = "positive_unate" if high > low else "negative_unate"
+                arcs.append((pin, state, sense))
+    return arcs
+
+
+def pin_sense(arcs, pin):
+    senses = {sense for p, _, sense in arcs if p == pin}
+    if not senses:
+        raise NetlistError(f"pin {pin} does not control the output")
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def liberty_function(inputs, truth):
+    """A Liberty function string for a truth table, in its shorter of the true and the inverted form."""
+    from sympy import Symbol
+    from sympy.logic import SOPform
+
+    symbols = [Symbol(p) for p in inputs]
+    ones = [list(bits) for bits, value in sorted(truth.items()) if value == 1]
+    zeros = [list(bits) for bits, value in sorted(truth.items()) if value == 0]
+    if not ones or not zeros:
+        raise NetlistError(f"constant output over inputs {inputs}")
+    direct = _liberty_text(SOPform(symbols, ones))
+    inverted = "!(" + _liberty_text(SOPform(symbols, zeros)) + ")"
+    return inverted if _weight(inverted) < _weight(direct) else direct
+
+
+def _weight(text):
+    return sum(text.count(operator) for operator in "&|!")
+
+
+def _liberty_text(expression):
+    from sympy.logic.boolalg import Or
+
+    if isinstance(expression, Or):
+        return " | ".join(_liberty_term(arg, Or) for arg in _sorted(expression.args))
+    return _liberty_term(expression, None)
+
+
+def _liberty_term(expression, parent):
+    from sympy.logic.boolalg import And, Not, Or
+
+    if isinstance(expression, Not):
+        return "!" + str(expression.args[0])
+    if isinstance(expression, And):
+        text = "&".join(_liberty_term(arg, And) for arg in _sorted(expression.args))
+        return f"({text})" if parent is Or else text
+    if isinstance(expression, Or):
+        return "(" + _liberty_text(expression) + ")"
+    return str(expression)
+
+
+def _sorted(args):
+    return sorted(args, key=lambda a: str(a).lstrip("~"))
+
+
+def when_condition(state):
+    """Liberty when string of a side state, such as !A1&A2."""
+    return "&".join(("" if value else "!") + pin for pin, value in sorted(state.items()))
+
+
+def sdf_condition(state):
+    """SDF condition of a side state, such as A1 == 1'b0 && A2 == 1'b1."""
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in sorted(state.items()))
+
+
+# Modelled internal nodes
+
+def _held_at_rail(subcircuit, node, pin, state):
+    """Whether transistors that the side inputs turn on tie a node to a supply rail."""
+    def conducts(device):
+        if device.gate == pin or device.gate not in state:
+            return False
+        on_level = 1 if "nfet" in device.model else 0
+        return state[device.gate] == on_level
+
+    seen = {node}
+    frontier = [node]
+    while frontier:
+        current = frontier.pop()
+        for device in subcircuit.devices:
+            if not conducts(device) or current not in (device.drain, device.source):
+                continue
+            other = device.source if current == device.drain else device.drain
+            if other in POWER_NETS + GROUND_NETS:
+                return True
+            if other in subcircuit.ports or other in seen:
+                continue
+            seen.add(other)
+            frontier.append(other)
+    return False
+
+
+def modelled_nodes(subcircuit, pin, state):
+    """The internal node to model for each output edge of an arc, or None.
+
+    A candidate is a channel terminal of a transistor that the switching pin drives,
+    which is neither a port nor tied to a rail by transistors that the side inputs
+    turn on. Such a node carries charge that the quasi-static model would lump into
+    the output through a transistor that is off or only weakly on. The falling
+    output edge takes an n-channel candidate and the rising edge a p-channel one;
+    an edge without a candidate of its own kind takes the other kind's.
+    """
+    candidates = {"nfet": set(), "pfet": set()}
+    for device in subcircuit.devices:
+        if device.gate != pin:
+            continue
+        kind = "nfet" if "nfet" in device.model else "pfet"
+        for terminal in (device.drain, device.source):
+            if terminal in subcircuit.ports:
+                continue
+            if not _held_at_rail(subcircuit, terminal, pin, state):
+                candidates[kind].add(terminal)
+    for kind, nodes in candidates.items():
+        if len(nodes) > 1:
+            raise NetlistError(f"{subcircuit.name}: pin {pin} has {len(nodes)} {kind} candidate nodes: {sorted(nodes)}")
+    n_node = next(iter(candidates["nfet"]), None)
+    p_node = next(iter(candidates["pfet"]), None)
+    return {"fall": n_node or p_node, "rise": p_node or n_node}

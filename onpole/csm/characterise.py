@@ -1,0 +1,350 @@
+"""CSM characterisation by ngspice sweeps"""
+
+import hashlib
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from onpole import cells, kit, ngspice
+
+CURRENT_POINTS = 61
+CAPACITANCE_POINTS = 29
+NODE_CURRENT_POINTS = 41
+NODE_CAPACITANCE_POINTS = 21
+RAIL_MARGIN = 0.5
+AC_FREQUENCY = 1e6
+
+# Pin charge testbench: 20-80 % input slew, output load, settle time
+PIN_SLEW = 100e-12
+PIN_LOAD = 5e-15
+PIN_STOP = 6e-9
+PIN_STEP = 1e-12
+
+
+class CharacterisationError(Exception):
+    """A sweep gave a result that cannot be used."""
+
+
+@dataclass(frozen=True)
+class Setup:
+    cell: str
+    corner: kit.Corner
+    header: kit.LibertyHeader
+    subcircuit: cells.Subcircuit
+    models: tuple
+
+    @property
+    def vdd(self):
+        return self.corner.voltage
+
+    @property
+    def output(self):
+        outputs = self.subcircuit.outputs
+        if len(outputs) != 1:
+            raise CharacterisationError(f"{self.cell}: {len(outputs)} outputs; one is modelled")
+        return outputs[0]
+
+
+def setup(cell, corner_name):
+    corner = kit.corner(corner_name)
+    header = kit.read_liberty_header(kit.liberty_path(corner_name))
+    kit.check_corner(header, corner)
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), cell)
+    stages = cells.stages(subcircuit)
+    if len(stages) != 1:
+        raise CharacterisationError(
+            f"{cell}: {len(stages)} channel-connected stages; only single-stage cells are built"
+        )
+    return Setup(cell, corner, header, subcircuit, tuple(kit.model_lines(corner.process)))
+
+
+def voltage_axis(vdd, points):
+    return np.linspace(-RAIL_MARGIN, vdd + RAIL_MARGIN, points)
+
+
+# Deck pieces
+
+def node(pin):
+    return pin.lower()
+
+
+def _frame(setup, **values):
+    supplies = []
+    for pin in setup.subcircuit.ports:
+        if pin in cells.GROUND_NETS:
+            supplies.append(f"V{node(pin)} {node(pin)} 0 dc 0")
+        elif pin in cells.POWER_NETS:
+            supplies.append(f"V{node(pin)} {node(pin)} 0 dc {setup.vdd:.6g}")
+    instance = "Xdut " + " ".join(node(p) for p in setup.subcircuit.ports) + f" {setup.cell}"
+    frame = dict(
+        cell=setup.cell,
+        corner=setup.corner.name,
+        models="\n".join(setup.models),
+        netlist=str(setup.subcircuit.path),
+        temperature=f"{setup.corner.temperature:g}",
+        supplies="\n".join(supplies),
+        instance=instance,
+        output=setup.output,
+        out_node=node(setup.output),
+    )
+    frame.update(values)
+    return frame
+
+
+def _side_sources(setup, state):
+    return "\n".join(
+        f"V{node(pin)} {node(pin)} 0 dc {setup.vdd * value:.6g}" for pin, value in sorted(state.items())
+    )
+
+
+def _state_text(state):
+    return " ".join(f"{pin}={value}" for pin, value in sorted(state.items())) or "no side inputs"
+
+
+def _record(name, deck_text, started):
+    return {
+        "deck": name,
+        "sha1": hashlib.sha1(deck_text.encode()).hexdigest()[:12],
+        "seconds": round(time.perf_counter() - started, 3),
+    }
+
+
+def _run_name(setup, kind, *parts):
+    words = [setup.cell.replace("sky130_fd_sc_hd__", ""), kind] + [str(p) for p in parts]
+    return "_".join(words)
+
+
+# DC operating points
+
+def dc_states(setup):
+    """Output voltage and supply power in every input state."""
+    inputs = setup.subcircuit.inputs
+    states = cells.vectors(inputs)
+    sources = "\n".join(f"V{node(p)} {node(p)} 0 dc 0" for p in inputs)
+    raw = _run_name(setup, "states") + ".raw"
+    internal = internal_nodes(setup)
+    vectors = [f"v({node(setup.output)})"] + [
+        f"i(V{node(p)})" for p in setup.subcircuit.ports if p in cells.POWER_NETS + cells.GROUND_NETS
+    ] + [f"v(xdut.{n})" for n in internal]
+    steps = []
+    for state in states:
+        for pin, value in state.items():
+            steps.append(f"alter V{node(pin)} dc = {setup.vdd * value:.6g}")
+        steps += ["op", f"write {raw} " + " ".join(vectors), "destroy"]
+    deck = ngspice.render("states", **_frame(setup, inputs=sources, steps="\n".join(steps)))
+    started = time.perf_counter()
+    result = ngspice.run(deck, raw[:-4])
+    if len(result.plots) != len(states):
+        raise CharacterisationError(f"{result.deck}: {len(result.plots)} operating points, expected {len(states)}")
+    truth = {}
+    leakage = {}
+    voltages = {}
+    for state, plot in zip(states, result.plots):
+        bits = tuple(state[p] for p in inputs)
+        level = float(plot[f"v({node(setup.output)})"][0])
+        voltages[bits] = {n: float(plot[f"v(xdut.{n})"][0].real) for n in internal}
+        voltages[bits][setup.output] = level
+        if level > 0.9 * setup.vdd:
+            truth[bits] = 1
+        elif level < 0.1 * setup.vdd:
+            truth[bits] = 0
+        else:
+            raise CharacterisationError(
+                f"{result.deck}: output {setup.output} settles at {level:.3f} V in state {_state_text(state)}"
+            )
+        power = 0.0
+        for pin in setup.subcircuit.ports:
+            if pin in cells.POWER_NETS:
+                power += -setup.vdd * float(plot[f"i(V{node(pin)})"][0])
+        leakage[bits] = power
+    return truth, leakage, voltages, _record(raw[:-4], deck, started)
+
+
+def internal_nodes(setup):
+    ports = set(setup.subcircuit.ports)
+    return sorted({n for d in setup.subcircuit.devices for n in (d.drain, d.source) if n not in ports})
+
+
+# Current table
+
+def dc_current(setup, pin, state):
+    """I_out(V_in, V_out) on the current grid: DC current into the cell at its output."""
+    axis = voltage_axis(setup.vdd, CURRENT_POINTS)
+    step = (axis[-1] - axis[0]) / (CURRENT_POINTS - 1)
+    name = _run_name(setup, "dc", pin, *(f"{p}{v}" for p, v in sorted(state.items())))
+    # Sweep to half a step past the end so that rounding cannot drop the last point.
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), in_node=node(pin),
+        low=f"{axis[0]:.9g}", high=f"{axis[-1] + step / 2:.9g}", step=f"{step:.12g}", raw=f"{name}.raw",
+    )
+    deck = ngspice.render("csm_dc", **values)
+    started = time.perf_counter()
+    plot = ngspice.run(deck, name).plots[0]
+    expected = CURRENT_POINTS * CURRENT_POINTS
+    v_in = plot[f"v({node(pin)})"]
+    v_out = plot[f"v({node(setup.output)})"]
+    if len(v_in) != expected:
+        raise CharacterisationError(f"{name}: {len(v_in)} sweep points, expected {expected}")
+    # Vin is the inner sweep: rows of the raw data follow Vout.
+    v_in = v_in.reshape(CURRENT_POINTS, CURRENT_POINTS).T
+    v_out = v_out.reshape(CURRENT_POINTS, CURRENT_POINTS).T
+    current = -plot["i(vout)"].reshape(CURRENT_POINTS, CURRENT_POINTS).T
+    if np.max(np.abs(v_in - axis[:, None])) > 1e-6 or np.max(np.abs(v_out - axis[None, :])) > 1e-6:
+        raise CharacterisationError(f"{name}: sweep voltages do not follow the grid")
+    return axis, current, _record(name, deck, started)
+
+
+# Capacitance tables
+
+def capacitance(setup, pin, state):
+    """C_ij = dQ_i/dV_j between input (1) and output (2) from the imaginary part of Y at 1 MHz."""
+    axis = voltage_axis(setup.vdd, CAPACITANCE_POINTS)
+    name = _run_name(setup, "ac", pin, *(f"{p}{v}" for p, v in sorted(state.items())))
+    raw = f"{name}.raw"
+    steps = []
+    for v_in in axis:
+        steps.append(f"alter Vin dc = {v_in:.9g}")
+        for v_out in axis:
+            steps.append(f"alter Vout dc = {v_out:.9g}")
+            for driven, shorted in (("Vin", "Vout"), ("Vout", "Vin")):
+                steps += [
+                    f"alter {driven} acmag = 1",
+                    f"alter {shorted} acmag = 0",
+                    f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                    f"write {raw} i(Vin) i(Vout)",
+                    "destroy",
+                ]
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), in_node=node(pin),
+        steps="\n".join(steps),
+    )
+    deck = ngspice.render("csm_ac", **values)
+    started = time.perf_counter()
+    plots = ngspice.run(deck, name).plots
+    expected = 2 * CAPACITANCE_POINTS * CAPACITANCE_POINTS
+    if len(plots) != expected:
+        raise CharacterisationError(f"{name}: {len(plots)} AC points, expected {expected}")
+    omega = 2.0 * np.pi * AC_FREQUENCY
+    # Current into the cell is minus the source's branch current.
+    into = np.array([[-p["i(vin)"][0], -p["i(vout)"][0]] for p in plots]).imag / omega
+    shape = (CAPACITANCE_POINTS, CAPACITANCE_POINTS)
+    matrix = {
+        "c11": into[0::2, 0].reshape(shape),
+        "c21": into[0::2, 1].reshape(shape),
+        "c12": into[1::2, 0].reshape(shape),
+        "c22": into[1::2, 1].reshape(shape),
+    }
+    return axis, matrix, _record(name, deck, started)
+
+
+# Pin capacitance
+
+def pin_charge(setup, pin, state, edge):
+    """Charge over swing at an input pin while the output switches into a load."""
+    thresholds = setup.header.thresholds
+    lower = thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_lower_fall
+    upper = thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_upper_fall
+    ramp = PIN_SLEW * thresholds.slew_derate / (upper - lower)
+    start, finish = (0.0, setup.vdd) if edge == "rise" else (setup.vdd, 0.0)
+    delay = 50e-12
+    name = _run_name(setup, "charge", pin, edge, *(f"{p}{v}" for p, v in sorted(state.items())))
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), edge=edge, inputs=_side_sources(setup, state),
+        in_node=node(pin), start=f"{start:.6g}", finish=f"{finish:.6g}", delay=f"{delay:.6g}",
+        end_ramp=f"{delay + ramp:.9g}", load=f"{PIN_LOAD:.6g}", step=f"{PIN_STEP:.6g}",
+        stop=f"{PIN_STOP:.6g}", raw=f"{name}.raw",
+    )
+    deck = ngspice.render("pin_charge", **values)
+    started = time.perf_counter()
+    plot = ngspice.run(deck, name).plots[0]
+    t = plot["time"].real
+    out = plot[f"v({node(setup.output)})"].real
+    final = out[-1]
+    if min(abs(final), abs(final - setup.vdd)) > 0.02 * setup.vdd or abs(out[0] - final) < 0.9 * setup.vdd:
+        raise CharacterisationError(f"{name}: output did not switch rail to rail (ends at {final:.3f} V)")
+    charge = np.trapezoid(-plot["i(vin)"].real, t)
+    return abs(charge) / setup.vdd, _record(name, deck, started)
+
+
+# Tables with a modelled internal node
+
+def dc_current_node(setup, pin, state, internal):
+    """I_out and I_node over (V_in, V_node, V_out), with the node forced by a source."""
+    axis = voltage_axis(setup.vdd, NODE_CURRENT_POINTS)
+    points = NODE_CURRENT_POINTS
+    step = (axis[-1] - axis[0]) / (points - 1)
+    name = _run_name(setup, "dc3", pin, internal.strip("#"), *(f"{p}{v}" for p, v in sorted(state.items())))
+    raw = f"{name}.raw"
+    steps = []
+    for v_node in axis:
+        steps += [
+            f"alter Vnode dc = {v_node:.9g}",
+            f"dc Vin {axis[0]:.9g} {axis[-1] + step / 2:.9g} {step:.12g} Vout {axis[0]:.9g} {axis[-1] + step / 2:.9g} {step:.12g}",
+            f"write {raw} v({node(pin)}) v({node(setup.output)}) v(xdut.{internal}) i(Vout) i(Vnode)",
+            "destroy",
+        ]
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), in_node=node(pin),
+        node=internal, steps="\n".join(steps),
+    )
+    deck = ngspice.render("csm_dc3", **values)
+    started = time.perf_counter()
+    plots = ngspice.run(deck, name).plots
+    if len(plots) != points:
+        raise CharacterisationError(f"{name}: {len(plots)} sweeps, expected {points}")
+    current = np.empty((points, points, points, 2))
+    for k, plot in enumerate(plots):
+        shape = (points, points)
+        v_in = plot[f"v({node(pin)})"].real
+        if len(v_in) != points * points:
+            raise CharacterisationError(f"{name}: sweep {k} has {len(v_in)} points, expected {points * points}")
+        # Vin is the inner sweep: rows of the raw data follow Vout.
+        v_in = v_in.reshape(shape).T
+        v_out = plot[f"v({node(setup.output)})"].real.reshape(shape).T
+        v_node = plot[f"v(xdut.{internal})"].real
+        if (np.max(np.abs(v_in - axis[:, None])) > 1e-6 or np.max(np.abs(v_out - axis[None, :])) > 1e-6
+                or np.max(np.abs(v_node - axis[k])) > 1e-6):
+            raise CharacterisationError(f"{name}: sweep {k} voltages do not follow the grid")
+        current[:, k, :, 0] = -plot["i(vout)"].real.reshape(shape).T
+        current[:, k, :, 1] = -plot["i(vnode)"].real.reshape(shape).T
+    return axis, current, _record(name, deck, started)
+
+
+def capacitance_node(setup, pin, state, internal):
+    """C_ij = dQ_i/dV_j among input, node and output (in that order), from Im(Y) at 1 MHz."""
+    axis = voltage_axis(setup.vdd, NODE_CAPACITANCE_POINTS)
+    points = NODE_CAPACITANCE_POINTS
+    name = _run_name(setup, "ac3", pin, internal.strip("#"), *(f"{p}{v}" for p, v in sorted(state.items())))
+    raw = f"{name}.raw"
+    sources = ("Vin", "Vnode", "Vout")
+    steps = []
+    for v_in in axis:
+        steps.append(f"alter Vin dc = {v_in:.9g}")
+        for v_node in axis:
+            steps.append(f"alter Vnode dc = {v_node:.9g}")
+            for v_out in axis:
+                steps.append(f"alter Vout dc = {v_out:.9g}")
+                for driven in sources:
+                    steps += [f"alter {s} acmag = {1 if s == driven else 0}" for s in sources]
+                    steps += [
+                        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                        f"write {raw} i(Vin) i(Vnode) i(Vout)",
+                        "destroy",
+                    ]
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), in_node=node(pin),
+        node=internal, steps="\n".join(steps),
+    )
+    deck = ngspice.render("csm_ac3", **values)
+    started = time.perf_counter()
+    plots = ngspice.run(deck, name).plots
+    expected = 3 * points ** 3
+    if len(plots) != expected:
+        raise CharacterisationError(f"{name}: {len(plots)} AC points, expected {expected}")
+    omega = 2.0 * np.pi * AC_FREQUENCY
+    into = np.array([[-p["i(vin)"][0], -p["i(vnode)"][0], -p["i(vout)"][0]] for p in plots]).imag / omega
+    # Rows of the raw data run over (V_in, V_node, V_out, driven port); columns are the current's port.
+    matrix = into.reshape(points, points, points, 3, 3).swapaxes(-1, -2)
+    return axis, matrix, _record(name, deck, started)

@@ -1,0 +1,15 @@
+* onpole: DC operating point of $cell at $corner in every input state
+$models
+.include $netlist
+.option scale=1e-6
+.temp $temperature
+
+$supplies
+$inputs
+$instance
+
+.control
+set appendwrite
+$steps
+.endc
+.end

@@ -1,0 +1,241 @@
+"""Cell netlist and logic tests"""
+
+import itertools
+import re
+
+import pytest
+
+from onpole import cells, kit
+
+PREFIX = "sky130_fd_sc_hd__"
+
+TRUTH = {
+    "inv": (("A",), lambda a: 1 - a),
+    "nand3": (("A", "B", "C"), lambda a, b, c: 1 - (a & b & c)),
+    "a21oi": (("A1", "A2", "B1"), lambda a1, a2, b1: 1 - ((a1 & a2) | b1)),
+    "xnor2": (("A", "B"), lambda a, b: 1 - (a ^ b)),
+}
+
+
+def truth_table(kind):
+    inputs, function = TRUTH[kind]
+    return inputs, {bits: function(*bits) for bits in itertools.product((0, 1), repeat=len(inputs))}
+
+
+def evaluate(text, values):
+    """Value of a Liberty function with !, &, | and parentheses for pin values of 0 and 1."""
+    tokens = re.findall(r"\w+|\S", text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def factor():
+        token = take()
+        if token == "!":
+            return 1 - factor()
+        if token == "(":
+            value = either()
+            assert take() == ")", f"unbalanced parentheses in {text!r}"
+            return value
+        return values[token]
+
+    def term():
+        value = factor()
+        while peek() == "&":
+            take()
+            value &= factor()
+        return value
+
+    def either():
+        value = term()
+        while peek() == "|":
+            take()
+            value |= term()
+        return value
+
+    value = either()
+    assert position == len(tokens), f"text left over in {text!r}"
+    return value
+
+
+# Kit subcircuits
+
+@pytest.mark.parametrize("cell, inputs, outputs, devices", [
+    ("inv_1", ("A",), ("Y",), 2),
+    ("nand3_2", ("A", "B", "C"), ("Y",), 12),
+    ("a21oi_1", ("A1", "A2", "B1"), ("Y",), 6),
+], ids=["inv_1", "nand3_2", "a21oi_1"])
+def test_read_kit_subcircuit(cell, inputs, outputs, devices):
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + cell)
+    assert subcircuit.inputs == inputs
+    assert subcircuit.outputs == outputs
+    assert len(subcircuit.devices) == devices
+    assert len(cells.stages(subcircuit)) == 1
+
+
+def test_buf_8_has_two_stages():
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + "buf_8")
+    stages = cells.stages(subcircuit)
+    assert len(stages) == 2
+    assert sorted(output for output, _, _ in stages) == ["X", "a_27_47#"]
+
+
+# Netlist failures
+
+NETLIST = """* small netlist
+.subckt small_inv A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt
++ w=1e+06u l=150000u
+.ends
+"""
+
+
+def test_read_small_subcircuit(tmp_path):
+    path = tmp_path / "small.spice"
+    path.write_text(NETLIST)
+    subcircuit = cells.read_subcircuit(path, "small_inv")
+    assert subcircuit.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert [device.model for device in subcircuit.devices] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
+
+
+@pytest.mark.parametrize("cell, old, new, words", [
+    ("small_nand", "", "", "no subcircuit small_nand"),
+    ("small_inv", ".ends\n", "", "no .ends"),
+    ("small_inv", ".ends\n", "R0 A Y 1k\n.ends\n", "line not understood"),
+    ("small_inv", ".ends\n", "C0 Y VGND 1f\n.ends\n", "line not understood"),
+], ids=["missing cell", "no ends", "resistor", "capacitor"])
+def test_read_subcircuit_fails(tmp_path, cell, old, new, words):
+    path = tmp_path / "small.spice"
+    path.write_text(NETLIST.replace(old, new) if old else NETLIST)
+    with pytest.raises(cells.NetlistError) as caught:
+        cells.read_subcircuit(path, cell)
+    print(caught.value)
+    assert str(path) in str(caught.value) and words in str(caught.value)
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(cells.NetlistError):
+        cells.read_subcircuit(tmp_path / "absent.spice", "small_inv")
+
+
+# Logic function
+
+def test_arcs_of_a21oi():
+    inputs, truth = truth_table("a21oi")
+    arcs = cells.arcs_from_truth(inputs, truth)
+    assert arcs == [
+        ("A1", {"A2": 1, "B1": 0}, "negative_unate"),
+        ("A2", {"A1": 1, "B1": 0}, "negative_unate"),
+        ("B1", {"A1": 0, "A2": 0}, "negative_unate"),
+        ("B1", {"A1": 0, "A2": 1}, "negative_unate"),
+        ("B1", {"A1": 1, "A2": 0}, "negative_unate"),
+    ]
+
+
+@pytest.mark.parametrize("kind", sorted(TRUTH))
+def test_liberty_function(kind):
+    inputs, truth = truth_table(kind)
+    function = cells.liberty_function(inputs, truth)
+    print(f"{kind}: {function}")
+    for bits, value in truth.items():
+        assert evaluate(function, dict(zip(inputs, bits))) == value, (function, bits)
+
+
+def test_constant_function_fails():
+    with pytest.raises(cells.NetlistError):
+        cells.liberty_function(("A",), {(0,): 1, (1,): 1})
+
+
+def test_pin_sense():
+    rise = ("A", {"B": 0}, "positive_unate")
+    fall = ("A", {"B": 1}, "negative_unate")
+    other = ("B", {"A": 1}, "positive_unate")
+    assert cells.pin_sense([rise, fall, other], "A") == "non_unate"
+    assert cells.pin_sense([other, fall, rise], "A") == "non_unate"
+    assert cells.pin_sense([rise, fall, other], "B") == "positive_unate"
+    assert cells.pin_sense([fall, other], "A") == "negative_unate"
+    with pytest.raises(cells.NetlistError):
+        cells.pin_sense([rise, fall], "B")
+
+
+def test_xnor2_is_non_unate():
+    inputs, truth = truth_table("xnor2")
+    arcs = cells.arcs_from_truth(inputs, truth)
+    assert [cells.pin_sense(arcs, pin) for pin in inputs] == ["non_unate", "non_unate"]
+
+
+def test_conditions():
+    state = {"A2": 1, "A1": 0}
+    assert cells.when_condition(state) == "!A1&A2"
+    assert cells.sdf_condition(state) == "A1 == 1'b0 && A2 == 1'b1"
+    assert cells.when_condition({}) == ""
+
+
+# Modelled internal nodes
+
+@pytest.mark.parametrize("cell, pin, state, fall, rise", [
+    ("nand3_2", "A", {"B": 1, "C": 1}, None, None),
+    ("nand3_2", "B", {"A": 1, "C": 1}, "a_27_47#", "a_27_47#"),
+    ("nand3_2", "C", {"A": 1, "B": 1}, "a_277_47#", "a_277_47#"),
+    ("a21oi_1", "A1", {"A2": 1, "B1": 0}, "a_113_297#", "a_113_297#"),
+    ("a21oi_1", "A2", {"A1": 1, "B1": 0}, "a_199_47#", "a_113_297#"),
+    ("a21oi_1", "B1", {"A1": 0, "A2": 0}, None, None),
+    ("a21oi_1", "B1", {"A1": 0, "A2": 1}, None, None),
+    ("a21oi_1", "B1", {"A1": 1, "A2": 0}, None, None),
+    ("inv_1", "A", {}, None, None),
+], ids=["nand3_2 A", "nand3_2 B", "nand3_2 C", "a21oi_1 A1", "a21oi_1 A2",
+        "a21oi_1 B1 A1=0 A2=0", "a21oi_1 B1 A1=0 A2=1", "a21oi_1 B1 A1=1 A2=0", "inv_1 A"])
+def test_modelled_nodes_of_kit_cells(cell, pin, state, fall, rise):
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + cell)
+    assert cells.modelled_nodes(subcircuit, pin, state) == {"fall": fall, "rise": rise}
+
+
+def test_modelled_nodes_cover_every_a21oi_b1_arc():
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + "a21oi_1")
+    inputs, truth = truth_table("a21oi")
+    states = [state for pin, state, _ in cells.arcs_from_truth(inputs, truth) if pin == "B1"]
+    assert len(states) == 3
+    for state in states:
+        assert cells.modelled_nodes(subcircuit, "B1", state) == {"fall": None, "rise": None}
+
+
+# Three pull-down branches through A, each with its own node, so that B1 and C1 off leave two nodes free
+BRANCHES = """* made-up cell: Y = !(A & (B1 | C1 | D1))
+.subckt branches A B1 C1 D1 VGND VNB VPB VPWR Y
+X0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 n1 B1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y A n2 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 n2 C1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 Y A n3 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 n3 D1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X7 VPWR B1 p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X8 p1 C1 p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X9 p2 D1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+@pytest.fixture
+def branches(tmp_path):
+    path = tmp_path / "branches.spice"
+    path.write_text(BRANCHES)
+    return cells.read_subcircuit(path, "branches")
+
+
+def test_one_free_node_is_modelled(branches):
+    assert cells.modelled_nodes(branches, "A", {"B1": 1, "C1": 0, "D1": 1}) == {"fall": "n2", "rise": "n2"}
+
+
+def test_two_n_channel_candidates_fail(branches):
+    with pytest.raises(cells.NetlistError) as caught:
+        cells.modelled_nodes(branches, "A", {"B1": 0, "C1": 0, "D1": 1})
+    print(caught.value)
+    assert "2 nfet candidate nodes" in str(caught.value) and "'n1', 'n2'" in str(caught.value)

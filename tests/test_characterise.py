@@ -1,0 +1,120 @@
+"""Characterisation against second simulations"""
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from onpole import ngspice
+from onpole.csm import characterise as ch
+from onpole.csm.model import Table2D
+
+INV = "sky130_fd_sc_hd__inv_1"
+NAND3 = "sky130_fd_sc_hd__nand3_2"
+CORNER = "tt_025C_1v80"
+
+pytestmark = pytest.mark.ngspice
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    folder = ngspice.prepare_folder(tmp_path_factory.mktemp("run"))
+    saved = ngspice._worker_folder
+    ngspice._worker_folder = folder
+    yield folder
+    ngspice._worker_folder = saved
+
+
+@pytest.fixture(scope="module")
+def inverter(run_folder):
+    setup = ch.setup(INV, CORNER)
+    print(f"characterising {INV} A at {CORNER}: DC current and capacitance tables")
+    axis, current, _ = ch.dc_current(setup, "A", {})
+    capacitance_axis, matrix, _ = ch.capacitance(setup, "A", {})
+    return setup, axis, current, capacitance_axis, matrix
+
+
+def operating_point(setup, pins, forced, read):
+    """Currents into the cell from one DC operating point, with every pin forced."""
+    lines = [f"* onpole test: operating point of {setup.cell}"] + list(setup.models)
+    lines += [f".include {setup.subcircuit.path}", ".option scale=1e-6", f".temp {setup.corner.temperature:g}"]
+    for pin in setup.subcircuit.ports:
+        level = pins.get(pin, setup.vdd if pin in ("VPWR", "VPB") else 0.0)
+        lines.append(f"V{ch.node(pin)} {ch.node(pin)} 0 dc {level:.9g}")
+    for name, (net, level) in forced.items():
+        lines.append(f"V{name} {net} 0 dc {level:.9g}")
+    lines.append("Xdut " + " ".join(ch.node(p) for p in setup.subcircuit.ports) + f" {setup.cell}")
+    lines += [".control", "op", "write op.raw " + " ".join(f"i(V{r})" for r in read), ".endc", ".end"]
+    plot = ngspice.run("\n".join(lines) + "\n", "op").plots[0]
+    return {r: -float(plot[f"i(V{r})"][0].real) for r in read}
+
+
+def test_current_table_follows_its_axes(inverter):
+    setup, axis, current, _, _ = inverter
+    i, j = 17, 44
+    print(f"comparing I_out at V_in = {axis[i]:.3f} V, V_out = {axis[j]:.3f} V with one operating point")
+    reference = operating_point(setup, {"A": axis[i], "Y": axis[j]}, {}, ["y"])["y"]
+    swapped = operating_point(setup, {"A": axis[j], "Y": axis[i]}, {}, ["y"])["y"]
+    assert current[i, j] == pytest.approx(reference, rel=1e-6, abs=1e-12)
+    assert abs(current[i, j] - swapped) > 0.1 * abs(reference)
+
+
+def test_pin_capacitance_matches_the_ac_charge(inverter):
+    """Charge over swing against the AC tables integrated along the DC transfer curve."""
+    setup, axis, current, capacitance_axis, matrix = inverter
+    print("measuring charge over swing at A, rising edge")
+    transient, _ = ch.pin_charge(setup, "A", {}, "rise")
+
+    table = Table2D(axis, axis, current)
+    c11 = Table2D(capacitance_axis, capacitance_axis, matrix["c11"])
+    c12 = Table2D(capacitance_axis, capacitance_axis, matrix["c12"])
+    v_in = np.linspace(0.0, setup.vdd, 721)
+    v_out = np.array([brentq(lambda v: float(table.value(x, v)), -0.4, setup.vdd + 0.4) for x in v_in])
+    charge = np.trapezoid(c11.value(v_in, v_out), v_in) + np.trapezoid(c12.value(v_in, v_out), v_out)
+    estimate = charge / setup.vdd
+    print(f"charge over swing {transient * 1e15:.3f} fF, AC estimate with the Miller term {estimate * 1e15:.3f} fF")
+    assert transient == pytest.approx(estimate, rel=0.03)
+
+
+def test_pin_charge_edges_are_both_positive(inverter):
+    setup = inverter[0]
+    rise, _ = ch.pin_charge(setup, "A", {}, "rise")
+    fall, _ = ch.pin_charge(setup, "A", {}, "fall")
+    print(f"rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF")
+    assert 1e-15 < rise < 5e-15 and 1e-15 < fall < 5e-15
+
+
+def test_miller_term_is_dq_out_by_dv_in(inverter):
+    _, _, _, capacitance_axis, matrix = inverter
+    middle = len(capacitance_axis) // 2
+    print(f"C21 {matrix['c21'][middle, middle] * 1e15:.3f} fF, C12 {matrix['c12'][middle, middle] * 1e15:.3f} fF")
+    assert matrix["c21"][middle, middle] < 0
+    assert matrix["c22"][middle, middle] > 0
+    assert not np.allclose(matrix["c21"], matrix["c12"], rtol=0.1, atol=0.0)
+
+
+def test_states_give_the_nand_truth_table(run_folder):
+    setup = ch.setup(NAND3, CORNER)
+    print(f"operating points of {NAND3} in all eight states")
+    truth, leakage, voltages, _ = ch.dc_states(setup)
+    for bits, value in truth.items():
+        assert value == (0 if all(bits) else 1)
+    assert all(power > 0 for power in leakage.values())
+    assert voltages[(1, 1, 0)]["a_27_47#"] > 0.5 * setup.vdd
+
+
+def test_node_current_table_follows_its_axes(run_folder):
+    setup = ch.setup(NAND3, CORNER)
+    state = {"A": 1, "B": 1}
+    print(f"characterising {NAND3} C with node a_277_47# forced (41^3 DC points)")
+    axis, current, _ = ch.dc_current_node(setup, "C", state, "a_277_47#")
+    i, k, j = 20, 9, 33
+    pins = {"A": setup.vdd, "B": setup.vdd, "C": axis[i], "Y": axis[j]}
+    reference = operating_point(setup, pins, {"node": ("xdut.a_277_47#", axis[k])}, ["y", "node"])
+    print(f"table {current[i, k, j] * 1e6} uA, operating point {reference['y'] * 1e6:.4f}, {reference['node'] * 1e6:.4f} uA")
+    assert current[i, k, j, 0] == pytest.approx(reference["y"], rel=1e-6, abs=1e-12)
+    assert current[i, k, j, 1] == pytest.approx(reference["node"], rel=1e-6, abs=1e-12)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(Exception, match="nokit"):
+        ch.setup("nokit_inv_1", CORNER)

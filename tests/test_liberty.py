@@ -1,0 +1,382 @@
+"""Liberty writer tests"""
+
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from onpole import cli, kit, liberty
+from onpole.csm.model import Arc, CellModel
+
+TT = "tt_025C_1v80"
+CELL = "testcell"
+FUNCTION = "!((A1|A2)&B1)"
+INPUTS = ("A1", "A2", "B1")
+
+# Arcs of the made-up cell: B1 in two side states, A1 and A2 in one each
+ARCS = [
+    ("B1", {"A1": 0, "A2": 1}),
+    ("B1", {"A1": 1, "A2": 0}),
+    ("A1", {"A2": 0, "B1": 1}),
+    ("A2", {"A1": 0, "B1": 1}),
+]
+WHEN = {0: ("!A1&A2", "A1 == 1'b0 && A2 == 1'b1"), 1: ("A1&!A2", "A1 == 1'b1 && A2 == 1'b0")}
+
+PIN_CAPACITANCE = {"A1": (2.31e-15, 2.17e-15), "A2": (2.42e-15, 2.26e-15), "B1": (1.73e-15, 1.88e-15)}
+LEAKAGE = [({"A1": 0, "A2": 0, "B1": 0}, 1.234e-12), ({"A1": 1, "A2": 1, "B1": 1}, 4.567e-12)]
+AREA = 5.0048
+
+TABLE_NAMES = {"cell_rise": "rise_delay", "rise_transition": "rise_transition",
+               "cell_fall": "fall_delay", "fall_transition": "fall_transition"}
+
+# Written numbers carry 6 significant digits
+SIGNIFICANT = 5.0001e-6
+
+# Float rounding allowance for comparing axes with the kit's printed indexes
+ROUNDING = 1e-9
+
+
+def made_up_axes():
+    return np.geomspace(10e-12, 1.5e-9, liberty.GRID_POINTS), np.geomspace(0.5e-15, 0.19e-12, liberty.GRID_POINTS)
+
+
+def made_up_table(slews, loads, arc, kind):
+    """Increasing in slew and load, and different for each arc and table kind."""
+    s, c = slews[:, None], loads[None, :]
+    return 7.3e-12 * (1 + arc) + 3.1e-12 * kind + 0.4137 * s + 4.2191e3 * c + 1.75e11 * s * c
+
+
+def made_up_arc(pin, state):
+    axis = np.linspace(-0.5, 2.3, 4)
+    vi, vo = np.meshgrid(axis, axis, indexing="ij")
+    constant = np.full((4, 4), 1e-15)
+    tables = {"current": 1e-4 * (vo - 1.8 + vi), "c11": constant, "c12": -0.2 * constant,
+              "c21": -0.2 * constant, "c22": 2 * constant}
+    return Arc(pin, state, "negative_unate", axis, axis, tables)
+
+
+def made_up_model():
+    meta = {
+        "vdd": 1.8,
+        "area": AREA,
+        "inputs": list(INPUTS),
+        "output": "Y",
+        "function": FUNCTION,
+        "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
+                 for pin, (rise, fall) in PIN_CAPACITANCE.items()},
+        "leakage": [{"state": state, "watt": watt} for state, watt in LEAKAGE],
+    }
+    return CellModel(CELL, TT, meta, [made_up_arc(pin, state) for pin, state in ARCS])
+
+
+def made_up_tables(slews, loads):
+    tables = []
+    for number, (pin, state) in enumerate(ARCS):
+        values = [made_up_table(slews, loads, number, kind) for kind in range(4)]
+        tables.append(liberty.ArcTables(pin, state, "negative_unate", *values))
+    return tables
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_liberty_header(kit.liberty_path(TT))
+
+
+@pytest.fixture(scope="module")
+def written(header, tmp_path_factory):
+    slews, loads = made_up_axes()
+    tables = made_up_tables(slews, loads)
+    path = tmp_path_factory.mktemp("lib") / "made_up.lib"
+    liberty.write(path, header, TT, [(made_up_model(), slews, loads, tables)], "made-up cell for the writer tests")
+    return path, slews, loads, tables
+
+
+@pytest.fixture(scope="module")
+def library(written):
+    return parse_liberty(written[0].read_text())
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+# Library header
+
+def test_units_and_thresholds(header, library):
+    assert text(library.args[0]) == liberty.library_name(TT)
+    for name in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
+        assert text(library[name]) == header.text[name]
+    scale, unit = library["capacitive_load_unit"]
+    assert (float(scale), text(unit)) == header.text["capacitive_load_unit"]
+    assert text(library["time_unit"]) == "1ns"
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-12)
+
+    t = header.thresholds
+    expected = {
+        "input_threshold_pct_rise": t.input_rise, "input_threshold_pct_fall": t.input_fall,
+        "output_threshold_pct_rise": t.output_rise, "output_threshold_pct_fall": t.output_fall,
+        "slew_lower_threshold_pct_rise": t.slew_lower_rise, "slew_upper_threshold_pct_rise": t.slew_upper_rise,
+        "slew_lower_threshold_pct_fall": t.slew_lower_fall, "slew_upper_threshold_pct_fall": t.slew_upper_fall,
+    }
+    for name, share in expected.items():
+        assert float(library[name]) == pytest.approx(100 * share, rel=1e-12)
+    assert float(library["slew_derate_from_library"]) == pytest.approx(t.slew_derate, rel=1e-12)
+
+
+def test_operating_conditions(header, library):
+    assert text(library["default_operating_conditions"]) == header.operating_conditions == TT
+    groups = library.get_groups("operating_conditions")
+    assert [text(g.args[0]) for g in groups] == [TT]
+    conditions = groups[0]
+    assert float(conditions["process"]) == pytest.approx(header.process, rel=1e-12)
+    assert float(conditions["voltage"]) == pytest.approx(1.8, rel=1e-12)
+    assert float(conditions["temperature"]) == pytest.approx(25.0, rel=1e-12)
+    for name in ("nom_process", "nom_voltage", "nom_temperature"):
+        assert float(library[name]) == pytest.approx(getattr(header, name), rel=1e-12)
+
+
+# Cell and pins
+
+def test_cell_area_leakage_and_pins(library, written):
+    _, slews, loads, _ = written
+    cells = library.get_groups("cell")
+    assert [text(c.args[0]) for c in cells] == [CELL]
+    cell = cells[0]
+    assert float(cell["area"]) == pytest.approx(AREA, rel=SIGNIFICANT)
+
+    # Check leakage in nW
+    assert float(cell["cell_leakage_power"]) == pytest.approx(np.mean([w for _, w in LEAKAGE]) / 1e-9, rel=SIGNIFICANT)
+    leakage = {text(g["when"]): float(g["value"]) for g in cell.get_groups("leakage_power")}
+    assert leakage == pytest.approx({"!A1&!A2&!B1": 1.234e-3, "A1&A2&B1": 4.567e-3}, rel=SIGNIFICANT)
+
+    # Check input capacitances in pF
+    for pin, (rise, fall) in PIN_CAPACITANCE.items():
+        group = cell.get_group("pin", pin)
+        assert text(group["direction"]) == "input"
+        assert float(group["rise_capacitance"]) == pytest.approx(rise / 1e-12, rel=SIGNIFICANT)
+        assert float(group["fall_capacitance"]) == pytest.approx(fall / 1e-12, rel=SIGNIFICANT)
+        assert float(group["capacitance"]) == pytest.approx(0.5 * (rise + fall) / 1e-12, rel=SIGNIFICANT)
+        assert float(group["max_transition"]) == pytest.approx(slews[-1] / 1e-9, rel=SIGNIFICANT)
+
+    output = cell.get_group("pin", "Y")
+    assert text(output["direction"]) == "output"
+    assert text(output["function"]) == FUNCTION
+    assert float(output["max_capacitance"]) == pytest.approx(loads[-1] / 1e-12, rel=SIGNIFICANT)
+
+
+def test_timing_groups(library):
+    output = library.get_group("cell", CELL).get_group("pin", "Y")
+    groups = output.get_groups("timing")
+    assert [text(g["related_pin"]) for g in groups] == [pin for pin, _ in ARCS]
+    for number, group in enumerate(groups):
+        assert text(group["timing_sense"]) == "negative_unate"
+        assert text(group["timing_type"]) == "combinational"
+        if number in WHEN:
+            when, sdf = WHEN[number]
+            assert text(group["when"]) == when
+            assert text(group["sdf_cond"]) == sdf
+        else:
+            assert "when" not in group
+            assert "sdf_cond" not in group
+
+
+@pytest.mark.parametrize("table", list(TABLE_NAMES))
+def test_tables_in_ns_and_pf(library, written, table):
+    _, slews, loads, tables = written
+    output = library.get_group("cell", CELL).get_group("pin", "Y")
+    for group, entry in zip(output.get_groups("timing"), tables):
+        found = group.get_groups(table)
+        assert len(found) == 1
+        np.testing.assert_allclose(found[0].get_array("index_1").ravel(), slews / 1e-9, rtol=SIGNIFICANT)
+        np.testing.assert_allclose(found[0].get_array("index_2").ravel(), loads / 1e-12, rtol=SIGNIFICANT)
+        values = found[0].get_array("values")
+        assert values.shape == (len(slews), len(loads))
+        np.testing.assert_allclose(values, getattr(entry, TABLE_NAMES[table]) / 1e-9, rtol=SIGNIFICANT)
+
+        # Require the other tables of the arc to differ, so that a table written in the wrong place shows
+        for other in TABLE_NAMES.values():
+            if other != TABLE_NAMES[table]:
+                assert np.all(np.abs(values / (getattr(entry, other) / 1e-9) - 1) > 100 * SIGNIFICANT)
+
+
+def test_cell_rise_is_the_rising_output(library, written):
+    _, _, _, tables = written
+    output = library.get_group("cell", CELL).get_group("pin", "Y")
+    group = output.get_groups("timing")[0]
+    rise = group.get_group("cell_rise").get_array("values")
+    fall = group.get_group("cell_fall").get_array("values")
+    np.testing.assert_allclose(rise, tables[0].rise_delay / 1e-9, rtol=SIGNIFICANT)
+    np.testing.assert_allclose(fall, tables[0].fall_delay / 1e-9, rtol=SIGNIFICANT)
+    assert not np.allclose(rise, fall, rtol=1e-3)
+
+
+# Refused tables
+
+def spoil(tables, case):
+    entry = tables[1]
+    if case == "NaN delay":
+        entry.fall_delay = entry.fall_delay.copy()
+        entry.fall_delay[3, 7] = np.nan
+    elif case == "NaN transition":
+        entry.rise_transition = entry.rise_transition.copy()
+        entry.rise_transition[-1, -1] = np.nan
+    elif case == "failed point":
+        entry.failures.append("B1 rise at 30 ps, 5 fF: output did not reach its thresholds in 20000 steps")
+    elif case == "missing table":
+        entry.rise_delay = None
+    return tables
+
+
+REFUSALS = {
+    "NaN delay": "no complete fall_delay",
+    "NaN transition": "no complete rise_transition",
+    "failed point": "failed points",
+    "missing table": "no complete rise_delay",
+}
+
+
+@pytest.mark.parametrize("case", list(REFUSALS))
+def test_writer_refuses_incomplete_table(header, tmp_path, case):
+    slews, loads = made_up_axes()
+    tables = spoil(made_up_tables(slews, loads), case)
+    with pytest.raises(liberty.LibertyError, match=REFUSALS[case]) as caught:
+        liberty.write(tmp_path / "refused.lib", header, TT, [(made_up_model(), slews, loads, tables)], "refused")
+    print(caught.value)
+
+
+# Readers
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} not found on PATH"
+    return path
+
+
+def run(command):
+    print(" ".join(str(word) for word in command))
+    done = subprocess.run([str(word) for word in command], capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    problems = [line for line in output.splitlines() if "Warning" in line or "Error" in line or "ERROR" in line]
+    return done.returncode, output, problems
+
+
+def read_with_sta(path, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"onpole read [llength [get_lib_cells */*]] cells\"\n")
+    return run([tool("sta"), "-no_init", "-exit", script])
+
+
+def read_with_yosys(path):
+    return run([tool("yosys"), "-p", f"read_liberty -lib {path}"])
+
+
+def test_opensta_reads_without_warning(written, tmp_path):
+    code, output, problems = read_with_sta(written[0], tmp_path)
+    assert code == 0, output
+    assert problems == [], output
+    assert "onpole read 1 cells" in output
+
+
+def test_yosys_reads_without_warning(written):
+    code, output, problems = read_with_yosys(written[0])
+    assert code == 0, output
+    assert problems == [], output
+    assert "Imported 1 cell types" in output
+
+
+def test_readers_flag_a_garbled_file(written, tmp_path):
+    original = written[0].read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(original.replace("timing_sense : negative_unate;", "timing_sense : negative_unite;", 1))
+    code, output, problems = read_with_sta(garbled, tmp_path)
+    print(output)
+    assert problems and "negative_unite" in problems[0]
+
+    truncated = tmp_path / "truncated.lib"
+    truncated.write_text(original[: len(original) // 2])
+    code, output, problems = read_with_yosys(truncated)
+    print(problems)
+    assert code != 0
+    assert problems
+
+
+# Table grid
+
+@pytest.fixture(scope="module")
+def kit_text():
+    return kit.liberty_path(TT).read_text()
+
+
+def kit_indexes(kit_text, cell):
+    """index_1 and index_2 of the cell's first cell_rise table in the kit's Liberty."""
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', kit_text, re.MULTILINE)
+    assert start, f"{cell} is not in the kit's {TT} Liberty"
+    following = re.compile(r"^\s*cell\s*\(", re.MULTILINE).search(kit_text, start.end())
+    body = kit_text[start.end(): following.start() if following else len(kit_text)]
+    table = re.search(
+        r'cell_rise\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"\s*\)', body
+    )
+    assert table, f"{cell}: no cell_rise table with index_1 and index_2 in the kit's Liberty"
+    return [np.array([float(v) for v in table.group(k).split(",")]) for k in (1, 2)]
+
+
+@pytest.mark.parametrize("cell", list(liberty.GRID_LIMITS))
+def test_grid_covers_kit_range(kit_text, header, cell):
+    kit_slews, kit_loads = kit_indexes(kit_text, cell)
+    slews, loads = liberty.grid(cell)
+    slews, loads = slews / header.time_unit, loads / header.capacitance_unit
+    print(f"{cell}: kit {kit_slews[0]:g} to {kit_slews[-1]:g} ns, {kit_loads[0]:g} to {kit_loads[-1]:g} pF; "
+          f"ours {slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {loads[-1]:g} pF")
+    assert slews[0] <= kit_slews[0] * (1 + ROUNDING)
+    assert slews[-1] >= kit_slews[-1] * (1 - ROUNDING)
+    assert loads[0] <= kit_loads[0] * (1 + ROUNDING)
+    assert loads[-1] >= kit_loads[-1] * (1 - ROUNDING)
+
+
+@pytest.mark.parametrize("cell", list(liberty.GRID_LIMITS))
+def test_grid_is_geometric(cell):
+    slews, loads = liberty.grid(cell)
+    slew_max, load_max = liberty.GRID_LIMITS[cell]
+    for axis, first, last in ((slews, liberty.SLEW_MIN, slew_max), (loads, liberty.LOAD_MIN, load_max)):
+        assert len(axis) == 12
+        assert axis[0] == pytest.approx(first, rel=1e-12)
+        assert axis[-1] == pytest.approx(last, rel=1e-12)
+        ratios = axis[1:] / axis[:-1]
+        np.testing.assert_allclose(ratios, ratios[0], rtol=1e-12)
+        assert ratios[0] > 1
+
+
+def test_grid_of_unknown_cell_fails():
+    with pytest.raises(liberty.LibertyError, match="no table range"):
+        liberty.grid("nokit")
+
+
+# Left-out cells
+
+PENDING = """\
+onpole:liberty:sky130_fd_sc_hd__nand3_2/tt_025C_1v80/present   model misses: left out until its arcs pass
+onpole:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present     not built yet: two-stage cell
+onpole:liberty:sky130_fd_sc_hd__inv_1/ss_100C_1v60/present     not built yet: corner not characterised
+onpole:liberty:ss_100C_1v60/present                            not built yet: the corner has no Liberty
+onpole:liberty:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/arcs      another key of the same cell
+project:cell:sky130_fd_sc_hd__nand2_1                          not built yet: not characterised
+"""
+
+
+def test_left_out_reads_pending_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    assert cli.left_out(TT, pending) == {
+        "sky130_fd_sc_hd__nand3_2": "model misses: left out until its arcs pass",
+        "sky130_fd_sc_hd__buf_8": "not built yet: two-stage cell",
+    }
+    assert cli.left_out("ss_100C_1v60", pending) == {"sky130_fd_sc_hd__inv_1": "not built yet: corner not characterised"}
+    assert cli.left_out("ff_n40C_1v95", pending) == {}
+
+
+def test_left_out_without_pending_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError, match="pending list not found"):
+        cli.left_out(TT, tmp_path / "pending")

@@ -1,0 +1,248 @@
+"""ngspice runner and raw reader tests"""
+
+import os
+
+import numpy as np
+import pytest
+
+from onpole import ngspice
+
+DIVIDER = """* resistor divider
+V1 in 0 dc 3
+R1 in mid 1k
+R2 mid 0 2k
+.control
+op
+write divider.raw v(in) v(mid) i(V1)
+.endc
+.end
+"""
+
+LOW_PASS = """* RC low-pass
+V1 in 0 dc 0 ac 1
+R1 in out 1k
+C1 out 0 1u
+.control
+ac lin 3 100 300
+write low_pass.raw v(out)
+.endc
+.end
+"""
+
+APPENDED = """* two operating points in one raw file
+V1 in 0 dc 1
+R1 in 0 1k
+.control
+set appendwrite
+op
+write appended.raw v(in)
+alter V1 dc = 2
+op
+write appended.raw v(in)
+.endc
+.end
+"""
+
+ASCII = """* resistor divider written as ASCII
+V1 in 0 dc 3
+R1 in mid 1k
+R2 mid 0 2k
+.control
+set filetype=ascii
+op
+write ascii.raw v(mid)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, deck):
+    print(f"ngspice: {deck.splitlines()[0][2:]}")
+    return ngspice.run(deck, name, folder / "run")
+
+
+def log_lines(run_error):
+    log = run_error.deck.with_suffix(".log")
+    return [line for line in log.read_text().splitlines() if line.strip()]
+
+
+# Reading real raw files
+
+@pytest.mark.ngspice
+def test_divider(tmp_path):
+    run = simulate(tmp_path, "divider", DIVIDER)
+    assert len(run.plots) == 1
+    plot = run.plots[0]
+    assert plot.name == "Operating Point"
+    assert plot["v(in)"][0] == pytest.approx(3.0, rel=1e-9)
+    assert plot["V(MID)"][0] == pytest.approx(2.0, rel=1e-9)
+    assert plot["i(v1)"][0] == pytest.approx(-1e-3, rel=1e-9)
+    with pytest.raises(ngspice.RawError):
+        plot["v(none)"]
+
+
+@pytest.mark.ngspice
+def test_complex_plot(tmp_path):
+    plot = simulate(tmp_path, "low_pass", LOW_PASS).plots[0]
+    frequency = plot["frequency"]
+    assert frequency.dtype == np.complex128
+    assert np.allclose(frequency.real, [100.0, 200.0, 300.0], rtol=1e-12)
+    expected = 1.0 / (1.0 + 2j * np.pi * frequency.real * 1e3 * 1e-6)
+    assert np.allclose(plot["v(out)"], expected, rtol=1e-9, atol=0)
+
+
+@pytest.mark.ngspice
+def test_appended_plots(tmp_path):
+    plots = simulate(tmp_path, "appended", APPENDED).plots
+    assert [plot["v(in)"][0] for plot in plots] == [pytest.approx(1.0), pytest.approx(2.0)]
+
+
+# Damaged raw files
+
+@pytest.fixture(scope="module")
+def divider_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
+    return simulate(folder, "divider", DIVIDER).raw.read_bytes()
+
+
+def raw_error(path):
+    with pytest.raises(ngspice.RawError) as caught:
+        ngspice.read_raw(path)
+    print(caught.value)
+    assert str(path) in str(caught.value)
+    return str(caught.value)
+
+
+def test_raw_missing(tmp_path):
+    assert "not found" in raw_error(tmp_path / "absent.raw")
+
+
+def test_raw_empty(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    assert "empty" in raw_error(path)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("old, new, words", [
+    (b"Plotname:", b"Plot name:", "header line is garbled"),
+    (b"No. Variables: 4", b"No. Variables: 5", "variable line is garbled"),
+    (b"No. Variables: 4", b"No. Variables: 3", "header line is garbled"),
+    (b"No. Variables: 4", b"No. Variables: four", "garbled"),
+    (b"No. Points: 1", b"No. Points: 2", "truncated"),
+    (b"Flags: real", b"Flags: double", "neither real nor complex"),
+], ids=[
+    "garbled header line", "one variable too many", "one variable too few", "variable count not a number",
+    "one point too many", "unknown flags",
+])
+def test_raw_damaged_header(tmp_path, divider_raw, old, new, words):
+    assert old in divider_raw
+    path = tmp_path / "damaged.raw"
+    path.write_bytes(divider_raw.replace(old, new, 1))
+    assert words in raw_error(path)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cut", [1, 8, 31])
+def test_raw_truncated_data(tmp_path, divider_raw, cut):
+    path = tmp_path / "truncated.raw"
+    path.write_bytes(divider_raw[:-cut])
+    assert "truncated" in raw_error(path)
+
+
+@pytest.mark.ngspice
+def test_raw_ascii(tmp_path):
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        simulate(tmp_path, "ascii", ASCII)
+    assert "ASCII" in raw_error(tmp_path / "run" / "ascii.raw")
+    assert "ASCII" in str(caught.value)
+
+
+# Failed runs
+
+GOOD_CIRCUIT = "V1 in 0 dc 1\nR0 in 0 1k\n"
+
+
+def failing_deck(title, circuit="", control="op\n", raw="failed.raw"):
+    return f"* {title}\n{GOOD_CIRCUIT}{circuit}.control\n{control}write {raw} v(in)\n.endc\n.end\n"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("deck", [
+    failing_deck("resistor with one node", circuit="R1 in\n"),
+    failing_deck("unknown dot command", circuit=".foo bar\n"),
+    failing_deck("unclosed brace", circuit="R1 in 0 {1k\n"),
+    failing_deck("unknown control command", control="op\nopp\n"),
+    failing_deck("unknown model", circuit="M1 in in 0 0 nokit_nfet\n"),
+    failing_deck("unknown subcircuit", circuit="X1 in 0 nokit_inv\n"),
+], ids=[
+    "resistor with one node", "unknown dot command", "unclosed brace", "unknown control command",
+    "unknown model", "unknown subcircuit",
+])
+def test_run_fails(tmp_path, deck):
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        simulate(tmp_path, "failed", deck)
+    message = str(caught.value)
+    print(message)
+    assert str(caught.value.deck) in message
+    assert caught.value.deck == tmp_path / "run" / "failed.sp"
+    for line in log_lines(caught.value)[-2:]:
+        assert line in message
+
+
+@pytest.mark.ngspice
+def test_run_without_raw(tmp_path):
+    deck = failing_deck("no write", raw="elsewhere.raw").replace("write elsewhere.raw v(in)\n", "")
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        simulate(tmp_path, "failed", deck)
+    message = str(caught.value)
+    assert str(caught.value.deck) in message and "no raw file" in message
+    for line in log_lines(caught.value)[-2:]:
+        assert line in message
+
+
+@pytest.mark.ngspice
+def test_run_removes_stale_raw(tmp_path):
+    simulate(tmp_path, "failed", failing_deck("first run writes", raw="failed.raw"))
+    with pytest.raises(ngspice.NgspiceError):
+        simulate(tmp_path, "failed", failing_deck("second run writes elsewhere", raw="elsewhere.raw"))
+
+
+# Deck templates
+
+def test_render_missing_placeholder():
+    with pytest.raises(KeyError) as caught:
+        ngspice.render("lumped", cell="sky130_fd_sc_hd__inv_1")
+    assert "lumped" in str(caught.value)
+
+
+def test_missing_template():
+    with pytest.raises(FileNotFoundError):
+        ngspice.render("nokit_deck")
+
+
+# Worker run folders
+
+def where_am_i(_):
+    folder = ngspice.worker_folder()
+    return os.getpid(), str(folder), (folder / ".spiceinit").read_text()
+
+
+def test_executor_folders(tmp_path):
+    base = tmp_path / "run"
+    with ngspice.executor(workers=2, base=base) as pool:
+        results = list(pool.map(where_am_i, range(8)))
+
+    # Folders of the two workers
+    assert sorted(path.name for path in base.iterdir()) == ["worker0", "worker1"]
+    for folder in base.iterdir():
+        settings = (folder / ".spiceinit").read_text().splitlines()
+        assert {"set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"} <= set(settings)
+
+    # One folder a process
+    folders = {}
+    for pid, folder, settings in results:
+        assert folders.setdefault(pid, folder) == folder
+        assert "set num_threads=1" in settings
+    assert len(set(folders.values())) == len(folders)
+    assert {os.path.basename(folder) for folder in folders.values()} <= {"worker0", "worker1"}

@@ -1,0 +1,68 @@
+# onpole
+
+onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it will reduce each RC net to a stable two-pole (S2P) load. This first part builds the CSM of single-stage cells at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs.
+
+## How the model is built
+
+For every timing arc and side-input state of a cell, onpole runs ngspice on the kit netlist with the corner's device models and records:
+
+| quantity | grid | from |
+|---|---|---|
+| DC output current I_out(V_in, V_out) | 61 x 61, 0.5 V beyond each rail | nested DC sweep |
+| capacitance matrix C11, C12, C21, C22 | 29 x 29 | AC at 1 MHz at each bias point, each port driven in turn with the other AC-shorted |
+| pin capacitance per edge | one value | charge over swing with the output switching into 5 fF, the largest over the pin's side states |
+| logic function and leakage | every input state | DC operating points |
+
+The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in. Where the switching transistor has an internal channel node that the side inputs do not tie to a rail (a stack node), that node becomes a second state, with currents on a 41^3 grid over (V_in, V_node, V_out) and the 3 x 3 capacitance matrix on a 21^3 grid.
+
+The Liberty tables come from playing the model into lumped loads on a 12 x 12 geometric grid (10 ps to at least the kit's largest slew, 0.5 fF to at least the kit's largest load) with a linear ramp by the kit header's slew thresholds. Every table entry is then compared with ngspice on the same grid. A cell with an entry outside the specification's bound (5 % or 2 ps) is left out of the written Liberty, and it must stand in `signoff/pending` with its measured error.
+
+## Commands
+
+You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and `PDK_ROOT` set to the folder that holds sky130A. The first command creates the virtual environment `.venv` in the clone.
+
+| command | what it does |
+|---|---|
+| `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/`, writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` and the ngspice comparison `build/check/tt_025C_1v80.json` |
+| `make test` | runs `make lib`, then pytest, then `signoff run signoff/onpole.toml` whole |
+
+`make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
+
+The `onpole` command behind them has two subcommands.
+
+| subcommand | options |
+|---|---|
+| `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build` |
+| `onpole liberty` | `--corner`, `--cells`, `--workers`, `--build`, `--pending`, `--limits` |
+
+## Sign-off
+
+`signoff` is the machine's sign-off command and a tool that this project needs. `make test` runs it on `signoff/onpole.toml`, which includes the locked specification `signoff/onpole.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+
+`signoff/pending` lists every cell, corner, fault and figure of the specification that is not built or not met, one row each with its reason. CI prints it. Rows whose key starts with `onpole:` are signoff items; rows starting with `project:` are the project's own parts that are not built yet.
+
+## Dependencies
+
+| package | why |
+|---|---|
+| NumPy | tables, the vectorised integrator and the raw-file reader (the ngspice binary format is a short text header and a NumPy record array) |
+| SciPy | bicubic and tricubic spline interpolation, root finding |
+| liberty-parser | reads the header of the kit's Liberty files, and the written Liberty in the tests |
+| SymPy | the minimal sum-of-products form of each cell's logic function |
+| pytest | the tests |
+
+The LEF reader for cell area is a few lines of Python, because only the SIZE statement of one MACRO is read.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `onpole/kit.py` | corner names, the model include list, the Liberty header reader, LEF area |
+| `onpole/ngspice.py` | deck templates, run folders, the runner and the raw reader |
+| `onpole/spice/` | deck templates |
+| `onpole/cells.py` | subcircuit reader, channel-connected stages, logic function, modelled stack nodes |
+| `onpole/csm/` | characterisation, model files and interpolation, playback, the grid comparison with ngspice |
+| `onpole/liberty.py` | Liberty writer |
+| `onpole/truth.py` | transistor-level reference runs |
+| `tools/benchmark_playback.py` | playback cost per waveform |
+| `doc/design_review.rst` | the project's design-review table |
