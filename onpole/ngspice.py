@@ -81,7 +81,7 @@ def worker_folder():
 
 def executor(workers=None, base="build/run"):
     """A process pool whose workers each own one run folder under base."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     context = multiprocessing.get_context("fork")
     ids = context.Queue()
     for number in range(workers):
