@@ -56,8 +56,10 @@ Findings of the design review
        the file. The pole fit and the [[fault]] entries are not built yet. Listed as
        ``project:fault:poles_from_m0_to_m3``, ``project:fault:current_table_transposed`` and ``project:fault:residue_from_driving_point``. Each fault will name the check that fails on a
        value (onpole architecture, section Deliberate faults).
-     - Test to be added for a playback that stalls short of its thresholds. The faults
-       run in ``signoff run`` once their entries exist.
+     - tests/test_playback.py::test_step_limit_fails_the_point and
+       test_output_that_settles_short_fails (a playback that stalls short of its
+       thresholds is a failed item with its last voltage). The faults run in
+       ``signoff run`` once their entries exist.
    * - 3
      - The paper's closed-form noise misses on ordinary coupled lines, because the
        aggressor's admittance leaves out the victim line's own mode. On two 1 mm met1
@@ -78,7 +80,8 @@ Findings of the design review
        held is not built yet. Listed as ``project:noise:held_victim_csm``.
      - tests/test_model.py::test_point_past_edge_raises and
        test_one_point_past_edge_in_array_raises (a table refuses a point off its grid).
-       Test to be added for the failed item in playback.
+       tests/test_playback.py::test_state_leaving_the_grid_fails (a playback state that
+       leaves the grid is a failed item with its last voltage).
    * - 5
      - A small-signal input capacitance leaves out the Miller charge. On clkbuf_4 the
        charge over swing gives 1.71 fF against 0.94 fF to ground, and nand3_2 receiver
@@ -89,17 +92,21 @@ Findings of the design review
        onpole/csm/characterise.py). The largest value over the side states is written as
        the pin's rise or fall capacitance. Receiver loads in the stage calculation are not
        built yet. Listed as ``project:stage:receiver_charge_over_swing``.
-     - Test to be added. signoff's arcs check compares the pin capacitance by charge over
-       swing in ``signoff run``.
+     - tests/test_characterise.py::test_pin_capacitance_matches_the_ac_charge compares
+       the charge over swing of inv_1 pin A, rising edge, with the AC tables C11 and C12
+       integrated along the DC transfer curve, within 3 %. In the test run these gave
+       2.056 fF and 2.050 fF. This covers the measurement. signoff's arcs check compares
+       the pin capacitance by charge over swing in ``signoff run``.
    * - 6
      - Yosys cannot map a design onto the six named cells, because ABC finds no inverter
        and no two-input NAND.
      - serious
      - inv_1 is characterised and written. nand2_1 and the mapping of a small design are
-       not built yet. Listed as ``project:liberty:mapping_cells``. A cell that mapping
-       needs and that misses is left out and listed as a miss.
-     - ``signoff run`` judges inv_1 in its liberty check, where Yosys reads the file, and
-       in its arcs check. A Yosys mapping test is to be added.
+       not built yet. Listed as ``project:cell:sky130_fd_sc_hd__nand2_1`` and
+       ``project:liberty:mapping_cells``. A cell that mapping needs and that misses is left
+       out and listed as a miss.
+     - inv_1 passes the liberty check of ``signoff run``, where Yosys reads the file, and
+       its logic and arcs checks. A Yosys mapping test is to be added.
    * - 7
      - A glitch input crosses 50 % three times. A first-crossing delay jumps from 43.5 ps
        to 115.8 ps when a one-pole stand-in changes by 4 %.
@@ -125,8 +132,13 @@ Findings of the design review
        internal node 41^3 points (``dc_current_node``), both in
        onpole/csm/characterise.py.
      - tests/test_model.py::test_smooth_function_within_limits (a 61 x 61 table off the
-       grid and in the last interval) and test_cubic_value_and_slope. Tests of the 3D
-       table, with the 181-point slice off the grid, are to be added.
+       grid and in the last interval), test_cubic_value_and_slope and
+       test_tricubic_value_and_slopes (the 3D table off the grid and in the last
+       interval). tests/test_node_tables.py::test_node_table_matches_a_finer_slice
+       compares the 41^3 node current table of nand3_2 pin C (node a_277_47#) with a
+       181 x 181 ngspice slice halfway between two node-axis points, against a bound of
+       0.05 % of the slice's largest current. In the run that wrote the test the worst
+       differences were 0.008 % for I_out and 0.002 % for I_node.
    * - 10
      - Capacitance tables on the current grid cost hours and memory. An AC point costs
        about 5 ms, and 400 kept plots held 300 MB, which at 181^2 points would be 22 GB a
@@ -148,9 +160,15 @@ Findings of the design review
        for each cell (``grid`` in onpole/liberty.py). Playback integrates every point of a
        cell's tables at once, with an implicit trapezoidal step vectorised over points
        (``play_batch`` in onpole/csm/playback.py). ``onpole liberty`` prints the number of waveforms and the time.
-     - Tests to be added for the grid and for playback, with a benchmark of the time a
-       waveform against 20 ms. signoff's arcs check judges each table at a grid point and
-       between points.
+     - tests/test_liberty.py::test_grid_covers_kit_range and test_grid_is_geometric check
+       the grid. tests/test_playback.py::test_linear_cell_matches_closed_form,
+       test_miller_cell_matches_closed_form and test_derated_slew_matches_closed_form
+       compare the playback delay with a closed-form hand calculation.
+       tools/benchmark_playback.py prints the cost a waveform. In its run on this machine,
+       with ``VOLTAGE_STEP`` 6 mV and ``RAMP_STEPS`` 200 in onpole/csm/playback.py, inv_1
+       took 5.6 ms and nand3_2 15 ms a waveform, under the bound of 20 ms. A run with 6
+       times finer steps changed the delays by at most 15 fs. signoff's arcs check judges
+       each table at a grid point and between points.
    * - 12
      - The three deliberate faults replay the truth runs on the clean and the faulted
        copy (3 x 2 x 10 min), and one truth point per claim needs about 300 runs, not 150.
@@ -182,7 +200,10 @@ Findings of the design review
        nand3_2 constant capacitances missed by 5.7 ps, a Miller term from C12 by 24.6 ps,
        and an 11-point grid passed only by the 2 ps floor.
      - severe
-     - Capacitance tables use 29 points a voltage axis. ``C21 = dQ_out/dV_in`` comes from
+     - Capacitance tables use 29 points a voltage axis, and 21 points an axis where a node
+       is modelled. In a development comparison on the table grid, 11 points left the
+       nand3_2 B arc 3.9 ps off in transition at 1.5 ns into 0.5 fF, and 21 points brought
+       it to 0.7 ps. ``C21 = dQ_out/dV_in`` comes from
        the output current with the input port driven (``capacitance`` in
        onpole/csm/characterise.py), and playback uses it as the Miller term
        (``Batch.rate`` in onpole/csm/playback.py). Two-stage cells are not built yet, and
@@ -191,7 +212,10 @@ Findings of the design review
      - The grid and the C21 term rest on the planning measurement in onpole architecture,
        section Current-source model. signoff's arcs check judges the written cells against
        ngspice. tests/test_cells.py::test_buf_8_has_two_stages finds the two stages of
-       buf_8. Test to be added for C21 against C12 in playback.
+       buf_8. tests/test_playback.py::test_miller_cell_matches_closed_form plays a cell
+       whose C21 and C12 differ against a closed form with C21 as the Miller term, and
+       tests/test_characterise.py::test_miller_term_is_dq_out_by_dv_in finds C21 unlike
+       C12 on inv_1.
    * - 16
      - The two-branch load of a short net can hold a femtosecond branch. On 30 um of met1
        a 2.5 fs branch made one buf_8 stage take 44,766 solver evaluations and 9.5 s.
@@ -224,14 +248,21 @@ Findings of the design review
        buf_8 and clkbuf_4 out of a Liberty that signoff passes and fail CI for good.
      - severe
      - Liberty membership depends on each cell's own tables only. ``onpole liberty``
-       leaves out a cell that signoff/pending lists as
-       ``onpole:liberty:CELL/CORNER/present``, and stops with an error on a cell with
-       failed points that is not listed (onpole/cli.py). Charging a miss to the smallest
-       part and comparing the misses with the pending list in CI are not built yet.
+       compares every entry of every played table with ngspice on the same 12 x 12 grid
+       (onpole/csm/verify.py), against the specification's arcs bound read from
+       signoff/onpole.limits.toml. It leaves out a cell with any entry over the bound or
+       any failed point, and fails when such a cell is not listed in signoff/pending as
+       ``onpole:liberty:CELL/CORNER/present`` or when a listed cell passes
+       (onpole/cli.py). signoff's arcs check then judges the written cells, so a cell stays
+       in the Liberty only when the full-grid comparison and signoff both pass. Charging
+       a miss to the smallest part and comparing the misses with the pending list in CI
+       are not built yet.
        Listed as ``project:gates:miss_list_in_ci``. Case 23 sets how a wire miss is
        charged.
-     - Test to be added for reading the pending list. ``signoff run`` fails on a pending
-       row under which nothing fails.
+     - tests/test_liberty.py::test_left_out_reads_pending_rows and
+       test_left_out_without_pending_file_raises read the pending list. Tests of the
+       full-grid comparison are to be added. ``signoff run`` fails on a pending row under
+       which nothing fails.
    * - 20
      - The last-crossing rule jumps on a glitch after the edge. A bump that reaches
        0.92 V in the truth and 0.88 V in the model moves the last crossing by about
@@ -247,11 +278,18 @@ Findings of the design review
      - serious
      - The node to model is chosen from the netlist by a fixed rule. It is a channel node
        of a transistor that the switching pin drives, which the side inputs do not tie to
-       a rail (``modelled_nodes`` in onpole/cells.py). Such an arc gets 41^3 current and
-       21^3 capacitance tables. More than one such node of one kind is an error, so no 4D
-       table is made. The validation set, with a fresh seed range after each model
-       change, is not built yet. Listed as ``project:gates:fresh_validation_seeds``.
-     - Test to be added for ``modelled_nodes``.
+       a rail (``modelled_nodes`` in onpole/cells.py). The budget of a modelled node is one
+       41^3 DC sweep set (41 nested DC sweeps) and one 21^3 AC set with three drives
+       (27,783 AC points) for each node arc. More than one such node of one kind is an
+       error, so no 4D table is made. The development comparison on the table grid
+       (``onpole liberty`` in the CI run) still finds misses on nand3_2 arc C and a21oi_1
+       arcs A2 and B1 (A1=1 A2=0), which need two stack nodes or a node that hangs on the
+       output. These cells are left out and listed in signoff/pending with their measured
+       errors. The validation set, with a fresh seed range after each model change, is
+       not built yet. Listed as ``project:gates:fresh_validation_seeds``.
+     - tests/test_cells.py::test_modelled_nodes_of_kit_cells,
+       test_modelled_nodes_cover_every_a21oi_b1_arc, test_one_free_node_is_modelled and
+       test_two_n_channel_candidates_fail.
 
 Second review of the plan
 -------------------------
@@ -308,7 +346,8 @@ solution of each RC net, which was run again for this page and gave the same out
      - fixed
      - onpole does not use it. The bound is the specification's, and a missed arc or cell
        is left out and listed with its measured error. signoff/onpole.toml sets no
-       ``wider`` key under ``[models]``. Test to be added (tests/test_signoff_config.py).
+       ``wider`` key under ``[models]``, which
+       tests/test_signoff_config.py::test_no_bound_is_widened checks.
    * - 27
      - The order test cannot tell a series RC net with no driver-node capacitor (1 kohm
        with 50 fF at the load) from a lone capacitor. Both Hankel determinants are exactly

@@ -212,54 +212,82 @@ def sdf_condition(state):
 
 # Modelled internal nodes
 
-def _held_at_rail(subcircuit, node, pin, state):
-    """Whether transistors that the side inputs turn on tie a node to a supply rail."""
-    def conducts(device):
-        if device.gate == pin or device.gate not in state:
-            return False
-        on_level = 1 if "nfet" in device.model else 0
-        return state[device.gate] == on_level
+def _conducts(device, pin, state):
+    """Whether the side inputs hold a transistor on."""
+    if device.gate == pin or device.gate not in state:
+        return False
+    return state[device.gate] == (1 if "nfet" in device.model else 0)
 
-    seen = {node}
-    frontier = [node]
+
+def _reach(subcircuit, start, pin, state):
+    """Internal nodes reached from start through transistors that the side inputs hold on,
+    and whether a supply rail is reached too."""
+    seen = set()
+    frontier = [start]
+    rail = False
     while frontier:
         current = frontier.pop()
         for device in subcircuit.devices:
-            if not conducts(device) or current not in (device.drain, device.source):
+            if not _conducts(device, pin, state) or current not in (device.drain, device.source):
                 continue
             other = device.source if current == device.drain else device.drain
             if other in POWER_NETS + GROUND_NETS:
-                return True
-            if other in subcircuit.ports or other in seen:
-                continue
-            seen.add(other)
-            frontier.append(other)
-    return False
+                rail = True
+            elif other not in subcircuit.ports and other not in seen and other != start:
+                seen.add(other)
+                frontier.append(other)
+    return seen, rail
+
+
+def _held_at_rail(subcircuit, node, pin, state):
+    """Whether transistors that the side inputs turn on tie a node to a supply rail."""
+    return _reach(subcircuit, node, pin, state)[1]
 
 
 def modelled_nodes(subcircuit, pin, state):
-    """The internal node to model for each output edge of an arc, or None.
+    """Internal nodes to model for an arc, sorted by name.
 
-    A candidate is a channel terminal of a transistor that the switching pin drives,
-    which is neither a port nor tied to a rail by transistors that the side inputs
-    turn on. Such a node carries charge that the quasi-static model would lump into
-    the output through a transistor that is off or only weakly on. The falling
-    output edge takes an n-channel candidate and the rising edge a p-channel one;
-    an edge without a candidate of its own kind takes the other kind's.
+    A candidate is an internal node that no transistor held on by the side inputs ties
+    to a rail, and that a channel terminal of a switching transistor or the output
+    reaches through such transistors. It carries charge that a quasi-static model
+    would lump into the output through a transistor that is off or only weakly on.
+    Every other internal node is tied to a rail and stays quasi-static.
     """
-    candidates = {"nfet": set(), "pfet": set()}
+    starts = set(subcircuit.outputs)
     for device in subcircuit.devices:
-        if device.gate != pin:
-            continue
-        kind = "nfet" if "nfet" in device.model else "pfet"
-        for terminal in (device.drain, device.source):
-            if terminal in subcircuit.ports:
-                continue
-            if not _held_at_rail(subcircuit, terminal, pin, state):
-                candidates[kind].add(terminal)
-    for kind, nodes in candidates.items():
-        if len(nodes) > 1:
-            raise NetlistError(f"{subcircuit.name}: pin {pin} has {len(nodes)} {kind} candidate nodes: {sorted(nodes)}")
-    n_node = next(iter(candidates["nfet"]), None)
-    p_node = next(iter(candidates["pfet"]), None)
-    return {"fall": n_node or p_node, "rise": p_node or n_node}
+        if device.gate == pin:
+            starts |= {t for t in (device.drain, device.source) if t not in subcircuit.ports}
+    reached = set()
+    for start in starts:
+        if start not in subcircuit.ports:
+            reached.add(start)
+        reached |= _reach(subcircuit, start, pin, state)[0]
+    return tuple(sorted(n for n in reached if not _held_at_rail(subcircuit, n, pin, state)))
+
+
+def local_variables(subcircuit, pin, nodes):
+    """For each state (the nodes, then the output), the voltages its current depends on.
+
+    A node's current and charge come from the transistors with a channel terminal on
+    it, so they depend only on those transistors' terminals. Each list is in the order
+    input, nodes, output, and holds "in", node names and "out".
+    """
+    output = subcircuit.outputs[0]
+    names = {pin: "in", output: "out"}
+    names.update({n: n for n in nodes})
+    order = ["in"] + list(nodes) + ["out"]
+    result = []
+    for target in list(nodes) + [output]:
+        seen = {names[target]}
+        for device in subcircuit.devices:
+            if target in (device.drain, device.source):
+                seen |= {names[t] for t in (device.gate, device.drain, device.source) if t in names}
+        variables = [v for v in order if v in seen]
+        # Pad to three axes; the table is then constant along the added one.
+        for name in order:
+            if len(variables) < 3 and name not in variables:
+                variables = [v for v in order if v in set(variables) | {name}]
+        if len(variables) > 3:
+            raise NetlistError(f"{subcircuit.name}: the current at {target} depends on {len(variables)} modelled voltages: {variables}")
+        result.append(variables)
+    return result

@@ -60,9 +60,9 @@ def _key(arc):
 def play_cell(cell_model, thresholds, slews=None, loads=None):
     """Play every arc of a cell into the lumped-load grid.
 
-    Arcs without a modelled node play in one batch; each arc with a modelled node
-    plays the input edges that give its output edges. Tables come back per pin and
-    side state, in the order of the model's arcs.
+    Arcs without a modelled node play in one batch, and each arc with modelled nodes
+    in a batch of its own. Tables come back per pin and side state, in the order of
+    the model's arcs.
     """
     if slews is None or loads is None:
         slews, loads = grid(cell_model.cell)
@@ -74,14 +74,12 @@ def play_cell(cell_model, thresholds, slews=None, loads=None):
 
     plain = [arc for arc in cell_model.arcs if arc.node is None]
     batches = [(playback.Batch(plain), plain)] if plain else []
-    batches += [(playback.NodeBatch(arc), [arc]) for arc in cell_model.arcs if arc.node is not None]
+    batches += [(playback.batch_for([arc]), [arc]) for arc in cell_model.arcs if arc.node is not None]
     for batch, arcs in batches:
         edges, members, edge_index, parts = [], [], [], []
         for member, arc in enumerate(arcs):
             for input_rises in (True, False):
                 edge = playback.edge(thresholds, input_rises, arc.sense)
-                if ("rise" if edge.output_rises else "fall") not in arc.edges:
-                    continue
                 edges.append(edge)
                 members.append(np.full(size, member))
                 edge_index.append(np.full(size, len(edges) - 1))

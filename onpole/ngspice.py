@@ -1,5 +1,6 @@
 """ngspice runner and raw reader"""
 
+import contextlib
 import multiprocessing
 import os
 import shutil
@@ -77,6 +78,18 @@ def worker_folder():
         base = Path(os.environ.get("ONPOLE_RUN", "build/run"))
         _worker_folder = prepare_folder(base / f"main{os.getpid()}")
     return _worker_folder
+
+
+@contextlib.contextmanager
+def use_folder(folder):
+    """Run this process's decks in folder for the duration of the block."""
+    global _worker_folder
+    saved = _worker_folder
+    _worker_folder = prepare_folder(folder)
+    try:
+        yield _worker_folder
+    finally:
+        _worker_folder = saved
 
 
 def executor(workers=None, base="build/run"):

@@ -25,8 +25,12 @@ def first_crossing(t, v, level, rising, after=0.0):
     return None
 
 
-def lumped(setup, pin, state, edge, slew, loads, stop=None):
-    """ngspice delay and transition of the cell into each lumped load for one input ramp."""
+def lumped(setup, pin, state, edge, slew, loads, window=None):
+    """ngspice delay and transition of the cell into each lumped load for one input ramp.
+
+    window is the simulated time after the ramp starts; by default it allows 50 kohm
+    times the largest load after the ramp, which is generous for every cell built.
+    """
     vdd = setup.vdd
     duration = float(ramp_duration(slew, edge))
     delay = 20e-12
@@ -39,8 +43,9 @@ def lumped(setup, pin, state, edge, slew, loads, stop=None):
         instances.append(f"Xdut{k} " + " ".join(ports) + f" {setup.cell}")
         instances.append(f"Cload{k} {out}{k} 0 {load:.6g}")
         vectors.append(f"v({out}{k})")
-    if stop is None:
-        stop = delay + duration + 400e-12 + 5e4 * max(loads)
+    if window is None:
+        window = duration + 400e-12 + 5e4 * max(loads)
+    stop = delay + window
     name = ch._run_name(setup, "lumped", pin, "rise" if edge.input_rises else "fall", f"{slew * 1e12:.4g}ps")
     values = ch._frame(
         setup, pin=pin, state=ch._state_text(state), inputs=ch._side_sources(setup, state),

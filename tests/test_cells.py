@@ -180,21 +180,21 @@ def test_conditions():
 
 # Modelled internal nodes
 
-@pytest.mark.parametrize("cell, pin, state, fall, rise", [
-    ("nand3_2", "A", {"B": 1, "C": 1}, None, None),
-    ("nand3_2", "B", {"A": 1, "C": 1}, "a_27_47#", "a_27_47#"),
-    ("nand3_2", "C", {"A": 1, "B": 1}, "a_277_47#", "a_277_47#"),
-    ("a21oi_1", "A1", {"A2": 1, "B1": 0}, "a_113_297#", "a_113_297#"),
-    ("a21oi_1", "A2", {"A1": 1, "B1": 0}, "a_199_47#", "a_113_297#"),
-    ("a21oi_1", "B1", {"A1": 0, "A2": 0}, None, None),
-    ("a21oi_1", "B1", {"A1": 0, "A2": 1}, None, None),
-    ("a21oi_1", "B1", {"A1": 1, "A2": 0}, None, None),
-    ("inv_1", "A", {}, None, None),
+@pytest.mark.parametrize("cell, pin, state, nodes", [
+    ("nand3_2", "A", {"B": 1, "C": 1}, ()),
+    ("nand3_2", "B", {"A": 1, "C": 1}, ("a_27_47#",)),
+    ("nand3_2", "C", {"A": 1, "B": 1}, ("a_277_47#", "a_27_47#")),
+    ("a21oi_1", "A1", {"A2": 1, "B1": 0}, ("a_113_297#",)),
+    ("a21oi_1", "A2", {"A1": 1, "B1": 0}, ("a_113_297#", "a_199_47#")),
+    ("a21oi_1", "B1", {"A1": 0, "A2": 0}, ()),
+    ("a21oi_1", "B1", {"A1": 0, "A2": 1}, ()),
+    ("a21oi_1", "B1", {"A1": 1, "A2": 0}, ("a_199_47#",)),
+    ("inv_1", "A", {}, ()),
 ], ids=["nand3_2 A", "nand3_2 B", "nand3_2 C", "a21oi_1 A1", "a21oi_1 A2",
         "a21oi_1 B1 A1=0 A2=0", "a21oi_1 B1 A1=0 A2=1", "a21oi_1 B1 A1=1 A2=0", "inv_1 A"])
-def test_modelled_nodes_of_kit_cells(cell, pin, state, fall, rise):
+def test_modelled_nodes_of_kit_cells(cell, pin, state, nodes):
     subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + cell)
-    assert cells.modelled_nodes(subcircuit, pin, state) == {"fall": fall, "rise": rise}
+    assert cells.modelled_nodes(subcircuit, pin, state) == nodes
 
 
 def test_modelled_nodes_cover_every_a21oi_b1_arc():
@@ -202,8 +202,13 @@ def test_modelled_nodes_cover_every_a21oi_b1_arc():
     inputs, truth = truth_table("a21oi")
     states = [state for pin, state, _ in cells.arcs_from_truth(inputs, truth) if pin == "B1"]
     assert len(states) == 3
-    for state in states:
-        assert cells.modelled_nodes(subcircuit, "B1", state) == {"fall": None, "rise": None}
+    found = {tuple(sorted(state.items())): cells.modelled_nodes(subcircuit, "B1", state) for state in states}
+    print(found)
+    assert found == {
+        (("A1", 0), ("A2", 0)): (),
+        (("A1", 0), ("A2", 1)): (),
+        (("A1", 1), ("A2", 0)): ("a_199_47#",),
+    }
 
 
 # Three pull-down branches through A, each with its own node, so that B1 and C1 off leave two nodes free
@@ -231,11 +236,44 @@ def branches(tmp_path):
 
 
 def test_one_free_node_is_modelled(branches):
-    assert cells.modelled_nodes(branches, "A", {"B1": 1, "C1": 0, "D1": 1}) == {"fall": "n2", "rise": "n2"}
+    assert cells.modelled_nodes(branches, "A", {"B1": 1, "C1": 0, "D1": 1}) == ("n2",)
 
 
-def test_two_n_channel_candidates_fail(branches):
+def test_two_free_branch_nodes_give_four_voltages(branches):
+    nodes = cells.modelled_nodes(branches, "A", {"B1": 0, "C1": 0, "D1": 1})
+    assert nodes == ("n1", "n2")
     with pytest.raises(cells.NetlistError) as caught:
-        cells.modelled_nodes(branches, "A", {"B1": 0, "C1": 0, "D1": 1})
+        cells.local_variables(branches, "A", nodes)
     print(caught.value)
-    assert "2 nfet candidate nodes" in str(caught.value) and "'n1', 'n2'" in str(caught.value)
+    assert "depends on 4" in str(caught.value)
+
+
+@pytest.mark.parametrize("cell, pin, state, variables", [
+    ("nand3_2", "C", {"A": 1, "B": 1},
+     [["in", "a_277_47#", "a_27_47#"], ["a_277_47#", "a_27_47#", "out"], ["in", "a_27_47#", "out"]]),
+    ("a21oi_1", "A2", {"A1": 1, "B1": 0},
+     [["in", "a_113_297#", "out"], ["in", "a_199_47#", "out"], ["a_113_297#", "a_199_47#", "out"]]),
+    ("a21oi_1", "B1", {"A1": 1, "A2": 0}, [["in", "a_199_47#", "out"], ["in", "a_199_47#", "out"]]),
+], ids=["nand3_2 C", "a21oi_1 A2", "a21oi_1 B1 A1=1 A2=0"])
+def test_local_variables_of_kit_cells(cell, pin, state, variables):
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + cell)
+    nodes = cells.modelled_nodes(subcircuit, pin, state)
+    found = cells.local_variables(subcircuit, pin, nodes)
+    print(nodes, found)
+    assert found == variables
+
+
+def test_local_variables_refuse_four_voltages(tmp_path):
+    netlist = tmp_path / "four.spice"
+    netlist.write_text(
+        "* made-up cell whose output sees the input and two nodes\n"
+        ".subckt four A B VGND VNB VPB VPWR Y\n"
+        "X0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X2 Y B n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+        "X3 n2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+        ".ends\n"
+    )
+    subcircuit = cells.read_subcircuit(netlist, "four")
+    with pytest.raises(cells.NetlistError, match="depends on 4"):
+        cells.local_variables(subcircuit, "A", ("n1", "n2"))

@@ -16,15 +16,6 @@ pytestmark = pytest.mark.ngspice
 
 
 @pytest.fixture(scope="module")
-def run_folder(tmp_path_factory):
-    folder = ngspice.prepare_folder(tmp_path_factory.mktemp("run"))
-    saved = ngspice._worker_folder
-    ngspice._worker_folder = folder
-    yield folder
-    ngspice._worker_folder = saved
-
-
-@pytest.fixture(scope="module")
 def inverter(run_folder):
     setup = ch.setup(INV, CORNER)
     print(f"characterising {INV} A at {CORNER}: DC current and capacitance tables")
@@ -118,3 +109,22 @@ def test_node_current_table_follows_its_axes(run_folder):
 def test_unknown_cell_fails():
     with pytest.raises(Exception, match="nokit"):
         ch.setup("nokit_inv_1", CORNER)
+
+
+def test_node_local_table_follows_its_axes(run_folder):
+    setup = ch.setup(NAND3, CORNER)
+    state = {"A": 1, "B": 1}
+    nodes = ("a_277_47#", "a_27_47#")
+    variables = ["a_277_47#", "a_27_47#", "out"]
+    held = {"a_277_47#": 0.4, "a_27_47#": 0.9}
+    print(f"characterising {NAND3} C: current at a_27_47# over {variables} (41^3 DC points)")
+    axis, table, _ = ch.dc_local(setup, "C", state, nodes, "a_27_47#", variables, held)
+    i, j, k = 12, 25, 37
+    pins = {"A": setup.vdd, "B": setup.vdd, "C": 0.7, "Y": axis[k]}
+    forced = {"node0": ("xdut.a_277_47#", axis[i]), "node1": ("xdut.a_27_47#", axis[j])}
+    reference = operating_point(setup, pins, forced, ["node1"])["node1"]
+    swapped = {"node0": ("xdut.a_277_47#", axis[j]), "node1": ("xdut.a_27_47#", axis[i])}
+    other = operating_point(setup, pins, swapped, ["node1"])["node1"]
+    print(f"table {table[i, j, k] * 1e6:.4f} uA, operating point {reference * 1e6:.4f} uA, swapped {other * 1e6:.4f} uA")
+    assert table[i, j, k] == pytest.approx(reference, rel=1e-6, abs=1e-12)
+    assert abs(other - reference) > 0.1 * abs(reference)

@@ -606,7 +606,7 @@ def made_up_node_arc():
     capacitance = 1e-15 * (matrix + (0.1 * ci + 0.02 * cn - 0.03 * co * co)[..., None, None] * matrix.T)
     tables = {"current": current, "capacitance": capacitance}
     return Arc("C", {"A": 1, "B": 1}, "negative_unate", NODE_CURRENT_AXIS, NODE_CAPACITANCE_AXIS, tables,
-               node="a_277_47#", edges=("fall",), rest=NODE_REST)
+               node="a_277_47#", rest=NODE_REST)
 
 
 def made_up_node_model():
@@ -634,10 +634,10 @@ def test_node_arc_round_trips(tmp_path):
 
     assert loaded.meta == original.meta
     plain, node = loaded.arcs
-    assert plain.node is None and plain.edges == ("rise", "fall") and plain.rest is None
+    assert plain.node is None and plain.rest is None
     assert set(plain.tables) == set(model.TABLES_2D)
     assert (node.pin, node.state, node.sense) == ("C", {"A": 1, "B": 1}, "negative_unate")
-    assert (node.node, node.edges, node.rest) == ("a_277_47#", ("fall",), NODE_REST)
+    assert (node.node, node.rest) == ("a_277_47#", NODE_REST)
     assert set(node.tables) == set(model.TABLES_3D)
     mine = original.arcs[1]
     np.testing.assert_array_equal(node.current_axis, mine.current_axis)
@@ -685,3 +685,71 @@ def test_node_arc_missing_table_raises(tmp_path, name):
     with pytest.raises(ModelError, match=name):
         model.load(write_damaged(tmp_path, arrays))
 
+
+
+# Arcs with several modelled nodes
+
+def made_up_local_arc():
+    n, m = 7, 5
+    axis_n = np.linspace(-0.5, 2.3, n)
+    axis_m = np.linspace(-0.5, 2.3, m)
+    a, b, c = np.meshgrid(axis_n, axis_n, axis_n, indexing="ij")
+    tables = {}
+    for s in range(3):
+        tables[f"current_{s}"] = (s + 1) * 1e-5 * (a - 0.5 * b + 0.2 * c * a)
+        tables[f"capacitance_{s}"] = np.full((m, m, m, 3), (s + 1) * 1e-15) + np.arange(3) * 1e-16
+    variables = [["in", "n1", "out"], ["n1", "n2", "out"], ["in", "n2", "out"]]
+    return Arc("A", {"B": 1}, "negative_unate", axis_n, axis_m, tables, node=("n1", "n2"),
+               rest={"0": [0.1, 0.2, 1.8], "1": [0.1, 0.2, 0.0]}, variables=variables)
+
+
+def local_model():
+    arc = made_up_local_arc()
+    meta = {
+        "format": model.FORMAT, "cell": "testcell", "corner": "tt", "vdd": 1.8, "arcs": [arc.record()],
+        "pins": {}, "function": "!(A&B)", "leakage": [], "area": 3.75, "runs": [],
+    }
+    return CellModel("testcell", "tt", meta, [arc])
+
+
+def test_local_arc_round_trips(tmp_path):
+    path = tmp_path / "local.npz"
+    model.save(path, local_model())
+    loaded = model.load(path).arcs[0]
+    original = made_up_local_arc()
+    assert loaded.node == ("n1", "n2")
+    assert loaded.variables == original.variables
+    for s in range(3):
+        np.testing.assert_array_equal(loaded.tables[f"current_{s}"], original.tables[f"current_{s}"])
+        point = np.array([[0.3, 0.7, 1.1]])
+        assert loaded.table(f"current_{s}").value(point) == pytest.approx(original.table(f"current_{s}").value(point))
+
+
+@pytest.mark.parametrize("variables", [
+    None,
+    [["in", "n1", "out"], ["n1", "n2", "out"]],
+    [["in", "n1", "out"], ["n1", "n2", "out"], ["in", "n3", "out"]],
+    [["in", "n1"], ["n1", "n2", "out"], ["in", "n2", "out"]],
+], ids=["missing", "one state short", "unknown node", "two variables"])
+def test_local_arc_with_garbled_variables_fails(tmp_path, variables):
+    path = tmp_path / "local.npz"
+    model.save(path, local_model())
+    with np.load(path) as data:
+        arrays = {key: data[key] for key in data.files}
+    meta = json.loads(str(arrays["meta"]))
+    meta["arcs"][0]["variables"] = variables
+    arrays["meta"] = np.array(json.dumps(meta))
+    np.savez_compressed(path, **arrays)
+    with pytest.raises(ModelError, match="variables"):
+        model.load(path)
+
+
+def test_local_arc_with_wrong_table_shape_fails(tmp_path):
+    path = tmp_path / "local.npz"
+    model.save(path, local_model())
+    with np.load(path) as data:
+        arrays = {key: data[key] for key in data.files}
+    arrays["arc0_capacitance_1"] = arrays["arc0_capacitance_1"][..., :2]
+    np.savez_compressed(path, **arrays)
+    with pytest.raises(ModelError, match="capacitance_1"):
+        model.load(path)

@@ -25,15 +25,6 @@ pytestmark = pytest.mark.ngspice
 
 
 @pytest.fixture(scope="module")
-def run_folder(tmp_path_factory):
-    folder = ngspice.prepare_folder(tmp_path_factory.mktemp("run"))
-    saved = ngspice._worker_folder
-    ngspice._worker_folder = folder
-    yield folder
-    ngspice._worker_folder = saved
-
-
-@pytest.fixture(scope="module")
 def node_table(run_folder):
     setup = ch.setup(NAND3, CORNER)
     points = ch.NODE_CURRENT_POINTS

@@ -303,3 +303,60 @@ def test_fine_run_agrees(monkeypatch):
               f"transition change {np.max(np.abs(a.transition / b.transition - 1)):.2e}")
         assert np.all(change < 1e-3)
         assert np.all(np.abs(a.transition / b.transition - 1) < 1e-3)
+
+
+# Arcs with modelled nodes
+
+def node_arc(miller=MILLER):
+    """The linear cell with one modelled node clamped at 0.3 V by a large conductance."""
+    axis3 = np.meshgrid(CURRENT_AXIS, CURRENT_AXIS, CURRENT_AXIS, indexing="ij")
+    v_in, v_node, v_out = axis3
+    current = np.stack([CONDUCTANCE * (v_out - (VDD - v_in)), 10 * CONDUCTANCE * (v_node - 0.3)], axis=-1)
+    m = len(CAPACITANCE_AXIS)
+    capacitance = np.zeros((m, m, m, 3, 3))
+    capacitance[..., 1, 1] = 1e-15
+    capacitance[..., 2, 2] = OUTPUT_CAPACITANCE
+    capacitance[..., 2, 0] = miller
+    rest = {"0": [0.3, VDD], "1": [0.3, 0.0]}
+    return Arc("A", {}, "negative_unate", CURRENT_AXIS, CAPACITANCE_AXIS,
+               {"current": current, "capacitance": capacitance}, node="n1", rest=rest)
+
+
+def local_arc(miller=MILLER):
+    """The linear cell with two modelled nodes in node-local tables, clamped at 0.3 and 1.2 V."""
+    grid = np.meshgrid(CURRENT_AXIS, CURRENT_AXIS, CURRENT_AXIS, indexing="ij")
+    m = len(CAPACITANCE_AXIS)
+    variables = [["in", "n1", "out"], ["n1", "n2", "out"], ["in", "n1", "out"]]
+    capacitance = [np.zeros((m, m, m, 3)) for _ in range(3)]
+    capacitance[0][..., 1] = 1e-15
+    capacitance[1][..., 1] = 1e-15
+    capacitance[2][..., 0] = miller
+    capacitance[2][..., 2] = OUTPUT_CAPACITANCE
+    tables = {
+        "current_0": 10 * CONDUCTANCE * (grid[1] - 0.3),
+        "current_1": 10 * CONDUCTANCE * (grid[1] - 1.2),
+        "current_2": CONDUCTANCE * (grid[2] - (VDD - grid[0])),
+    }
+    tables.update({f"capacitance_{s}": capacitance[s] for s in range(3)})
+    rest = {"0": [0.3, 1.2, VDD], "1": [0.3, 1.2, 0.0]}
+    return Arc("A", {}, "negative_unate", CURRENT_AXIS, CAPACITANCE_AXIS, tables,
+               node=("n1", "n2"), rest=rest, variables=variables)
+
+
+@pytest.mark.parametrize("make", [node_arc, local_arc], ids=["one node", "two nodes"])
+@pytest.mark.parametrize("input_rises", [True, False], ids=["input rise", "input fall"])
+def test_node_arcs_match_closed_form(make, input_rises):
+    slews, loads = points()
+    delay, transition, _ = expected(input_rises, miller=MILLER)
+    result = playback.play(make(), VDD, made_edge(input_rises), slews, loads)
+    report(f"{make.__name__}, input {'rise' if input_rises else 'fall'}", result, delay, transition)
+    assert not np.any(result.failed), result.reason
+    np.testing.assert_allclose(result.delay, delay, rtol=RELATIVE, atol=ABSOLUTE)
+    np.testing.assert_allclose(result.transition, transition, rtol=RELATIVE, atol=ABSOLUTE)
+
+
+def test_local_arc_without_rest_point_fails():
+    arc = local_arc()
+    arc.rest = {"0": [0.3, VDD]}
+    with pytest.raises(ValueError, match="rest point"):
+        playback.play(arc, VDD, made_edge(True), SLEWS, LOADS)

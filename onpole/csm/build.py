@@ -28,7 +28,32 @@ def _job(kind, cell, corner, *args):
         return ch.dc_current_node(setup, *args)
     if kind == "capacitance3":
         return ch.capacitance_node(setup, *args)
+    if kind == "local_dc":
+        return ch.dc_local(setup, *args)
+    if kind == "local_ac":
+        return ch.capacitance_local(setup, *args)
     raise ValueError(f"unknown job {kind}")
+
+
+def _sweeps(pin, state, nodes, variables, voltages, inputs):
+    """The sweeps an arc needs, by key: (kind,) or (kind, target), each as a job.
+
+    With several modelled nodes each state gets its node-local sweeps, with the
+    modelled nodes that are not its variables held at their voltages in the arc's
+    state with the input low.
+    """
+    if not nodes:
+        return {("current",): ("current", pin, state), ("capacitance",): ("capacitance", pin, state)}
+    if len(nodes) == 1:
+        return {("current", nodes[0]): ("current3", pin, state, nodes[0]),
+                ("capacitance", nodes[0]): ("capacitance3", pin, state, nodes[0])}
+    bits = tuple(0 if p == pin else state[p] for p in inputs)
+    held = {n: voltages[bits][n] for n in nodes}
+    jobs = {}
+    for target, names in zip(list(nodes) + ["out"], variables):
+        jobs[("current", target)] = ("local_dc", pin, state, nodes, target, names, held)
+        jobs[("capacitance", target)] = ("local_ac", pin, state, nodes, target, names, held)
+    return jobs
 
 
 def model_path(build, corner, cell):
@@ -49,21 +74,19 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         inputs = subcircuit.inputs
         arcs = cells.arcs_from_truth(inputs, truth)
         nodes = [cells.modelled_nodes(subcircuit, pin, state) for pin, state, _ in arcs]
-        plans[cell] = dict(truth=truth, leakage=leakage, voltages=voltages, arcs=arcs, nodes=nodes, runs=[record])
+        variables = [cells.local_variables(subcircuit, pin, n) for (pin, _, _), n in zip(arcs, nodes)]
+        plans[cell] = dict(truth=truth, leakage=leakage, voltages=voltages, arcs=arcs, nodes=nodes,
+                           variables=variables, runs=[record])
         progress(f"{cell}: {len(arcs)} arcs, function {cells.liberty_function(inputs, truth)}")
 
     # Sweep every arc and pin charge in parallel.
     futures = {}
     for cell, plan in plans.items():
+        inputs = setups[cell].subcircuit.inputs
         for index, (pin, state, _) in enumerate(plan["arcs"]):
-            for internal in sorted({n for n in plan["nodes"][index].values() if n}):
-                futures[(cell, "current3", index, internal)] = pool.submit(
-                    _job, "current3", cell, corner, pin, state, internal)
-                futures[(cell, "capacitance3", index, internal)] = pool.submit(
-                    _job, "capacitance3", cell, corner, pin, state, internal)
-            if not any(plan["nodes"][index].values()):
-                futures[(cell, "current", index)] = pool.submit(_job, "current", cell, corner, pin, state)
-                futures[(cell, "capacitance", index)] = pool.submit(_job, "capacitance", cell, corner, pin, state)
+            sweeps = _sweeps(pin, state, plan["nodes"][index], plan["variables"][index], plan["voltages"], inputs)
+            for key, job in sweeps.items():
+                futures[(cell, index) + key] = pool.submit(_job, job[0], cell, corner, *job[1:])
             for edge in ("rise", "fall"):
                 futures[(cell, "charge", index, edge)] = pool.submit(_job, "charge", cell, corner, pin, state, edge)
 
@@ -75,26 +98,32 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         charges = {}
         for index, (pin, state, sense) in enumerate(plan["arcs"]):
             nodes = plan["nodes"][index]
-            if not any(nodes.values()):
-                current_axis, current, record = futures[(cell, "current", index)].result()
+            results = {}
+            for key in _sweeps(pin, state, nodes, plan["variables"][index], plan["voltages"], inputs):
+                axis, table, record = futures[(cell, index) + key].result()
                 plan["runs"].append(record)
-                capacitance_axis, matrix, record = futures[(cell, "capacitance", index)].result()
-                plan["runs"].append(record)
-                tables = {"current": current, **matrix}
-                arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis, tables))
-            for internal in sorted({n for n in nodes.values() if n}):
-                current_axis, current, record = futures[(cell, "current3", index, internal)].result()
-                plan["runs"].append(record)
-                capacitance_axis, matrix, record = futures[(cell, "capacitance3", index, internal)].result()
-                plan["runs"].append(record)
-                rest = {}
-                for level in (0, 1):
-                    bits = tuple(level if p == pin else state[p] for p in inputs)
-                    rest[str(level)] = [plan["voltages"][bits][internal], plan["voltages"][bits][setup.output]]
-                edges = tuple(edge for edge in ("rise", "fall") if nodes[edge] == internal)
-                tables = {"current": current, "capacitance": matrix}
+                results[key] = (axis, table)
+            rest = {}
+            for level in (0, 1):
+                bits = tuple(level if p == pin else state[p] for p in inputs)
+                rest[str(level)] = [plan["voltages"][bits][n] for n in nodes] + [plan["voltages"][bits][setup.output]]
+            if not nodes:
+                current_axis, current = results[("current",)]
+                capacitance_axis, matrix = results[("capacitance",)]
+                arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis, {"current": current, **matrix}))
+            elif len(nodes) == 1:
+                current_axis, current = results[("current", nodes[0])]
+                capacitance_axis, matrix = results[("capacitance", nodes[0])]
+                arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis,
+                                      {"current": current, "capacitance": matrix}, node=nodes[0], rest=rest))
+            else:
+                targets = list(nodes) + ["out"]
+                tables = {}
+                for number, target in enumerate(targets):
+                    current_axis, tables[f"current_{number}"] = results[("current", target)]
+                    capacitance_axis, tables[f"capacitance_{number}"] = results[("capacitance", target)]
                 arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis, tables,
-                                      node=internal, edges=edges, rest=rest))
+                                      node=tuple(nodes), rest=rest, variables=plan["variables"][index]))
             for edge in ("rise", "fall"):
                 value, record = futures[(cell, "charge", index, edge)].result()
                 plan["runs"].append(record)

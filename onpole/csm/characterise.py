@@ -171,8 +171,9 @@ def internal_nodes(setup):
 
 def dc_current(setup, pin, state):
     """I_out(V_in, V_out) on the current grid: DC current into the cell at its output."""
-    axis = voltage_axis(setup.vdd, CURRENT_POINTS)
-    step = (axis[-1] - axis[0]) / (CURRENT_POINTS - 1)
+    points = CURRENT_POINTS
+    axis = voltage_axis(setup.vdd, points)
+    step = (axis[-1] - axis[0]) / (points - 1)
     name = _run_name(setup, "dc", pin, *(f"{p}{v}" for p, v in sorted(state.items())))
     # Sweep to half a step past the end so that rounding cannot drop the last point.
     values = _frame(
@@ -182,15 +183,15 @@ def dc_current(setup, pin, state):
     deck = ngspice.render("csm_dc", **values)
     started = time.perf_counter()
     plot = ngspice.run(deck, name).plots[0]
-    expected = CURRENT_POINTS * CURRENT_POINTS
+    expected = points * points
     v_in = plot[f"v({node(pin)})"]
     v_out = plot[f"v({node(setup.output)})"]
     if len(v_in) != expected:
         raise CharacterisationError(f"{name}: {len(v_in)} sweep points, expected {expected}")
     # Vin is the inner sweep: rows of the raw data follow Vout.
-    v_in = v_in.reshape(CURRENT_POINTS, CURRENT_POINTS).T
-    v_out = v_out.reshape(CURRENT_POINTS, CURRENT_POINTS).T
-    current = -plot["i(vout)"].reshape(CURRENT_POINTS, CURRENT_POINTS).T
+    v_in = v_in.reshape(points, points).T
+    v_out = v_out.reshape(points, points).T
+    current = -plot["i(vout)"].reshape(points, points).T
     if np.max(np.abs(v_in - axis[:, None])) > 1e-6 or np.max(np.abs(v_out - axis[None, :])) > 1e-6:
         raise CharacterisationError(f"{name}: sweep voltages do not follow the grid")
     return axis, current, _record(name, deck, started)
@@ -200,7 +201,8 @@ def dc_current(setup, pin, state):
 
 def capacitance(setup, pin, state):
     """C_ij = dQ_i/dV_j between input (1) and output (2) from the imaginary part of Y at 1 MHz."""
-    axis = voltage_axis(setup.vdd, CAPACITANCE_POINTS)
+    points = CAPACITANCE_POINTS
+    axis = voltage_axis(setup.vdd, points)
     name = _run_name(setup, "ac", pin, *(f"{p}{v}" for p, v in sorted(state.items())))
     raw = f"{name}.raw"
     steps = []
@@ -223,13 +225,13 @@ def capacitance(setup, pin, state):
     deck = ngspice.render("csm_ac", **values)
     started = time.perf_counter()
     plots = ngspice.run(deck, name).plots
-    expected = 2 * CAPACITANCE_POINTS * CAPACITANCE_POINTS
+    expected = 2 * points * points
     if len(plots) != expected:
         raise CharacterisationError(f"{name}: {len(plots)} AC points, expected {expected}")
     omega = 2.0 * np.pi * AC_FREQUENCY
     # Current into the cell is minus the source's branch current.
     into = np.array([[-p["i(vin)"][0], -p["i(vout)"][0]] for p in plots]).imag / omega
-    shape = (CAPACITANCE_POINTS, CAPACITANCE_POINTS)
+    shape = (points, points)
     matrix = {
         "c11": into[0::2, 0].reshape(shape),
         "c21": into[0::2, 1].reshape(shape),
@@ -348,3 +350,107 @@ def capacitance_node(setup, pin, state, internal):
     # Rows of the raw data run over (V_in, V_node, V_out, driven port); columns are the current's port.
     matrix = into.reshape(points, points, points, 3, 3).swapaxes(-1, -2)
     return axis, matrix, _record(name, deck, started)
+
+
+# Node-local tables of arcs with several modelled nodes
+
+def _local_sources(setup, pin, nodes):
+    """Forcing sources of the input, every modelled node and the output, by variable name."""
+    sources = {"in": ("Vin", node(pin)), "out": ("Vout", node(setup.output))}
+    for k, internal in enumerate(nodes):
+        sources[internal] = (f"Vnode{k}", f"xdut.{internal}")
+    lines = [f"{name} {net} 0 dc 0 ac 0" for name, net in sources.values()]
+    return sources, "\n".join(lines)
+
+
+def _local_name(setup, kind, pin, state, target, variables):
+    parts = [target.strip("#"), "over"] + [v.strip("#") for v in variables]
+    return _run_name(setup, kind, pin, *(f"{p}{v}" for p, v in sorted(state.items())), *parts)
+
+
+def dc_local(setup, pin, state, nodes, target, variables, held):
+    """Current into the cell at target over three variables, the other modelled nodes held.
+
+    target and variables are "in", "out" or node names; held maps each modelled node
+    to the voltage it keeps when it is not a variable.
+    """
+    axis = voltage_axis(setup.vdd, NODE_CURRENT_POINTS)
+    points = NODE_CURRENT_POINTS
+    step = (axis[-1] - axis[0]) / (points - 1)
+    sources, lines = _local_sources(setup, pin, nodes)
+    name = _local_name(setup, "dcl", pin, state, target, variables)
+    raw = f"{name}.raw"
+    fixed = [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
+    outer, inner, second = (sources[v][0] for v in variables)
+    steps = list(fixed)
+    span = f"{axis[0]:.9g} {axis[-1] + step / 2:.9g} {step:.12g}"
+    nets = " ".join(f"v({sources[v][1]})" for v in variables)
+    for value in axis:
+        steps += [
+            f"alter {outer} dc = {value:.9g}",
+            f"dc {inner} {span} {second} {span}",
+            f"write {raw} {nets} i({sources[target][0]})",
+            "destroy",
+        ]
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
+        target=target, variables=" ".join(variables), steps="\n".join(steps),
+    )
+    deck = ngspice.render("csm_local_dc", **values)
+    started = time.perf_counter()
+    plots = ngspice.run(deck, name).plots
+    if len(plots) != points:
+        raise CharacterisationError(f"{name}: {len(plots)} sweeps, expected {points}")
+    table = np.empty((points, points, points))
+    shape = (points, points)
+    for k, plot in enumerate(plots):
+        voltages = [plot[f"v({sources[v][1]})"].real for v in variables]
+        if len(voltages[1]) != points * points:
+            raise CharacterisationError(f"{name}: sweep {k} has {len(voltages[1])} points")
+        # The first dc source is the inner sweep: rows of the raw data follow the second.
+        first = voltages[1].reshape(shape).T
+        second_values = voltages[2].reshape(shape).T
+        if (np.max(np.abs(voltages[0] - axis[k])) > 1e-6 or np.max(np.abs(first - axis[:, None])) > 1e-6
+                or np.max(np.abs(second_values - axis[None, :])) > 1e-6):
+            raise CharacterisationError(f"{name}: sweep {k} voltages do not follow the grid")
+        table[k] = -plot[f"i({sources[target][0].lower()})"].real.reshape(shape).T
+    return axis, table, _record(name, deck, started)
+
+
+def capacitance_local(setup, pin, state, nodes, target, variables, held):
+    """dQ_target/dV_v for each of the three variables, from Im(Y) at 1 MHz, as (m, m, m, 3)."""
+    axis = voltage_axis(setup.vdd, NODE_CAPACITANCE_POINTS)
+    points = NODE_CAPACITANCE_POINTS
+    sources, lines = _local_sources(setup, pin, nodes)
+    name = _local_name(setup, "acl", pin, state, target, variables)
+    raw = f"{name}.raw"
+    names = [sources[v][0] for v in variables]
+    every = [source for source, _ in sources.values()]
+    steps = [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
+    for a in axis:
+        steps.append(f"alter {names[0]} dc = {a:.9g}")
+        for b in axis:
+            steps.append(f"alter {names[1]} dc = {b:.9g}")
+            for c in axis:
+                steps.append(f"alter {names[2]} dc = {c:.9g}")
+                for driven in names:
+                    steps += [f"alter {s} acmag = {1 if s == driven else 0}" for s in every]
+                    steps += [
+                        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                        f"write {raw} i({sources[target][0]})",
+                        "destroy",
+                    ]
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
+        target=target, variables=" ".join(variables), steps="\n".join(steps),
+    )
+    deck = ngspice.render("csm_local_ac", **values)
+    started = time.perf_counter()
+    plots = ngspice.run(deck, name).plots
+    expected = 3 * points ** 3
+    if len(plots) != expected:
+        raise CharacterisationError(f"{name}: {len(plots)} AC points, expected {expected}")
+    omega = 2.0 * np.pi * AC_FREQUENCY
+    key = f"i({sources[target][0].lower()})"
+    into = np.array([-p[key][0] for p in plots]).imag / omega
+    return axis, into.reshape(points, points, points, 3), _record(name, deck, started)

@@ -174,9 +174,24 @@ class Table3D:
         value = self.value(points)
         return value, self.spline(points, nu=(0, 1, 0)), self.spline(points, nu=(0, 0, 1))
 
+    def gradient(self, points):
+        """Value and its derivatives along all three axes, stacked on a last axis of 3."""
+        value = self.value(points)
+        slopes = [self.spline(points, nu=nu) for nu in ((1, 0, 0), (0, 1, 0), (0, 0, 1))]
+        return value, np.stack(slopes, axis=-1)
+
 
 TABLES_2D = ("current", "c11", "c12", "c21", "c22")
 TABLES_3D = ("current", "capacitance")
+
+
+def table_names(node):
+    if node is None:
+        return TABLES_2D
+    if isinstance(node, str):
+        return TABLES_3D
+    states = range(len(node) + 1)
+    return tuple(f"current_{s}" for s in states) + tuple(f"capacitance_{s}" for s in states)
 
 
 @dataclass
@@ -187,8 +202,13 @@ class Arc:
     output current and c11 to c22 the capacitance matrix of input and output. With a
     modelled node they are over (V_in, V_node, V_out): current holds the currents
     into the output and into the node, and capacitance the 3 x 3 matrix in the order
-    input, node, output. edges says which output edges the arc serves, and rest the
-    node and output voltages at each input rail from a DC operating point.
+    input, node, output. With several modelled nodes, node is their tuple and each
+    state (the nodes, then the output) has node-local tables: current_s, the current
+    into the cell at state s, and capacitance_s, its capacitances to the three
+    voltages that variables[s] names ("in", a node or "out"). These are all the
+    modelled voltages on the transistors at that state, so nothing is lost against
+    one table over every modelled voltage. rest holds
+    the node and output voltages at each input rail from a DC operating point.
     """
 
     pin: str
@@ -198,14 +218,14 @@ class Arc:
     capacitance_axis: np.ndarray
     tables: dict
     node: str = None
-    edges: tuple = ("rise", "fall")
     rest: dict = None
+    variables: list = None
     _splines: dict = field(default_factory=dict, repr=False)
 
     def table(self, name):
         """Interpolant of one table, or of "output": C22 and C21 stacked for the output node."""
         if name not in self._splines:
-            axis = self.current_axis if name == "current" else self.capacitance_axis
+            axis = self.current_axis if name.startswith("current") else self.capacitance_axis
             if self.node is not None:
                 self._splines[name] = Table3D([axis] * 3, self.tables[name])
             else:
@@ -225,8 +245,9 @@ class Arc:
         return min(self.current_axis[-1], self.capacitance_axis[-1])
 
     def record(self):
-        return {"pin": self.pin, "state": self.state, "sense": self.sense, "node": self.node,
-                "edges": list(self.edges), "rest": self.rest}
+        node = self.node if self.node is None or isinstance(self.node, str) else list(self.node)
+        return {"pin": self.pin, "state": self.state, "sense": self.sense, "node": node,
+                "rest": self.rest, "variables": self.variables}
 
 
 @dataclass
@@ -249,7 +270,7 @@ def save(path, model):
     for index, arc in enumerate(model.arcs):
         arrays[f"arc{index}_current_axis"] = arc.current_axis
         arrays[f"arc{index}_capacitance_axis"] = arc.capacitance_axis
-        for name in (TABLES_3D if arc.node else TABLES_2D):
+        for name in table_names(arc.node):
             arrays[f"arc{index}_{name}"] = arc.tables[name]
     np.savez_compressed(path, **arrays)
 
@@ -258,7 +279,9 @@ def _expected_shape(name, node, current_axis, capacitance_axis):
     n, m = len(current_axis), len(capacitance_axis)
     if node is None:
         return (n, n) if name == "current" else (m, m)
-    return (n, n, n, 2) if name == "current" else (m, m, m, 3, 3)
+    if isinstance(node, str):
+        return (n, n, n, 2) if name == "current" else (m, m, m, 3, 3)
+    return (n, n, n) if name.startswith("current") else (m, m, m, 3)
 
 
 def load(path):
@@ -287,10 +310,21 @@ def load(path):
         raise ModelError(f"{path}: meta record has no list of arcs")
     arcs = []
     for index, record in enumerate(meta["arcs"]):
-        if not isinstance(record, dict) or any(k not in record for k in ("pin", "state", "sense", "node", "edges")):
+        if not isinstance(record, dict) or any(k not in record for k in ("pin", "state", "sense", "node")):
             raise ModelError(f"{path}: arc record {index} is garbled: {record!r}")
         node = record["node"]
-        names = TABLES_3D if node else TABLES_2D
+        variables = record.get("variables")
+        if isinstance(node, list):
+            if len(node) < 2 or not all(isinstance(n, str) for n in node):
+                raise ModelError(f"{path}: arc record {index} has a garbled node list: {node!r}")
+            node = tuple(node)
+            allowed = {"in", "out", *node}
+            if (not isinstance(variables, list) or len(variables) != len(node) + 1
+                    or any(not isinstance(v, list) or len(v) != 3 or not set(v) <= allowed for v in variables)):
+                raise ModelError(f"{path}: arc record {index} has garbled variables: {variables!r}")
+        elif node is not None and not isinstance(node, str):
+            raise ModelError(f"{path}: arc record {index} has a garbled node: {node!r}")
+        names = table_names(node)
         keys = [f"arc{index}_current_axis", f"arc{index}_capacitance_axis"] + [f"arc{index}_{n}" for n in names]
         missing = [k for k in keys if k not in arrays]
         if missing:
@@ -314,6 +348,6 @@ def load(path):
                 raise ModelError(f"{path}: arc {index} table {name} holds a value that is not finite")
         arcs.append(
             Arc(record["pin"], record["state"], record["sense"], current_axis, capacitance_axis, tables,
-                node=node, edges=tuple(record["edges"]), rest=record.get("rest"))
+                node=node, rest=record.get("rest"), variables=variables)
         )
     return CellModel(meta["cell"], meta["corner"], meta, arcs)

@@ -126,8 +126,8 @@ class NodeBatch:
     states = 2
 
     def __init__(self, arc):
-        if arc.node is None:
-            raise ValueError(f"arc {arc.pin} models no internal node")
+        if not isinstance(arc.node, str):
+            raise ValueError(f"arc {arc.pin} does not model exactly one internal node")
         self.arcs = [arc]
         axis = arc.current_axis
         self.current = Table3D([axis] * 3, arc.tables["current"])
@@ -165,9 +165,70 @@ class NodeBatch:
         return f, inverse @ db
 
 
+class LocalBatch:
+    """One arc with several modelled nodes: states are the nodes, then the output.
+
+    Each state's current and capacitances come from its node-local tables over the
+    three voltages that the arc's variables name for it.
+    """
+
+    def __init__(self, arc):
+        if arc.node is None or isinstance(arc.node, str):
+            raise ValueError(f"arc {arc.pin} does not model several internal nodes")
+        self.arcs = [arc]
+        self.states = len(arc.node) + 1
+        self.names = list(arc.node) + ["out"]
+        self.variables = arc.variables
+        self.current = [arc.table(f"current_{s}") for s in range(self.states)]
+        self.capacitance = [arc.table(f"capacitance_{s}") for s in range(self.states)]
+        self.low = arc.low
+        self.high = arc.high
+
+    def start(self, member, input_high, vdd):
+        rest = self.arcs[member].rest
+        key = str(int(input_high))
+        if not rest or key not in rest or len(rest[key]) != self.states:
+            raise ValueError(f"arc {self.arcs[member].pin} has no rest point for every state")
+        return np.array(rest[key], dtype=float)
+
+    def rate(self, member, v_in, x, slope, load):
+        size = len(v_in)
+        values = {"in": v_in}
+        values.update({name: x[:, k] for k, name in enumerate(self.names)})
+        matrix = np.zeros((size, self.states, self.states))
+        jacobian = np.zeros((size, self.states, self.states))
+        b = np.zeros((size, self.states))
+        for s, names in enumerate(self.variables):
+            points = np.column_stack([values[v] for v in names])
+            current, gradient = self.current[s].gradient(points)
+            capacitance = self.capacitance[s].value(points)
+            b[:, s] = -current
+            for axis, name in enumerate(names):
+                if name == "in":
+                    b[:, s] -= capacitance[:, axis] * slope
+                else:
+                    j = self.names.index(name)
+                    matrix[:, s, j] = capacitance[:, axis]
+                    jacobian[:, s, j] = -gradient[:, axis]
+        matrix[:, -1, -1] += load
+        f = np.linalg.solve(matrix, b[:, :, None])[:, :, 0]
+        return f, np.linalg.solve(matrix, jacobian)
+
+
+def batch_for(arcs):
+    """The batch class that plays these arcs: plain arcs together, a node arc alone."""
+    if all(a.node is None for a in arcs):
+        return Batch(arcs)
+    if len(arcs) != 1:
+        raise ValueError("an arc with a modelled node plays in a batch of its own")
+    return NodeBatch(arcs[0]) if isinstance(arcs[0].node, str) else LocalBatch(arcs[0])
+
+
 def _solve(matrix, vector):
     if matrix.shape[-1] == 1:
         return vector / matrix[:, :, 0]
+    if matrix.shape[-1] > 2:
+        return np.linalg.solve(matrix, vector[:, :, None])[:, :, 0]
     a, b, c, d = matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
     det = a * d - b * c
     return np.column_stack([(d * vector[:, 0] - b * vector[:, 1]) / det, (a * vector[:, 1] - c * vector[:, 0]) / det])
@@ -197,7 +258,7 @@ def play(arc, vdd, edge, slews, loads, max_steps=MAX_STEPS):
     """Play one arc and input edge into lumped loads; see play_batch."""
     slews = np.asarray(slews, dtype=float)
     n = len(slews)
-    batch = NodeBatch(arc) if arc.node else Batch([arc])
+    batch = batch_for([arc])
     return play_batch(batch, vdd, [edge], np.zeros(n, dtype=int), np.zeros(n, dtype=int), slews, loads, max_steps)
 
 

@@ -101,10 +101,23 @@ class CellCheck:
         return result
 
 
-def _truth_job(cell, corner, pin, state, sense, input_rises, slew, loads):
+def _truth_job(cell, corner, pin, state, sense, input_rises, slew, loads, window):
     setup = build._setup(cell, corner)
     edge = playback.edge(setup.header.thresholds, input_rises, sense)
-    return truth.lumped(setup, pin, state, edge, slew, loads)
+    try:
+        return truth.lumped(setup, pin, state, edge, slew, loads, window)
+    except truth.TruthError:
+        # Rerun with the generous default window where the model settled much earlier than ngspice.
+        return truth.lumped(setup, pin, state, edge, slew, loads)
+
+
+def window(duration, delays, transitions):
+    """Simulated time for a row: half again the model's latest settling, and 50 ps more."""
+    finite = np.isfinite(delays) & np.isfinite(transitions)
+    if not np.any(finite):
+        return None
+    latest = np.max(delays[finite] + 2.0 * transitions[finite])
+    return 1.5 * (duration + max(latest, 0.0)) + 50e-12
 
 
 def worst(misses):
@@ -116,14 +129,18 @@ def worst(misses):
 
 def check_cell(cell, corner, slews, loads, tables, bound, pool):
     """Compare every entry of a cell's played tables with ngspice on the same grid."""
+    thresholds = build._setup(cell, corner).header.thresholds
     futures = []
     for entry in tables:
         for input_rises in (True, False):
-            output_rises = input_rises if entry.sense == "positive_unate" else not input_rises
-            name = "rise" if output_rises else "fall"
+            edge = playback.edge(thresholds, input_rises, entry.sense)
+            name = "rise" if edge.output_rises else "fall"
             for i, slew in enumerate(slews):
+                duration = float(playback.ramp_duration(slew, edge))
+                span = window(duration, getattr(entry, f"{name}_delay")[i], getattr(entry, f"{name}_transition")[i])
                 future = pool.submit(
-                    _truth_job, cell, corner, entry.pin, entry.state, entry.sense, input_rises, float(slew), list(loads)
+                    _truth_job, cell, corner, entry.pin, entry.state, entry.sense, input_rises, float(slew),
+                    list(loads), span,
                 )
                 futures.append((entry, name, i, future))
     result = CellCheck(cell)

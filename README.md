@@ -13,7 +13,17 @@ For every timing arc and side-input state of a cell, onpole runs ngspice on the 
 | pin capacitance per edge | one value | charge over swing with the output switching into 5 fF, the largest over the pin's side states |
 | logic function and leakage | every input state | DC operating points |
 
-The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in. Where the switching transistor has an internal channel node that the side inputs do not tie to a rail (a stack node), that node becomes a second state, with currents on a 41^3 grid over (V_in, V_node, V_out) and the 3 x 3 capacitance matrix on a 21^3 grid.
+The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in.
+
+A quasi-static model lumps every internal node into the output, which fails where a stack node hangs on the output through a transistor that turns off during the edge. onpole therefore models each internal node that the side inputs do not tie to a rail, and that the output or a switching transistor reaches through transistors held on (see `modelled_nodes` in `onpole/cells.py`). Each such node becomes a state of its own.
+
+| modelled nodes | tables | playback |
+|---|---|---|
+| none | the 2D tables above | one state, the output |
+| one | currents into the output and the node on a 41^3 grid over (V_in, V_node, V_out), the 3 x 3 capacitance matrix on a 21^3 grid | two states |
+| two or more | node-local tables: for each state, its current on a 41^3 grid and its capacitances on a 21^3 grid, over the three voltages on its own transistors, with the other nodes held | one state a node, and the output |
+
+The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge depend only on the terminals of the transistors on it. A cell whose node sees more than three modelled voltages is refused.
 
 The Liberty tables come from playing the model into lumped loads on a 12 x 12 geometric grid (10 ps to at least the kit's largest slew, 0.5 fF to at least the kit's largest load) with a linear ramp by the kit header's slew thresholds. Every table entry is then compared with ngspice on the same grid. A cell with an entry outside the specification's bound (5 % or 2 ps) is left out of the written Liberty, and it must stand in `signoff/pending` with its measured error.
 
