@@ -101,12 +101,13 @@ Findings of the design review
      - Yosys cannot map a design onto the six named cells, because ABC finds no inverter
        and no two-input NAND.
      - serious
-     - inv_1 is characterised and written. nand2_1 and the mapping of a small design are
-       not built yet. Listed as ``project:cell:sky130_fd_sc_hd__nand2_1`` and
-       ``project:liberty:mapping_cells``. A cell that mapping needs and that misses is left
-       out and listed as a miss.
-     - inv_1 passes the liberty check of ``signoff run``, where Yosys reads the file, and
-       its logic and arcs checks. A Yosys mapping test is to be added.
+     - inv_1, nand3_2 and a21oi_1 are characterised and written. nand2_1 and the mapping
+       of a small design are not built yet. Listed as
+       ``project:cell:sky130_fd_sc_hd__nand2_1`` and ``project:liberty:mapping_cells``. A
+       cell that mapping needs and that misses is left out and listed as a miss.
+     - The three cells pass the liberty check of ``signoff run``, where Yosys reads the
+       file, and its logic and arcs checks (figures in row 19). A Yosys mapping test is to
+       be added.
    * - 7
      - A glitch input crosses 50 % three times. A first-crossing delay jumps from 43.5 ps
        to 115.8 ps when a one-pole stand-in changes by 4 %.
@@ -128,9 +129,9 @@ Findings of the design review
      - 3D current tables on a fine grid cost hours. One 181-point slice of the xnor2_1
        output stage takes 13 s, so six 181^3 tables take about 120 min on 2 cores.
      - severe
-     - 2D current tables use 61 x 61 points (``dc_current``) and tables with a modelled
-       internal node 41^3 points (``dc_current_node``), both in
-       onpole/csm/characterise.py.
+     - 2D current tables use 61 x 61 points (``dc_current``), and tables with modelled
+       internal nodes 41^3 points (``dc_current_node`` and ``dc_local``), all in
+       onpole/csm/characterise.py. Row 21 sets which nodes are modelled.
      - tests/test_model.py::test_smooth_function_within_limits (a 61 x 61 table off the
        grid and in the last interval), test_cubic_value_and_slope and
        test_tricubic_value_and_slopes (the 3D table off the grid and in the last
@@ -147,7 +148,8 @@ Findings of the design review
      - Row 15 sets the grid, which is 29 points a voltage axis in 2D and 21 in 3D
        (``CAPACITANCE_POINTS`` and ``NODE_CAPACITANCE_POINTS``). Each AC plot is destroyed
        right after it is written to the raw file, to keep a worker's ngspice memory flat
-       (``capacitance`` and ``capacitance_node`` in onpole/csm/characterise.py).
+       (``capacitance``, ``capacitance_node`` and ``capacitance_local`` in
+       onpole/csm/characterise.py).
      - tests/test_ngspice.py::test_appended_plots (plots appended to one raw file are
        read back in order). Tests to be added for a worker's memory over a capacitance
        sweep and for the 3D grid against a 29-point slice.
@@ -164,11 +166,14 @@ Findings of the design review
        the grid. tests/test_playback.py::test_linear_cell_matches_closed_form,
        test_miller_cell_matches_closed_form and test_derated_slew_matches_closed_form
        compare the playback delay with a closed-form hand calculation.
-       tools/benchmark_playback.py prints the cost a waveform. In its run on this machine,
-       with ``VOLTAGE_STEP`` 6 mV and ``RAMP_STEPS`` 200 in onpole/csm/playback.py, inv_1
-       took 5.6 ms and nand3_2 15 ms a waveform, under the bound of 20 ms. A run with 6
-       times finer steps changed the delays by at most 15 fs. signoff's arcs check judges
-       each table at a grid point and between points.
+       tools/benchmark_playback.py prints the cost a waveform. In its run on this machine
+       on one core, with ``VOLTAGE_STEP`` 10 mV and ``RAMP_STEPS`` 150 in
+       onpole/csm/playback.py, the median of three runs was 4.0 ms a waveform for inv_1,
+       10.7 ms for nand3_2 and 9.3 ms for a21oi_1, under the bound of 20 ms. The costliest
+       arc, nand3_2 C with two modelled nodes, took about 20 ms a waveform on its own,
+       table set-up included. A run with about 7 times finer steps changed delays and
+       transitions by at most 32 fs. signoff's arcs check judges each table at a grid
+       point and between points.
    * - 12
      - The three deliberate faults replay the truth runs on the clean and the faulted
        copy (3 x 2 x 10 min), and one truth point per claim needs about 300 runs, not 150.
@@ -262,7 +267,13 @@ Findings of the design review
      - tests/test_liberty.py::test_left_out_reads_pending_rows and
        test_left_out_without_pending_file_raises read the pending list. Tests of the
        full-grid comparison are to be added. ``signoff run`` fails on a pending row under
-       which nothing fails.
+       which nothing fails. In signoff's run on the written Liberty of inv_1, nand3_2 and
+       a21oi_1, 89 of 89 arcs items and 3 of 3 logic items passed, the liberty check
+       passed for the three cells, and the reference check gave a median error against
+       the kit's tables of 9.73 % (bound 25 %). The worst arcs items were 3.39 ps for
+       inv_1 (0.17 of the bound, a slew between points), 2.90 ps for nand3_2 (0.35) and
+       0.56 ps for a21oi_1 (0.27). The committed sample lib/tt_025C_1v80/ holds the same
+       three cells, and signoff's rebuilt check compares it with the build.
    * - 20
      - The last-crossing rule jumps on a glitch after the edge. A bump that reaches
        0.92 V in the truth and 0.88 V in the model moves the last crossing by about
@@ -276,20 +287,47 @@ Findings of the design review
        the validation set, and two modelled nand3_2 stack nodes would make 4D tables of
        about 19 min an arc.
      - serious
-     - The node to model is chosen from the netlist by a fixed rule. It is a channel node
-       of a transistor that the switching pin drives, which the side inputs do not tie to
-       a rail (``modelled_nodes`` in onpole/cells.py). The budget of a modelled node is one
-       41^3 DC sweep set (41 nested DC sweeps) and one 21^3 AC set with three drives
-       (27,783 AC points) for each node arc. More than one such node of one kind is an
-       error, so no 4D table is made. The development comparison on the table grid
-       (``onpole liberty`` in the CI run) still finds misses on nand3_2 arc C and a21oi_1
-       arcs A2 and B1 (A1=1 A2=0), which need two stack nodes or a node that hangs on the
-       output. These cells are left out and listed in signoff/pending with their measured
-       errors. The validation set, with a fresh seed range after each model change, is
-       not built yet. Listed as ``project:gates:fresh_validation_seeds``.
-     - tests/test_cells.py::test_modelled_nodes_of_kit_cells,
-       test_modelled_nodes_cover_every_a21oi_b1_arc, test_one_free_node_is_modelled and
-       test_two_n_channel_candidates_fail.
+     - The nodes to model are chosen from the netlist by a fixed rule. Every internal node
+       is modelled that the side inputs do not tie to a rail and that the output or a
+       switching transistor reaches through transistors held on (``modelled_nodes`` in
+       onpole/cells.py). An arc with one such node keeps the 41^3 current and 21^3
+       capacitance tables over (V_in, V_node, V_out) (``NodeBatch`` in
+       onpole/csm/playback.py). An arc with two or more has node-local tables
+       (``LocalBatch``). Each state, a node or the output, has its current on a 41^3 grid
+       and its capacitances on a 21^3 grid over the three modelled voltages on its own
+       transistors, with the other nodes held (``local_variables`` in onpole/cells.py,
+       ``dc_local`` and ``capacitance_local`` in onpole/csm/characterise.py). This loses
+       nothing against one table over every modelled voltage, because a node's current
+       and charge depend only on its own transistors' terminals. The two nand3_2 nodes
+       therefore need no 4D table. A node whose current depends on more than three
+       modelled voltages is refused with NetlistError. The budget of an arc with one node
+       is one 41^3 DC set (41 nested DC sweeps) and one 21^3 AC set with three drives
+       (27,783 AC points). An arc with n nodes takes n + 1 such DC sets and n + 1 such AC
+       sets. In development comparisons on the table grid, the earlier single-node and
+       quasi-static models missed. With one node, nand3_2 arc C left the table grid at a
+       10 ps input into the smallest loads and missed by 4.4 ps at 1.5 ns into 0.5 fF.
+       With one node for each edge, a21oi_1 arc A2 missed by up to 7.5 ps, and played
+       quasi-static, a21oi_1 B1 with A1=1 A2=0 missed by 12.2 ps. The validation set, with
+       a fresh seed range after each model change, is not built yet. Listed as
+       ``project:gates:fresh_validation_seeds``.
+     - The ``onpole liberty`` run on this machine before the CI run modelled a_277_47# and
+       a_27_47# for nand3_2 arc C, a_113_297# and a_199_47# for a21oi_1 arc A2, and
+       a_199_47# for a21oi_1 B1 with A1=1 A2=0. Its comparison of every table entry with
+       ngspice on the 12 x 12 grid found no entry over the bound. The worst entry was 0.14
+       of the bound for inv_1, 0.31 for nand3_2 and 0.74 for a21oi_1 (B1 with A1=0 A2=1,
+       rise transition at 39.22 ps into 0.5 fF, 33.69 ps against 32.22 ps).
+       tests/test_cells.py::test_modelled_nodes_of_kit_cells,
+       test_modelled_nodes_cover_every_a21oi_b1_arc, test_one_free_node_is_modelled,
+       test_local_variables_of_kit_cells, test_local_variables_refuse_four_voltages and
+       test_two_free_branch_nodes_give_four_voltages check the rule.
+       tests/test_characterise.py::test_node_local_table_follows_its_axes checks a
+       node-local table against ngspice operating points.
+       tests/test_model.py::test_local_arc_round_trips,
+       test_local_arc_with_garbled_variables_fails and
+       test_local_arc_with_wrong_table_shape_fails check the model file.
+       tests/test_playback.py::test_node_arcs_match_closed_form plays one-node and
+       two-node arcs against the closed form of the linear cell, and
+       test_local_arc_without_rest_point_fails checks a missing rest point.
 
 Second review of the plan
 -------------------------

@@ -149,13 +149,6 @@ def arcs_from_truth(inputs, truth):
     return arcs
 
 
-def pin_sense(arcs, pin):
-    senses = {sense for p, _, sense in arcs if p == pin}
-    if not senses:
-        raise NetlistError(f"pin {pin} does not control the output")
-    return senses.pop() if len(senses) == 1 else "non_unate"
-
-
 def liberty_function(inputs, truth):
     """A Liberty function string for a truth table, in its shorter of the true and the inverted form."""
     from sympy import Symbol

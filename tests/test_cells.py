@@ -153,22 +153,11 @@ def test_constant_function_fails():
         cells.liberty_function(("A",), {(0,): 1, (1,): 1})
 
 
-def test_pin_sense():
-    rise = ("A", {"B": 0}, "positive_unate")
-    fall = ("A", {"B": 1}, "negative_unate")
-    other = ("B", {"A": 1}, "positive_unate")
-    assert cells.pin_sense([rise, fall, other], "A") == "non_unate"
-    assert cells.pin_sense([other, fall, rise], "A") == "non_unate"
-    assert cells.pin_sense([rise, fall, other], "B") == "positive_unate"
-    assert cells.pin_sense([fall, other], "A") == "negative_unate"
-    with pytest.raises(cells.NetlistError):
-        cells.pin_sense([rise, fall], "B")
-
-
-def test_xnor2_is_non_unate():
+def test_xnor2_arcs_have_both_senses():
     inputs, truth = truth_table("xnor2")
     arcs = cells.arcs_from_truth(inputs, truth)
-    assert [cells.pin_sense(arcs, pin) for pin in inputs] == ["non_unate", "non_unate"]
+    for pin in inputs:
+        assert {sense for p, _, sense in arcs if p == pin} == {"positive_unate", "negative_unate"}
 
 
 def test_conditions():

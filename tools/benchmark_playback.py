@@ -4,9 +4,10 @@ import argparse
 import statistics
 import time
 
-from onpole import kit
-from onpole.csm import build, model
-from onpole import liberty
+import numpy as np
+
+from onpole import kit, liberty
+from onpole.csm import build, model, playback
 
 
 def main():
@@ -33,6 +34,26 @@ def main():
         median = statistics.median(times)
         kinds = ", ".join(sorted({"node" if a.node else "plain" for a in cell_model.arcs}))
         print(f"{cell}: {waveforms} waveforms ({kinds} arcs) in {median:.2f} s, {1e3 * median / waveforms:.2f} ms a waveform")
+
+        # Time each arc with modelled nodes on its own, since those cost the most.
+        slews, loads = liberty.grid(cell)
+        slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
+        size = slew_grid.size
+        for arc in cell_model.arcs:
+            if arc.node is None:
+                continue
+            edges = [playback.edge(header.thresholds, rises, arc.sense) for rises in (True, False)]
+            arc_times = []
+            for _ in range(args.repeats):
+                arc._splines.clear()
+                started = time.perf_counter()
+                playback.play_batch(
+                    playback.batch_for([arc]), cell_model.vdd, edges, np.zeros(2 * size, dtype=int),
+                    np.repeat([0, 1], size), np.tile(slew_grid.ravel(), 2), np.tile(load_grid.ravel(), 2),
+                )
+                arc_times.append(time.perf_counter() - started)
+            nodes = arc.node if isinstance(arc.node, str) else " and ".join(arc.node)
+            print(f"  arc {arc.pin} with node {nodes}: {1e3 * statistics.median(arc_times) / (2 * size):.2f} ms a waveform")
 
 
 if __name__ == "__main__":

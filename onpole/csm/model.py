@@ -174,10 +174,10 @@ class Table3D:
         value = self.value(points)
         return value, self.spline(points, nu=(0, 1, 0)), self.spline(points, nu=(0, 0, 1))
 
-    def gradient(self, points):
-        """Value and its derivatives along all three axes, stacked on a last axis of 3."""
+    def gradient(self, points, axes=(0, 1, 2)):
+        """Value and its derivatives along the given axes, stacked on a last axis."""
         value = self.value(points)
-        slopes = [self.spline(points, nu=nu) for nu in ((1, 0, 0), (0, 1, 0), (0, 0, 1))]
+        slopes = [self.spline(points, nu=tuple(int(a == axis) for a in range(3))) for axis in axes]
         return value, np.stack(slopes, axis=-1)
 
 

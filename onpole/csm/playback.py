@@ -8,11 +8,12 @@ from scipy.optimize import brentq
 from onpole.csm.model import Table2D, Table3D
 
 # Integrator limits, as counts and voltages
-VOLTAGE_STEP = 0.006
-RAMP_STEPS = 200
+VOLTAGE_STEP = 0.01
+RAMP_STEPS = 150
 MAX_STEPS = 20000
 NEWTON_ITERATIONS = 12
 NEWTON_TOLERANCE = 1e-7
+JACOBIAN_STEPS = 3
 BISECTIONS = 32
 
 
@@ -105,7 +106,7 @@ class Batch:
     def start(self, member, input_high, vdd):
         return np.array([rest_voltage(self.arcs[member], vdd if input_high else 0.0)])
 
-    def rate(self, member, v_in, x, slope, load):
+    def rate(self, member, v_in, x, slope, load, jacobian=True):
         """dV_out/dt and its derivative by V_out: (C22 + C_L) dV_out/dt = -I_out - C21 dV_in/dt."""
         v_out = x[:, 0]
         current, current_v = self.current.evaluate(v_in, v_out, member)
@@ -120,6 +121,21 @@ class Batch:
         return f[:, None], f_v[:, None, None]
 
 
+def _merged(arc, current, capacitance):
+    """One tricubic table over the current grid holding the current and capacitance layers.
+
+    The capacitance spline is sampled at every point of the finer current grid, whose
+    axis holds every capacitance grid point, so the merged spline passes through each
+    measured capacitance. One evaluation then serves both.
+    """
+    axis = arc.current_axis
+    coarse = Table3D([arc.capacitance_axis] * 3, capacitance)
+    grid = np.stack(np.meshgrid(axis, axis, axis, indexing="ij"), axis=-1).reshape(-1, 3)
+    layers = coarse.value(grid).reshape(len(axis), len(axis), len(axis), -1)
+    current = current.reshape(len(axis), len(axis), len(axis), -1)
+    return Table3D([axis] * 3, np.concatenate([current, layers], axis=-1)), current.shape[-1]
+
+
 class NodeBatch:
     """One arc with a modelled internal node: states (V_node, V_out)."""
 
@@ -129,10 +145,9 @@ class NodeBatch:
         if not isinstance(arc.node, str):
             raise ValueError(f"arc {arc.pin} does not model exactly one internal node")
         self.arcs = [arc]
-        axis = arc.current_axis
-        self.current = Table3D([axis] * 3, arc.tables["current"])
-        capacitance = arc.tables["capacitance"]
-        self.capacitance = Table3D([arc.capacitance_axis] * 3, capacitance[..., 1:, :])
+        capacitance = arc.tables["capacitance"][..., 1:, :]
+        m = len(arc.capacitance_axis)
+        self.table, _ = _merged(arc, arc.tables["current"], capacitance.reshape(m, m, m, 6))
         self.low = arc.low
         self.high = arc.high
 
@@ -142,15 +157,20 @@ class NodeBatch:
             raise ValueError(f"arc {self.arcs[member].pin} has no rest point")
         return np.array(rest[str(int(input_high))], dtype=float)
 
-    def rate(self, member, v_in, x, slope, load):
+    def rate(self, member, v_in, x, slope, load, jacobian=True):
         """Rates of (V_node, V_out) from C [dV_node, dV_out]/dt = -(I + C_input dV_in/dt).
 
         The Jacobian leaves out the voltage derivatives of the capacitances, which only
         slows Newton's convergence a little.
         """
         points = np.column_stack([v_in, x[:, 0], x[:, 1]])
-        current, current_node, current_out = self.current.evaluate(points)
-        c = self.capacitance.value(points)
+        if jacobian:
+            values, along_node, along_out = self.table.evaluate(points)
+            current_node, current_out = along_node[:, :2], along_out[:, :2]
+        else:
+            values = self.table.value(points)
+        current = values[:, :2]
+        c = values[:, 2:].reshape(-1, 2, 3)
         # Capacitance rows are (node, output); columns are (input, node, output).
         m00, m01 = c[:, 0, 1], c[:, 0, 2]
         m10, m11 = c[:, 1, 1], c[:, 1, 2] + load
@@ -158,6 +178,8 @@ class NodeBatch:
         b1 = -(current[:, 0] + c[:, 1, 0] * slope)
         det = m00 * m11 - m01 * m10
         f = np.column_stack([(m11 * b0 - m01 * b1) / det, (m00 * b1 - m10 * b0) / det])
+        if not jacobian:
+            return f, None
         db = -np.stack(
             [np.column_stack([current_node[:, 1], current_out[:, 1]]),
              np.column_stack([current_node[:, 0], current_out[:, 0]])], axis=1)
@@ -179,8 +201,9 @@ class LocalBatch:
         self.states = len(arc.node) + 1
         self.names = list(arc.node) + ["out"]
         self.variables = arc.variables
-        self.current = [arc.table(f"current_{s}") for s in range(self.states)]
-        self.capacitance = [arc.table(f"capacitance_{s}") for s in range(self.states)]
+        self.tables = [
+            _merged(arc, arc.tables[f"current_{s}"], arc.tables[f"capacitance_{s}"])[0] for s in range(self.states)
+        ]
         self.low = arc.low
         self.high = arc.high
 
@@ -191,28 +214,37 @@ class LocalBatch:
             raise ValueError(f"arc {self.arcs[member].pin} has no rest point for every state")
         return np.array(rest[key], dtype=float)
 
-    def rate(self, member, v_in, x, slope, load):
+    def rate(self, member, v_in, x, slope, load, jacobian=True):
+        """Rates of the states, and the Jacobian without the capacitances' voltage derivatives."""
         size = len(v_in)
         values = {"in": v_in}
         values.update({name: x[:, k] for k, name in enumerate(self.names)})
         matrix = np.zeros((size, self.states, self.states))
-        jacobian = np.zeros((size, self.states, self.states))
+        derivative = np.zeros((size, self.states, self.states))
         b = np.zeros((size, self.states))
         for s, names in enumerate(self.variables):
             points = np.column_stack([values[v] for v in names])
-            current, gradient = self.current[s].gradient(points)
-            capacitance = self.capacitance[s].value(points)
+            state_axes = [axis for axis, name in enumerate(names) if name != "in"]
+            if jacobian:
+                layers, slopes = self.tables[s].gradient(points, state_axes)
+                slopes = slopes[:, 0, :]
+            else:
+                layers = self.tables[s].value(points)
+            current, capacitance = layers[:, 0], layers[:, 1:]
             b[:, s] = -current
             for axis, name in enumerate(names):
                 if name == "in":
                     b[:, s] -= capacitance[:, axis] * slope
-                else:
-                    j = self.names.index(name)
-                    matrix[:, s, j] = capacitance[:, axis]
-                    jacobian[:, s, j] = -gradient[:, axis]
+                    continue
+                j = self.names.index(name)
+                matrix[:, s, j] = capacitance[:, axis]
+                if jacobian:
+                    derivative[:, s, j] = -slopes[:, state_axes.index(axis)]
         matrix[:, -1, -1] += load
         f = np.linalg.solve(matrix, b[:, :, None])[:, :, 0]
-        return f, np.linalg.solve(matrix, jacobian)
+        if not jacobian:
+            return f, None
+        return f, np.linalg.solve(matrix, derivative)
 
 
 def batch_for(arcs):
@@ -318,6 +350,8 @@ def play_batch(batch, vdd, edges, members, edge_index, slews, loads, max_steps=M
     rate_known = np.zeros(n, dtype=bool)
     scale = np.ones(n)
     identity = np.eye(k_states)
+    stored = np.zeros((n, k_states, k_states))
+    age = np.full(n, JACOBIAN_STEPS)
 
     while np.any(active):
         index = np.nonzero(active)[0]
@@ -330,7 +364,7 @@ def play_batch(batch, vdd, edges, members, edge_index, slews, loads, max_steps=M
         unknown = ~rate_known[index]
         if np.any(unknown):
             v_in = np.where(on_ramp, v_start[index] + slope_ramp[index] * ti, v_end[index])
-            fresh, _ = batch.rate(mi[unknown], v_in[unknown], xi[unknown], slope[unknown], li[unknown])
+            fresh, _ = batch.rate(mi[unknown], v_in[unknown], xi[unknown], slope[unknown], li[unknown], jacobian=False)
             rate[index[unknown]] = fresh
             rate_known[index[unknown]] = True
         f0 = rate[index]
@@ -343,13 +377,21 @@ def play_batch(batch, vdd, edges, members, edge_index, slews, loads, max_steps=M
         t1 = ti + dt
         v_in1 = np.where(on_ramp & (t1 < end), v_start[index] + slope_ramp[index] * t1, v_end[index])
 
-        # Solve the trapezoidal step by Newton's method.
+        # Solve the trapezoidal step by a chord iteration: the Jacobian is taken afresh
+        # every JACOBIAN_STEPS steps and after a rejected step, which saves table slopes.
         x1 = np.minimum(np.maximum(xi + dt[:, None] * f0, low), high)
         converged = np.zeros(len(index), dtype=bool)
+        fresh_jacobian = bool(np.any(age[index] >= JACOBIAN_STEPS))
+        newton = None
         for _ in range(NEWTON_ITERATIONS):
-            f1, jacobian = batch.rate(mi, v_in1, x1, slope, li)
+            f1, jacobian = batch.rate(mi, v_in1, x1, slope, li, jacobian=fresh_jacobian and newton is None)
+            if newton is None:
+                if fresh_jacobian:
+                    stored[index] = jacobian
+                    age[index] = 0
+                newton = identity - 0.5 * dt[:, None, None] * stored[index]
             residual = x1 - xi - 0.5 * dt[:, None] * (f0 + f1)
-            change = _solve(identity - 0.5 * dt[:, None, None] * jacobian, residual)
+            change = _solve(newton, residual)
             x1 = np.minimum(np.maximum(x1 - change, low), high)
             converged = np.max(np.abs(change), axis=1) < NEWTON_TOLERANCE
             if np.all(converged):
@@ -384,6 +426,7 @@ def play_batch(batch, vdd, edges, members, edge_index, slews, loads, max_steps=M
                 crossed[index[hit], j] = ti[hit] + share * dt[hit]
 
         scale[index] = np.where(accept, np.minimum(1.0, 2.0 * scale[index]), 0.5 * scale[index])
+        age[index] = np.where(accept, age[index] + 1, JACOBIAN_STEPS)
         moved = index[accept]
         t[moved] = t1[accept]
         x[moved] = x1[accept]

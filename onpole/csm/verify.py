@@ -21,14 +21,6 @@ class Bound:
     percent: float
     seconds: float
 
-    def allows(self, model, reference):
-        """Whether model lies within the larger of the percentage and the absolute bound of reference."""
-        model = np.asarray(model, dtype=float)
-        reference = np.asarray(reference, dtype=float)
-        if not (np.all(np.isfinite(model)) and np.all(np.isfinite(reference))):
-            raise VerifyError("a compared value is not finite")
-        return np.abs(model - reference) <= np.maximum(self.percent / 100 * np.abs(reference), self.seconds)
-
     def ratio(self, model, reference):
         """Error as a share of the bound; above 1 is a miss."""
         model = np.asarray(model, dtype=float)
