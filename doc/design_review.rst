@@ -264,9 +264,12 @@ Findings of the design review
        are not built yet.
        Listed as ``project:gates:miss_list_in_ci``. Case 23 sets how a wire miss is
        charged.
-     - tests/test_liberty.py::test_left_out_reads_pending_rows and
-       test_left_out_without_pending_file_raises read the pending list. Tests of the
-       full-grid comparison are to be added. ``signoff run`` fails on a pending row under
+     - tests/test_liberty.py::test_left_out_reads_pending_rows,
+       test_left_out_without_pending_file_raises and
+       test_membership_follows_the_check_and_the_list read the pending list and decide
+       membership. tests/test_verify.py checks the full-grid comparison just either side
+       of the bound, the worst entry in any order, failed points and reference runs, and
+       garbled limits. ``signoff run`` fails on a pending row under
        which nothing fails. In signoff's run on the written Liberty of inv_1, nand3_2 and
        a21oi_1, 89 of 89 arcs items and 3 of 3 logic items passed, the liberty check
        passed for the three cells, and the reference check gave a median error against

@@ -18,12 +18,28 @@ def left_out(corner, pending=PENDING):
     if not pending.is_file():
         raise FileNotFoundError(f"{pending}: pending list not found")
     rows = {}
-    pattern = re.compile(r"^onpole:liberty:(\S+)/(\S+)/present\s+(.+)$")
-    for line in pending.read_text().splitlines():
+    pattern = re.compile(r"^onpole:liberty:(\S+)/(\S+)/present(?:\s+(.*))?$")
+    for number, line in enumerate(pending.read_text().splitlines(), 1):
         match = pattern.match(line.strip())
-        if match and match.group(2) == corner:
-            rows[match.group(1)] = match.group(3)
+        if not match or match.group(2) != corner:
+            continue
+        if not (match.group(3) or "").strip():
+            raise ValueError(f"{pending}:{number}: row for {match.group(1)} has no reason")
+        rows[match.group(1)] = match.group(3).strip()
     return rows
+
+
+def membership(cell, passed, listed, pending=PENDING):
+    """Whether a cell goes into the Liberty, and the error if the pending list disagrees.
+
+    A cell that passes is written; one that misses is left out. Either way the pending
+    list must say the same, so that a regression is never hidden by its row.
+    """
+    if passed and listed:
+        return True, f"{cell} now passes: remove its row from {pending}"
+    if not passed and not listed:
+        return False, f"{cell} misses and is not listed in {pending}"
+    return passed, None
 
 
 def characterise_command(args):
@@ -80,14 +96,13 @@ def liberty_command(args):
                 text = f"{count} entries over the bound or failed, worst {item.text() if item else 'none compared'}"
                 report[cell]["arcs"][key] = text
                 print(f"  {key}: {text}")
-            if passed and cell in listed:
-                errors.append(f"{cell} now passes: remove its row from {args.pending}")
-            elif not passed and cell not in listed:
-                errors.append(f"{cell} misses and is not listed in {args.pending}")
-            elif not passed:
-                print(f"{cell}: left out, listed in {args.pending}")
-            else:
+            written, error = membership(cell, passed, cell in listed, args.pending)
+            if error:
+                errors.append(error)
+            if written:
                 entries.append((cell_model, slews, loads, tables))
+            elif not error:
+                print(f"{cell}: left out, listed in {args.pending}")
     print(f"playback: {played} waveforms in {playback_seconds:.1f} s, "
           f"{1e3 * playback_seconds / max(played, 1):.2f} ms a waveform")
     print(f"liberty and ngspice check: {time.perf_counter() - started:.1f} s wall")

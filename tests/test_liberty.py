@@ -380,3 +380,23 @@ def test_left_out_reads_pending_rows(tmp_path):
 def test_left_out_without_pending_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError, match="pending list not found"):
         cli.left_out(TT, tmp_path / "pending")
+
+
+@pytest.mark.parametrize("passed, listed, written, error", [
+    (True, False, True, None),
+    (False, True, False, None),
+    (True, True, True, "now passes"),
+    (False, False, False, "not listed"),
+], ids=["passes", "listed miss", "listed but passes", "unlisted miss"])
+def test_membership_follows_the_check_and_the_list(passed, listed, written, error):
+    result = cli.membership("sky130_fd_sc_hd__inv_1", passed, listed)
+    print(result)
+    assert result[0] == written
+    assert (result[1] is None) if error is None else (error in result[1])
+
+
+def test_left_out_refuses_a_row_without_a_reason(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("onpole:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present\n")
+    with pytest.raises(ValueError, match="no reason"):
+        cli.left_out("tt_025C_1v80", pending)

@@ -272,6 +272,21 @@ def pin_charge(setup, pin, state, edge):
 
 # Tables with a modelled internal node
 
+def _ac_steps(axis, swept, sources, write):
+    """AC runs at every bias point of three swept sources, each driven in turn, the rest AC-shorted."""
+    steps = []
+    for a in axis:
+        steps.append(f"alter {swept[0]} dc = {a:.9g}")
+        for b in axis:
+            steps.append(f"alter {swept[1]} dc = {b:.9g}")
+            for c in axis:
+                steps.append(f"alter {swept[2]} dc = {c:.9g}")
+                for driven in swept:
+                    steps += [f"alter {s} acmag = {1 if s == driven else 0}" for s in sources]
+                    steps += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", write, "destroy"]
+    return steps
+
+
 def dc_current_node(setup, pin, state, internal):
     """I_out and I_node over (V_in, V_node, V_out), with the node forced by a source."""
     axis = voltage_axis(setup.vdd, NODE_CURRENT_POINTS)
@@ -321,20 +336,7 @@ def capacitance_node(setup, pin, state, internal):
     name = _run_name(setup, "ac3", pin, internal.strip("#"), *(f"{p}{v}" for p, v in sorted(state.items())))
     raw = f"{name}.raw"
     sources = ("Vin", "Vnode", "Vout")
-    steps = []
-    for v_in in axis:
-        steps.append(f"alter Vin dc = {v_in:.9g}")
-        for v_node in axis:
-            steps.append(f"alter Vnode dc = {v_node:.9g}")
-            for v_out in axis:
-                steps.append(f"alter Vout dc = {v_out:.9g}")
-                for driven in sources:
-                    steps += [f"alter {s} acmag = {1 if s == driven else 0}" for s in sources]
-                    steps += [
-                        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                        f"write {raw} i(Vin) i(Vnode) i(Vout)",
-                        "destroy",
-                    ]
+    steps = _ac_steps(axis, sources, sources, f"write {raw} i(Vin) i(Vnode) i(Vout)")
     values = _frame(
         setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), in_node=node(pin),
         node=internal, steps="\n".join(steps),
@@ -427,19 +429,7 @@ def capacitance_local(setup, pin, state, nodes, target, variables, held):
     names = [sources[v][0] for v in variables]
     every = [source for source, _ in sources.values()]
     steps = [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
-    for a in axis:
-        steps.append(f"alter {names[0]} dc = {a:.9g}")
-        for b in axis:
-            steps.append(f"alter {names[1]} dc = {b:.9g}")
-            for c in axis:
-                steps.append(f"alter {names[2]} dc = {c:.9g}")
-                for driven in names:
-                    steps += [f"alter {s} acmag = {1 if s == driven else 0}" for s in every]
-                    steps += [
-                        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                        f"write {raw} i({sources[target][0]})",
-                        "destroy",
-                    ]
+    steps += _ac_steps(axis, names, every, f"write {raw} i({sources[target][0]})")
     values = _frame(
         setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
         target=target, variables=" ".join(variables), steps="\n".join(steps),
