@@ -337,8 +337,9 @@ Second review of the plan
 
 A second review of the plan raised six further cases, numbered on from the table above.
 Each is resolved as fixed, already handled, not built yet, still open (and listed), or
-wrong. The figures of cases 22 and 27 come from a numerical check with the exact modal
-solution of each RC net, which was run again for this page and gave the same output.
+wrong. The figures of cases 22 and 27 come from a short NumPy check outside the product
+code, which solved each RC net exactly by its modes. The S2P part will carry both nets as
+test cases.
 
 .. list-table::
    :header-rows: 1
