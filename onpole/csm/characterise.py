@@ -370,6 +370,23 @@ def _local_name(setup, kind, pin, state, target, variables):
     return _run_name(setup, kind, pin, *(f"{p}{v}" for p, v in sorted(state.items())), *parts)
 
 
+def _held_steps(sources, nodes, variables, held):
+    """Hold the modelled nodes that are not swept at their given voltages."""
+    return [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
+
+
+def _run_local(setup, template, name, pin, state, lines, target, variables, steps):
+    """Render and run a node-local deck; return its plots and the run record."""
+    values = _frame(
+        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
+        target=target, variables=" ".join(variables), steps="\n".join(steps),
+    )
+    deck = ngspice.render(template, **values)
+    started = time.perf_counter()
+    plots = ngspice.run(deck, name).plots
+    return plots, _record(name, deck, started)
+
+
 def dc_local(setup, pin, state, nodes, target, variables, held):
     """Current into the cell at target over three variables, the other modelled nodes held.
 
@@ -382,9 +399,8 @@ def dc_local(setup, pin, state, nodes, target, variables, held):
     sources, lines = _local_sources(setup, pin, nodes)
     name = _local_name(setup, "dcl", pin, state, target, variables)
     raw = f"{name}.raw"
-    fixed = [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
     outer, inner, second = (sources[v][0] for v in variables)
-    steps = list(fixed)
+    steps = _held_steps(sources, nodes, variables, held)
     span = f"{axis[0]:.9g} {axis[-1] + step / 2:.9g} {step:.12g}"
     nets = " ".join(f"v({sources[v][1]})" for v in variables)
     for value in axis:
@@ -394,13 +410,7 @@ def dc_local(setup, pin, state, nodes, target, variables, held):
             f"write {raw} {nets} i({sources[target][0]})",
             "destroy",
         ]
-    values = _frame(
-        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
-        target=target, variables=" ".join(variables), steps="\n".join(steps),
-    )
-    deck = ngspice.render("csm_local_dc", **values)
-    started = time.perf_counter()
-    plots = ngspice.run(deck, name).plots
+    plots, record = _run_local(setup, "csm_local_dc", name, pin, state, lines, target, variables, steps)
     if len(plots) != points:
         raise CharacterisationError(f"{name}: {len(plots)} sweeps, expected {points}")
     table = np.empty((points, points, points))
@@ -416,7 +426,7 @@ def dc_local(setup, pin, state, nodes, target, variables, held):
                 or np.max(np.abs(second_values - axis[None, :])) > 1e-6):
             raise CharacterisationError(f"{name}: sweep {k} voltages do not follow the grid")
         table[k] = -plot[f"i({sources[target][0].lower()})"].real.reshape(shape).T
-    return axis, table, _record(name, deck, started)
+    return axis, table, record
 
 
 def capacitance_local(setup, pin, state, nodes, target, variables, held):
@@ -428,19 +438,13 @@ def capacitance_local(setup, pin, state, nodes, target, variables, held):
     raw = f"{name}.raw"
     names = [sources[v][0] for v in variables]
     every = [source for source, _ in sources.values()]
-    steps = [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
+    steps = _held_steps(sources, nodes, variables, held)
     steps += _ac_steps(axis, names, every, f"write {raw} i({sources[target][0]})")
-    values = _frame(
-        setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
-        target=target, variables=" ".join(variables), steps="\n".join(steps),
-    )
-    deck = ngspice.render("csm_local_ac", **values)
-    started = time.perf_counter()
-    plots = ngspice.run(deck, name).plots
+    plots, record = _run_local(setup, "csm_local_ac", name, pin, state, lines, target, variables, steps)
     expected = 3 * points ** 3
     if len(plots) != expected:
         raise CharacterisationError(f"{name}: {len(plots)} AC points, expected {expected}")
     omega = 2.0 * np.pi * AC_FREQUENCY
     key = f"i({sources[target][0].lower()})"
     into = np.array([-p[key][0] for p in plots]).imag / omega
-    return axis, into.reshape(points, points, points, 3), _record(name, deck, started)
+    return axis, into.reshape(points, points, points, 3), record

@@ -133,7 +133,15 @@ def _merged(arc, current, capacitance):
     grid = np.stack(np.meshgrid(axis, axis, axis, indexing="ij"), axis=-1).reshape(-1, 3)
     layers = coarse.value(grid).reshape(len(axis), len(axis), len(axis), -1)
     current = current.reshape(len(axis), len(axis), len(axis), -1)
-    return Table3D([axis] * 3, np.concatenate([current, layers], axis=-1)), current.shape[-1]
+    return Table3D([axis] * 3, np.concatenate([current, layers], axis=-1))
+
+
+def _rest_point(arc, input_high, states):
+    """Node and output voltages of an arc at rest, from its DC operating point."""
+    key = str(int(input_high))
+    if not arc.rest or key not in arc.rest or len(arc.rest[key]) != states:
+        raise ValueError(f"arc {arc.pin} has no rest point for every state")
+    return np.array(arc.rest[key], dtype=float)
 
 
 class NodeBatch:
@@ -147,15 +155,12 @@ class NodeBatch:
         self.arcs = [arc]
         capacitance = arc.tables["capacitance"][..., 1:, :]
         m = len(arc.capacitance_axis)
-        self.table, _ = _merged(arc, arc.tables["current"], capacitance.reshape(m, m, m, 6))
+        self.table = _merged(arc, arc.tables["current"], capacitance.reshape(m, m, m, 6))
         self.low = arc.low
         self.high = arc.high
 
     def start(self, member, input_high, vdd):
-        rest = self.arcs[member].rest
-        if not rest or str(int(input_high)) not in rest:
-            raise ValueError(f"arc {self.arcs[member].pin} has no rest point")
-        return np.array(rest[str(int(input_high))], dtype=float)
+        return _rest_point(self.arcs[member], input_high, self.states)
 
     def rate(self, member, v_in, x, slope, load, jacobian=True):
         """Rates of (V_node, V_out) from C [dV_node, dV_out]/dt = -(I + C_input dV_in/dt).
@@ -202,17 +207,13 @@ class LocalBatch:
         self.names = list(arc.node) + ["out"]
         self.variables = arc.variables
         self.tables = [
-            _merged(arc, arc.tables[f"current_{s}"], arc.tables[f"capacitance_{s}"])[0] for s in range(self.states)
+            _merged(arc, arc.tables[f"current_{s}"], arc.tables[f"capacitance_{s}"]) for s in range(self.states)
         ]
         self.low = arc.low
         self.high = arc.high
 
     def start(self, member, input_high, vdd):
-        rest = self.arcs[member].rest
-        key = str(int(input_high))
-        if not rest or key not in rest or len(rest[key]) != self.states:
-            raise ValueError(f"arc {self.arcs[member].pin} has no rest point for every state")
-        return np.array(rest[key], dtype=float)
+        return _rest_point(self.arcs[member], input_high, self.states)
 
     def rate(self, member, v_in, x, slope, load, jacobian=True):
         """Rates of the states, and the Jacobian without the capacitances' voltage derivatives."""
