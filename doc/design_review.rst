@@ -1,24 +1,45 @@
 Design review
 =============
 
-This page is onpole's own table of the faults that reviews found in the plan, and of
-what onpole does about each one. The rows give, in the project's own words, the findings
-of the plan's design review (Design review of the onpole architecture) and of a second
-review of the plan. The design itself is described in onpole architecture.
+This page is onpole's own table of the faults that the plan's design review found
+(Design review of the onpole architecture), and of what onpole does about each one. The
+design itself is described in onpole architecture.
+
+The design review numbers its rows 1 to 33, and this table keeps the same numbers. Rows 1
+to 13 come from three reviews of the plan, one for each kind of failure (ordinary
+operation, limits and errors, and the budgets), and rows 14 to 17 from checks made while
+the plan was fixed. Rows 18 to 21 come from a review of the changed plan. Rows 22 to 27
+come from a review of the plan by reading, with no simulation, and the plan now holds
+their fixes. Rows 28 to 33 come from a review of the plan after those fixes, with small
+exact RC calculations and ngspice runs on the kit netlists.
+
+The figures of rows 22 and 27 come from the NumPy check outside the product code that
+``.venv/bin/python tools/review_cases.py`` runs. Every branch of both nets is a single RC
+driven from the driving point, so the check writes the exact moments and waveforms in
+closed form, and tests/test_review_cases.py checks the figures that the two rows quote.
+It reproduces every figure of the design review's two rows except one. The design review
+gives a dip of -0.22 V at the 60 ps load for a 50 ps ramp, while the check finds -0.125 V
+and reaches -0.22 V only with a 28 ps ramp, so row 22 quotes the check. Row 32 quotes
+the characterisation times of onpole architecture, section Budgets. The other figures are
+the design review's own. The parts that will carry the review's nets as test cases are not
+built yet.
 
 Read a row from left to right. The failing case says what would go wrong without the fix.
-The severity is the one that the review gave. The fix column names the code in onpole
-that holds the fix. For a part that is not built yet, it names the part's row in
+The severity is the one that the design review gave. The fix column names the code in
+onpole that holds the fix. For a part that is not built yet, it names the part's row in
 signoff/pending and gives the rule that the part will follow. The last column names the
 pytest test or the run that covers the row. A test marked "to be added" does not exist
-yet. Where a later row changes an earlier fix, the later row stands, and the
-earlier row points to it.
+yet. Where a later row changes an earlier fix, the later row stands, and the earlier row
+points to it.
 
-Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation,
-playback of the model into lumped loads and the Liberty writer. The wire model, the stage
-calculation, SDF, the comparison with OpenSTA, the accuracy gates, the deliberate faults,
-XSPICE playback and two-stage cells are not built yet. You run the tests with
-``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
+Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation
+of the single-stage cells inv_1, nand3_2 and a21oi_1 at tt_025C_1v80, playback of the
+model into lumped loads and the Liberty writer, and CI runs ``signoff run`` on the
+written Liberty. The whole wire model (S2P, PRIMA, the model choice, the delay table and
+coupling noise), the stage calculation, SDF, the comparison with OpenSTA, the accuracy
+gates, the validation set, net classes, timed paths, the deliberate faults, XSPICE
+playback, two-stage cells and the other two corners are not built yet. You run the tests
+with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
 
 Findings of the design review
 -----------------------------
@@ -40,7 +61,7 @@ Findings of the design review
      - Not built yet. Listed in signoff/pending as ``project:wire:order_from_hankel``.
        The order is chosen first from the two Hankel determinants, each divided by its
        larger term. Order zero is a capacitor, order one the exact pi load with a one-pole
-       transfer, and only order two uses the S2P form. Case 27 changes the test for order
+       transfer, and only order two uses the S2P form. Row 27 changes the test for order
        zero.
      - Order tests on one-resistor nets and a lone capacitor, to be added with the wire
        model.
@@ -53,9 +74,11 @@ Findings of the design review
        leaves the table grid or is rejected at the smallest step is a failed item with its
        last output voltage and a reason, never an exception (``play_batch`` in
        onpole/csm/playback.py). ``onpole liberty`` leaves a cell with failed points out of
-       the file. The pole fit and the [[fault]] entries are not built yet. Listed as
-       ``project:fault:poles_from_m0_to_m3``, ``project:fault:current_table_transposed`` and ``project:fault:residue_from_driving_point``. Each fault will name the check that fails on a
-       value (onpole architecture, section Deliberate faults).
+       the file, and fails when that cell is not listed in signoff/pending. The pole fit
+       and the [[fault]] entries are not built yet. Listed as
+       ``project:fault:poles_from_m0_to_m3``, ``project:fault:current_table_transposed``
+       and ``project:fault:residue_from_driving_point``. Each fault will name the check
+       that fails on a value (onpole architecture, section Deliberate faults).
      - tests/test_playback.py::test_step_limit_fails_the_point and
        test_output_that_settles_short_fails (a playback that stalls short of its
        thresholds is a failed item with its last voltage). The faults run in
@@ -77,7 +100,8 @@ Findings of the design review
      - The current tables already reach 0.5 V beyond each rail (``voltage_axis`` in
        onpole/csm/characterise.py). A playback state that leaves the grid is a failed
        item with its value. Integrating the victim driver's CSM current with its input
-       held is not built yet. Listed as ``project:noise:held_victim_csm``.
+       held is not built yet. Listed as ``project:noise:held_victim_csm``. Row 30 widens
+       the victim's holding-state tables to 1.0 V beyond each rail.
      - tests/test_model.py::test_point_past_edge_raises and
        test_one_point_past_edge_in_array_raises (a table refuses a point off its grid).
        tests/test_playback.py::test_state_leaving_the_grid_fails (a playback state that
@@ -112,9 +136,9 @@ Findings of the design review
      - A glitch input crosses 50 % three times. A first-crossing delay jumps from 43.5 ps
        to 115.8 ps when a one-pole stand-in changes by 4 %.
      - severe
-     - Not built yet. Row 20 and case 24 replace the rule of this row. Listed as
-       ``project:stage:delay_from_causing_crossing``.
-     - As case 24.
+     - Not built yet. Row 29 replaces the rule of this row, as it replaces those of rows
+       20 and 24. Listed as ``project:stage:delay_from_input_instant``.
+     - As row 29.
    * - 8
      - If a net class can be dropped from the claim list, the stage gate passes while
        OpenSTA times the dropped arcs with its own calculator, which is -27 to +37 % off
@@ -122,8 +146,8 @@ Findings of the design review
      - serious
      - Not built yet. Listed as ``project:gates:untimed_paths``. No net class is dropped.
        A path through a listed miss is printed as untimed with its name, and a gated path
-       on which OpenSTA reports an unannotated arc fails. Case 23 sets how a wire miss is
-       charged.
+       on which OpenSTA reports an unannotated arc fails. Rows 23 and 33 set how a wire
+       miss is charged and how a net's class is found.
      - Path gate with report_annotated_delay, to be added with the part.
    * - 9
      - 3D current tables on a fine grid cost hours. One 181-point slice of the xnor2_1
@@ -161,8 +185,9 @@ Findings of the design review
      - Liberty tables use 12 x 12 geometric grids from 10 ps and 0.5 fF up to a range set
        for each cell (``grid`` in onpole/liberty.py). Playback integrates every point of a
        cell's tables at once, with an implicit trapezoidal step vectorised over points
-       (``play_batch`` in onpole/csm/playback.py). ``onpole liberty`` prints the number of waveforms and the time.
-     - tests/test_liberty.py::test_grid_covers_kit_range and test_grid_is_geometric check
+       (``play_batch`` in onpole/csm/playback.py). ``onpole liberty`` prints the number of
+       waveforms and the time.
+     - tests/test_liberty.py::test_grid_spans_the_kit_range and test_grid_is_geometric check
        the grid. tests/test_playback.py::test_linear_cell_matches_closed_form,
        test_miller_cell_matches_closed_form and test_derated_slew_matches_closed_form
        compare the playback delay with a closed-form hand calculation.
@@ -180,7 +205,7 @@ Findings of the design review
      - serious
      - Not built yet. Listed as ``project:truth:stored_results``. Truth results are
        written to build/truth, and the gate commands read them and recompute only onpole's
-       side. The validation set is about 300 stages.
+       side. The validation set keeps a fixed size of about 300 stages (row 32).
      - ``signoff run`` with the [[fault]] entries, once they exist.
    * - 13
      - The stage error budget of 2 + 1.5 + 1.5 % equals the 5 % bound and leaves nothing
@@ -243,48 +268,50 @@ Findings of the design review
        met1, 60 um li1 and 200 um li1 with a 20 ps ramp, the 200 um load is 15.7 % late
        and crosses 20 % three times, and the met1 load dips to -0.59 V.
      - severe
-     - Not built yet. Listed as ``project:wire:m3_check_per_load``. A net keeps the S2P
-       load only if the m3* that the [2/2] model predicts at every load is within 1 % of
-       the path-traced m3*, measured as case 22 sets. Otherwise PRIMA reduces the net with
-       six states. A wrong-sign pole stays a failed item.
-     - Wire tests with the star of case 22, to be added with the part.
+     - Not built yet. Row 28 replaces the m3* check of this row with a model choice by
+       delay. Listed as ``project:wire:model_choice_by_delay``. A net that the model
+       choice rejects is reduced by PRIMA with six states, which held every load of this
+       star within 0.43 % (onpole architecture, section S2P wire model). A wrong-sign
+       pole stays a failed item and never falls back to PRIMA.
+     - Model-choice tests on this star, to be added with the part (row 28).
    * - 19
      - The claim rule charged a wire-model miss to the driver. One tree miss would take
        buf_8 and clkbuf_4 out of a Liberty that signoff passes and fail CI for good.
      - severe
-     - Liberty membership depends on each cell's own tables only. ``onpole liberty``
-       compares every entry of every played table with ngspice on the same 12 x 12 grid
-       (onpole/csm/verify.py), against the specification's arcs bound read from
-       signoff/onpole.limits.toml. It leaves out a cell with any entry over the bound or
-       any failed point, and fails when such a cell is not listed in signoff/pending as
-       ``onpole:liberty:CELL/CORNER/present`` or when a listed cell passes
-       (onpole/cli.py). signoff's arcs check then judges the written cells, so a cell stays
-       in the Liberty only when the full-grid comparison and signoff both pass. Charging
-       a miss to the smallest part and comparing the misses with the pending list in CI
-       are not built yet.
-       Listed as ``project:gates:miss_list_in_ci``. Case 23 sets how a wire miss is
-       charged.
+     - Today Liberty membership depends on each cell's own tables only. ``onpole liberty``
+       writes every cell whose playback completed, less the cells that signoff/pending
+       lists as ``onpole:liberty:CELL/CORNER/present`` (onpole/cli.py). A cell whose
+       playback has a failed point is left out, and the command fails when that cell is
+       not listed. signoff's liberty check, in which OpenSTA and Yosys read the file, and
+       its arcs check then judge the written cells. A cell that fails the arcs check is
+       left out by listing it, with the error that build/signoff/onpole/report.json gives
+       as its reason. Earlier builds also compared every table entry with ngspice inside
+       ``onpole liberty`` and had pytest tests in which OpenSTA and Yosys read the file.
+       Both were removed because signoff's checks make them. Because a listed cell is not
+       written, nothing judges it again, so a listed cell that would now pass shows only
+       when its row is removed. Comparing the misses with the pending list in CI is not
+       built yet. Listed as ``project:gates:miss_list_in_ci``. Row 31 extends removal to
+       a driver miss from any gate, and rows 23 and 33 set how a wire miss is charged.
      - tests/test_liberty.py::test_left_out_reads_pending_rows,
        test_left_out_without_pending_file_raises and
-       test_membership_follows_the_check_and_the_list read the pending list and decide
-       membership. tests/test_verify.py checks the full-grid comparison just either side
-       of the bound, the worst entry in any order, failed points and reference runs, and
-       garbled limits. ``signoff run`` fails on a pending row under
-       which nothing fails. In signoff's run on the written Liberty of inv_1, nand3_2 and
-       a21oi_1, 89 of 89 arcs items and 3 of 3 logic items passed, the liberty check
-       passed for the three cells, and the reference check gave a median error against
-       the kit's tables of 9.73 % (bound 25 %). The worst arcs items were 3.39 ps for
-       inv_1 (0.17 of the bound, a slew between points), 2.90 ps for nand3_2 (0.35) and
-       0.56 ps for a21oi_1 (0.27). The committed sample lib/tt_025C_1v80/ holds the same
-       three cells, and signoff's rebuilt check compares it with the build.
+       test_left_out_refuses_a_row_without_a_reason read the pending list, and
+       test_membership_follows_the_playback decides which played cells are written.
+       ``signoff run`` fails on a pending row under which nothing fails. In signoff's
+       report of the landed run on the written Liberty of inv_1, nand3_2 and a21oi_1, 89
+       of 89 arcs items and 3 of 3 logic items passed, the liberty check passed for the
+       three cells, and the reference check gave a median error against the kit's tables
+       of 9.73 % (bound 25 %). The worst arcs items were 3.39 ps for inv_1 (0.17 of the
+       bound, a slew between points), 2.90 ps for nand3_2 (0.35) and 0.56 ps for a21oi_1
+       (0.27). The committed sample lib/tt_025C_1v80/ holds the same three cells, and
+       signoff's rebuilt check compares it with the build.
    * - 20
      - The last-crossing rule jumps on a glitch after the edge. A bump that reaches
        0.92 V in the truth and 0.88 V in the model moves the last crossing by about
        300 ps.
      - serious
-     - Not built yet. Case 24 replaces this rule. Listed as
-       ``project:stage:delay_from_causing_crossing``.
-     - As case 24.
+     - Not built yet. Row 29 replaces this rule. Listed as
+       ``project:stage:delay_from_input_instant``.
+     - As row 29.
    * - 21
      - Modelling an internal node because a validation case missed tunes the model on
        the validation set, and two modelled nand3_2 stack nodes would make 4D tables of
@@ -310,15 +337,14 @@ Findings of the design review
        quasi-static models missed. With one node, nand3_2 arc C left the table grid at a
        10 ps input into the smallest loads and missed by 4.4 ps at 1.5 ns into 0.5 fF.
        With one node for each edge, a21oi_1 arc A2 missed by up to 7.5 ps, and played
-       quasi-static, a21oi_1 B1 with A1=1 A2=0 missed by 12.2 ps. The validation set, with
-       a fresh seed range after each model change, is not built yet. Listed as
+       quasi-static, a21oi_1 B1 with A1=1 A2=0 missed by 12.2 ps. The validation set is
+       not built yet, and row 32 sets how it is renewed after a model change. Listed as
        ``project:gates:fresh_validation_seeds``.
      - The ``onpole liberty`` run on this machine before the CI run modelled a_277_47# and
        a_27_47# for nand3_2 arc C, a_113_297# and a_199_47# for a21oi_1 arc A2, and
-       a_199_47# for a21oi_1 B1 with A1=1 A2=0. Its comparison of every table entry with
-       ngspice on the 12 x 12 grid found no entry over the bound. The worst entry was 0.14
-       of the bound for inv_1, 0.31 for nand3_2 and 0.74 for a21oi_1 (B1 with A1=0 A2=1,
-       rise transition at 39.22 ps into 0.5 fF, 33.69 ps against 32.22 ps).
+       a_199_47# for a21oi_1 B1 with A1=1 A2=0. That earlier build still compared every
+       table entry with ngspice on the 12 x 12 grid, and found none over the bound.
+       signoff's arcs check judges the cells today (figures in row 19).
        tests/test_cells.py::test_modelled_nodes_of_kit_cells,
        test_modelled_nodes_cover_every_a21oi_b1_arc, test_one_free_node_is_modelled,
        test_local_variables_of_kit_cells, test_local_variables_refuse_four_voltages and
@@ -331,24 +357,6 @@ Findings of the design review
        tests/test_playback.py::test_node_arcs_match_closed_form plays one-node and
        two-node arcs against the closed form of the linear cell, and
        test_local_arc_without_rest_point_fails checks a missing rest point.
-
-Second review of the plan
--------------------------
-
-A second review of the plan raised six further cases, numbered on from the table above.
-Each is resolved as fixed, already handled, not built yet, still open (and listed), or
-wrong. The figures of cases 22 and 27 come from a short NumPy check outside the product
-code, which solved each RC net exactly by its modes. The S2P part will carry both nets as
-test cases.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 38 10 48
-
-   * - No.
-     - Failing case
-     - Resolution
-     - Rule and test
    * - 22
      - The m3* check divides each load's m3* difference by the largest m3* magnitude on
        the net. On a star of 4 kohm with 100 fF, 1.2 kohm with 50 fF and 200 ohm with
@@ -356,47 +364,162 @@ test cases.
        one and its 20 to 80 % step slew comes out 45 ps against 83 ps. With a 50 ps ramp
        that load dips to -0.125 V (a dip of -0.22 V needs a 28 ps ramp). The step delay
        is 3 % off at the 60 ps load and 100 % off at the 10 ps load.
-     - not built yet
-     - The S2P part will divide by each load's own m3* magnitude with an absolute floor,
-       and send the net to PRIMA if any load fails. With that divisor the check sends this
-       star to PRIMA for every floor tried. The star goes in as a test case. Listed as
-       ``project:wire:m3_check_per_load``.
+     - serious
+     - Not built yet. Row 28 replaces the m3* check with a model choice by delay. Listed
+       as ``project:wire:model_choice_by_delay``. This row's fix divided each load's
+       difference by its own m3* magnitude with an absolute floor. With that divisor the
+       star goes to PRIMA for any floor below 5.8e7 ps^3, nearly the net's largest m3*
+       magnitude (tools/review_cases.py), but row 28 shows that no floor separates good
+       loads from misses in general. The star stays a test case of the model choice.
+     - As row 28.
    * - 23
-     - Wire misses excluded by validation net name protect no user net.
-     - not built yet
-     - A wire miss will be charged to a net class defined by properties that the SDF
-       writer computes from any SPEF net. Every net of that class is left out of the SDF
-       until all its validation cases pass. Listed as
-       ``project:gates:wire_miss_by_net_class``.
+     - Wire misses excluded by validation net name protect no user net. Five star nets
+       missing at 8 % are listed by name, the gate passes, and a user's star nets of the
+       same shape get SDF with the same error.
+     - serious
+     - Not built yet. Listed as ``project:gates:wire_miss_by_net_class``. A wire miss is
+       charged to its net class, which the SDF writer computes from any SPEF net by the
+       generator's rule (row 33). Every net of that class is left out of the SDF and
+       printed as untimed until all validation cases of the class pass. A wire miss never
+       removes a driver arc (row 31).
+     - Wire miss tests on star nets, to be added with the gates.
    * - 24
      - A last-crossing delay pairs unrelated edges when the driver filters a glitch after
        the edge. An output crossing at 200 ps less an input crossing at 440 ps gives a
-       delay of -240 ps instead of 100 ps.
-     - not built yet
-     - The stage delay will be measured from the input crossing that caused the main
-       output edge, and always gated with its bound. Glitch bumps are judged separately.
-       This replaces the rules of rows 7 and 20. Listed as
-       ``project:stage:delay_from_causing_crossing``.
+       delay of -240 ps for a 100 ps stage. The truth does the same, so the gate agrees,
+       and where the crossing counts differ the main edge is not gated at all.
+     - serious
+     - Not built yet. Row 29 replaces this row's rule, which paired the output edge with
+       the last input crossing before it. Listed as
+       ``project:stage:delay_from_input_instant``.
+     - As row 29.
    * - 25
-     - The stage, noise and path gates judge only one corner within the budget.
-     - not built yet
-     - The fixed validation cases will be spread over all three corners, and a corner's
-       SDF stays pending until its gates run. Listed as ``project:gates:every_corner``.
+     - The stage, noise and path gates judge only one corner. A model that holds lumped
+       loads at ss_100C_1v60 but misses on resistive nets ships its SDF, and running
+       every gate at three corners would add 30 min.
+     - serious
+     - Not built yet. Listed as ``project:gates:every_corner``. The fixed validation set
+       of about 300 stages is split over the three corners so that each corner holds
+       every cell and net class, and CI characterises at each corner the driver models
+       that those cases need. A corner's SDF stays pending until its gates run. Row 32
+       limits ss and ff to a named sample of cells until characterisation meets its
+       budget.
+     - Gates at every corner, to be added with the part. Only tt_025C_1v80 is
+       characterised today. The other two corners are listed as
+       ``onpole:liberty:ss_100C_1v60/present`` and ``onpole:liberty:ff_n40C_1v95/present``.
    * - 26
-     - The plan allows a wider accuracy bound, up to twice the specification, for a class
-       of arcs with a measured reason.
-     - fixed
-     - onpole does not use it. The bound is the specification's, and a missed arc or cell
-       is left out and listed with its measured error. signoff/onpole.toml sets no
-       ``wider`` key under ``[models]``, which
+     - The plan allowed a wider accuracy bound, up to twice the specification, for a
+       class of arcs with a measured reason, so an 8 % mux2i_1 select arc would be
+       written and not listed.
+     - severe
+     - Fixed. onpole does not use it. The bound is the specification's, and a missed arc
+       or cell is left out and listed with its measured error.
+     - signoff/onpole.toml sets no ``wider`` key under ``[models]``, which
        tests/test_signoff_config.py::test_no_bound_is_widened checks.
    * - 27
      - The order test cannot tell a series RC net with no driver-node capacitor (1 kohm
        with 50 fF at the load) from a lone capacitor. Both Hankel determinants are exactly
        zero, and the normalised ratio is 0 here and 0/0 for a lone capacitor, so the net
        reads as order zero and loses its 34.7 ps wire delay.
-     - not built yet
-     - Order zero only when y2 is zero. When y2 is nonzero and both determinants vanish,
-       the net is order one, and its pi load has zero near capacitance. The check found
-       that pi load exact for this net. The net goes into the order tests. Listed as
-       ``project:wire:order_one_without_near_cap``.
+     - serious
+     - Not built yet. Listed as ``project:wire:order_one_without_near_cap``. A net is of
+       order zero only when y2 is zero against y1 times the net's largest RC product.
+       When y2 is nonzero and both determinants vanish, the net is of order one, and its
+       pi load has zero near capacitance. tools/review_cases.py finds that pi load exact
+       for this net.
+     - Order tests with this net, to be added with the wire model.
+   * - 28
+     - The m3* check cannot tell whether a load's [2/2] waveform is right, because a near
+       load's predicted m3* is about ``|m1*| tau1 tau2`` whatever its delay. On a 0.5 mm
+       met1 line (446 ohm, 86 fF) with a 60 um li1 branch (4.3 kohm, 9 fF plus 2 fF),
+       the li1 load has a relative m3* difference of 0.22 and a [2/2] delay of -1.5 ps
+       against a true 21.1 ps at a 10 ps ramp. Over 150 loads the misses start at a
+       difference of 527 ps^3 while good loads reach 7.4e4 ps^3, so no tolerance and
+       floor separate them.
+     - serious
+     - Not built yet. Listed as ``project:wire:model_choice_by_delay``. The stage
+       calculation compares each load's [2/2] ramp delay and slew, at the stage's own
+       driving-point slew, with the six-state PRIMA model of the same net. It keeps S2P
+       only where every load agrees within its share of the error budget, which is 1.5 %,
+       or 0.6 ps near the 2 ps floor. Otherwise PRIMA reduces the net. The m3* difference
+       is a reported column and decides nothing. The report says which model each net
+       used, counted per net class. This replaces the checks of rows 18 and 22.
+     - Model-choice tests on this net at a 10 ps ramp and on the star of row 22, against
+       the exact response of the RC net, to be added with the part.
+   * - 29
+     - Pairing the output edge with the input crossing that precedes it jumps when the
+       output moves past an input crossing. With an input that rises at 100 ps, dips
+       below 50 % at 140 ps and comes back at 170 ps, an a21oi_1 output crossing at
+       169 ps gives a delay of 69 ps and one at 171 ps gives 1 ps, a 68 ps miss from
+       waveforms 2 ps apart.
+     - serious
+     - Not built yet. Listed as ``project:stage:delay_from_input_instant``. The delay runs
+       from one input instant, fixed by the input waveform alone, to the main output
+       edge. The input instant is the 50 % crossing of the input's main transition. For a
+       generated waveform that is the ramp that carries the edge. For a user's waveform
+       it is the first 50 % crossing in the direction that leads to the output's final
+       level, unless the user gives the instant. The main output edge is the first 50 %
+       output crossing after that instant in the direction of the final level, after
+       which the output reaches the far slew threshold before it crosses 50 % again. The
+       delay is always computed and gated with its own bound. Glitch bumps before and
+       after the edge are separate results, judged against the noise bound. This
+       replaces the rules of rows 7, 20 and 24.
+     - Stage tests with this input and with the glitch inputs of rows 7, 20 and 24,
+       against ngspice, to be added with the part.
+   * - 30
+     - The 0.5 V margin of the current tables is too small for a held victim at ff. Two
+       1 mm met1 lines with 69 fF of coupling and a buf_8 aggressor driven by a 20 ps
+       ramp lift an a21oi_1 victim's output to 2.276 V at tt and to 2.467 V at
+       ff_n40C_1v95, past the grid edge at 2.45 V, so the case fails for good. These
+       figures come from the design review's ngspice runs on the kit netlists.
+     - serious
+     - Not built yet. Listed as ``project:noise:holding_state_tables``. The victim's
+       holding-state tables reach 1.0 V beyond each rail, or the worst excursion of the
+       coupled set plus 0.2 V where that is larger. The tables of a driven arc keep the
+       0.5 V margin of row 4. A state that leaves the grid stays a failed item with its
+       value.
+     - The ff_n40C_1v95 case as a test of the noise calculation, to be added with the
+       part. It also needs buf_8 (``project:driver:two_stage_cells``) and the
+       ff_n40C_1v95 corner (``onpole:liberty:ff_n40C_1v95/present``).
+   * - 31
+     - Liberty membership by signoff's arcs check alone keeps an arc whose model misses.
+       An xnor2_1 arc that the stage gate finds missing at ss with a resistive-tail
+       input, while the clean-ramp arcs check passes, stays in the Liberty and its
+       IOPATH in the SDF.
+     - serious
+     - Not built yet. Listed as ``project:liberty:driver_miss_removes_arc``. A driver
+       miss from any gate removes that arc with its side state at that corner from the
+       Liberty and from the SDF IOPATH, and the arc is listed with its measured error. A
+       wire miss removes only interconnect. Today ``onpole liberty`` leaves out a whole
+       cell, as row 19 describes. This changes the fix of row 19.
+     - Removal tests for an arc with a stage-gate miss, to be added with the gates.
+   * - 32
+     - The validation set only grows while CI has no slack. The budget rows summed to
+       56 of 60 min before case generation, report_dcalc, mapping and the gates, and each
+       fresh seed range after a model change adds 3 to 10 min on 2 cores. Characterising
+       one cell on 2 cores takes 170 s for nand3_2 and 156 s for a21oi_1, so eight cells
+       at three corners would take about 45 min alone.
+     - serious
+     - Not built yet. The validation set keeps a fixed size of about 300 stages. After a
+       model change a fresh seed range replaces the cases that passed, which move to the
+       development set, and the failing cases stay in as listed misses. Listed as
+       ``project:gates:fresh_validation_seeds``. Characterisation must reach 6 min a
+       corner for the eight cells on 2 cores. Until it does, CI characterises every cell
+       at tt and a named sample at ss and ff, and the validation cases at ss and ff use
+       only that sample. Listed as ``project:budget:characterisation_per_corner``. Today
+       CI characterises inv_1, nand3_2 and a21oi_1 at tt_025C_1v80 only.
+     - The characterisation of each cell alone with 2 workers on this machine, quoted in
+       onpole architecture, section Budgets, shows the budget unmet. Tests of the fixed
+       validation size are to be added with the case generator.
+   * - 33
+     - The generator's net classes do not cover every user net. A 200 um met2 net with
+       two loads fits no class, a tree with an li1 run fits two, and a real SPEF with
+       coupling on every net would fall wholly into the coupled class. No run confirmed
+       this.
+     - minor
+     - Not built yet. Listed as ``project:gates:net_class_rule``. The case generator and
+       the SDF writer share one class rule, which gives every net exactly one class by a
+       fixed order of priority. A net outside the ranges that its class's validation
+       cases span is reported as outside the validation set.
+     - Class tests on a 200 um met2 net with two loads, a tree with an li1 run and a
+       coupled net, to be added with the case generator.

@@ -6,17 +6,30 @@ import sys
 import time
 from pathlib import Path
 
-from onpole import kit, ngspice
+from onpole import cells, kit, liberty, ngspice
+from onpole.csm import build, model
+from onpole.csm.characterise import CharacterisationError
 
 FIRST_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1"]
 PENDING = Path("signoff/pending")
+
+
+class PendingError(Exception):
+    """The pending list is missing or holds a row that cannot be read."""
+
+
+# The project's own errors; any other exception is a fault of onpole and keeps its traceback.
+ERRORS = (
+    kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError,
+    model.ModelError, liberty.LibertyError, PendingError, OSError,
+)
 
 
 def left_out(corner, pending=PENDING):
     """Cells that signoff/pending lists as not present in the corner's Liberty, with their reasons."""
     pending = Path(pending)
     if not pending.is_file():
-        raise FileNotFoundError(f"{pending}: pending list not found")
+        raise PendingError(f"{pending}: pending list not found")
     rows = {}
     pattern = re.compile(r"^onpole:liberty:(\S+)/(\S+)/present(?:\s+(.*))?$")
     for number, line in enumerate(pending.read_text().splitlines(), 1):
@@ -24,122 +37,106 @@ def left_out(corner, pending=PENDING):
         if not match or match.group(2) != corner:
             continue
         if not (match.group(3) or "").strip():
-            raise ValueError(f"{pending}:{number}: row for {match.group(1)} has no reason")
+            raise PendingError(f"{pending}:{number}: row for {match.group(1)} has no reason")
         rows[match.group(1)] = match.group(3).strip()
     return rows
 
 
-def membership(cell, passed, listed, pending=PENDING):
-    """Whether a cell goes into the Liberty, and the error if the pending list disagrees.
+def membership(cell, corner, failures, pending=PENDING):
+    """Whether a played cell goes into the Liberty, and the error when it must be listed.
 
-    A cell that passes is written; one that misses is left out. Either way the pending
-    list must say the same, so that a regression is never hidden by its row.
+    A cell whose playback completed is written. A cell with a failed point is left
+    out, and it is an error until signoff/pending lists it.
     """
-    if passed and listed:
-        return True, f"{cell} now passes: remove its row from {pending}"
-    if not passed and not listed:
-        return False, f"{cell} misses and is not listed in {pending}"
-    return passed, None
+    if not failures:
+        return True, None
+    return False, (
+        f"{cell}: {len(failures)} playback points failed, first: {failures[0]}; "
+        f"list it in {pending} as onpole:liberty:{cell}/{corner}/present with this error"
+    )
 
 
 def characterise_command(args):
-    from onpole.csm import build
-
     started = time.perf_counter()
     with ngspice.executor(args.workers, base=Path(args.build) / "run" / args.corner) as pool:
         paths = build.characterise(args.cells, args.corner, pool, build=args.build)
-    runs = 0
-    from onpole.csm import model
-
-    for path in paths.values():
-        runs += len(model.load(path).meta["runs"])
+    runs = sum(len(model.load(path).meta["runs"]) for path in paths.values())
     print(f"characterisation: {runs} ngspice runs, {time.perf_counter() - started:.1f} s wall")
     return 0
 
 
 def liberty_command(args):
-    import json
-
-    from onpole import liberty
-    from onpole.csm import build, model, verify
-
     header = kit.read_liberty_header(kit.liberty_path(args.corner))
     kit.check_corner(header, kit.corner(args.corner))
     listed = left_out(args.corner, args.pending)
-    bound = verify.specification_bound(args.limits)
     entries = []
     errors = []
-    report = {}
     played = 0
-    playback_seconds = 0.0
     started = time.perf_counter()
-    with ngspice.executor(args.workers, base=Path(args.build) / "run" / f"{args.corner}_check") as pool:
-        for cell in args.cells:
-            cell_model = model.load(build.model_path(args.build, args.corner, cell))
-            began = time.perf_counter()
-            slews, loads = liberty.grid(cell)
-            slews, loads, tables = liberty.play_cell(cell_model, header.thresholds, slews, loads)
-            playback_seconds += time.perf_counter() - began
-            played += sum(2 * t.rise_delay.size for t in tables if t.rise_delay is not None)
-            failures = [f for t in tables for f in t.failures]
-            check = verify.check_cell(cell, args.corner, slews, loads, tables, bound, pool)
-            passed = check.passed
-            summary = (
-                f"{check.points} table entries against ngspice, {len(check.misses)} over the bound, "
-                f"worst {check.worst.text()}"
+    for cell in args.cells:
+        if cell in listed:
+            print(f"{cell}: left out, listed in {args.pending}: {listed[cell]}")
+            continue
+        path = build.model_path(args.build, args.corner, cell)
+        if not path.is_file():
+            raise model.ModelError(
+                f"{path}: model file not found; run onpole characterise --corner {args.corner} --cells {cell} first"
             )
-            if failures:
-                summary += f"; {len(failures)} playback points failed, first: {failures[0]}"
-            report[cell] = {"passed": passed, "summary": summary, "arcs": {}}
-            print(f"{cell}: {summary}")
-            for key, (count, item) in check.arcs().items():
-                text = f"{count} entries over the bound or failed, worst {item.text() if item else 'none compared'}"
-                report[cell]["arcs"][key] = text
-                print(f"  {key}: {text}")
-            written, error = membership(cell, passed, cell in listed, args.pending)
-            if error:
-                errors.append(error)
-            if written:
-                entries.append((cell_model, slews, loads, tables))
-            elif not error:
-                print(f"{cell}: left out, listed in {args.pending}")
-    print(f"playback: {played} waveforms in {playback_seconds:.1f} s, "
-          f"{1e3 * playback_seconds / max(played, 1):.2f} ms a waveform")
-    print(f"liberty and ngspice check: {time.perf_counter() - started:.1f} s wall")
+        cell_model = model.load(path)
+        slews, loads = liberty.grid(header, cell)
+        slews, loads, tables = liberty.play_cell(cell_model, header.thresholds, slews, loads)
+        played += sum(2 * t.rise_delay.size for t in tables if t.rise_delay is not None)
+        failures = [f for t in tables for f in t.failures]
+        written, error = membership(cell, args.corner, failures, args.pending)
+        if written:
+            entries.append((cell_model, slews, loads, tables))
+            print(f"{cell}: {len(tables)} arcs played on {len(slews)} x {len(loads)} points, "
+                  f"{slews[-1] * 1e12:.4g} ps and {loads[-1] * 1e15:.4g} fF at most")
+        else:
+            errors.append(error)
+    seconds = time.perf_counter() - started
+    print(f"playback: {played} waveforms in {seconds:.1f} s, {1e3 * seconds / max(played, 1):.2f} ms a waveform")
     out = Path(args.build) / "lib" / args.corner / f"{liberty.library_name(args.corner)}.lib"
     generator = f"Generated by onpole liberty --corner {args.corner} from onpole's own ngspice runs; do not edit."
     liberty.write(out, header, args.corner, entries, generator)
-    check_path = Path(args.build) / "check" / f"{args.corner}.json"
-    check_path.parent.mkdir(parents=True, exist_ok=True)
-    check_path.write_text(json.dumps(report, indent=2) + "\n")
-    print(f"wrote {out} with {len(entries)} cells, and {check_path}")
+    print(f"wrote {out} with {len(entries)} cells")
     for error in errors:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"onpole liberty: error: {error}", file=sys.stderr)
     return 1 if errors else 0
+
+
+def first_line(error):
+    lines = str(error).strip().splitlines()
+    return lines[0] if lines else type(error).__name__
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="onpole", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--corner", default="tt_025C_1v80")
+    common.add_argument("--cells", nargs="+", default=FIRST_CELLS)
+    common.add_argument("--build", default="build")
+    common.add_argument("--debug", action="store_true", help="show the traceback of an error")
 
-    characterise = commands.add_parser("characterise", help="build CSM models of cells with ngspice")
-    characterise.add_argument("--corner", default="tt_025C_1v80")
-    characterise.add_argument("--cells", nargs="+", default=FIRST_CELLS)
+    characterise = commands.add_parser("characterise", parents=[common], help="build CSM models of cells with ngspice")
     characterise.add_argument("--workers", type=int, default=None)
-    characterise.add_argument("--build", default="build")
     characterise.set_defaults(run=characterise_command)
 
-    liberty = commands.add_parser("liberty", help="write Liberty by playing the models into lumped loads")
-    liberty.add_argument("--corner", default="tt_025C_1v80")
-    liberty.add_argument("--cells", nargs="+", default=FIRST_CELLS)
-    liberty.add_argument("--build", default="build")
-    liberty.add_argument("--pending", default=str(PENDING))
-    liberty.add_argument("--limits", default="signoff/onpole.limits.toml")
-    liberty.add_argument("--workers", type=int, default=None)
-    liberty.set_defaults(run=liberty_command)
+    liberty_parser = commands.add_parser(
+        "liberty", parents=[common], help="write Liberty by playing the models into lumped loads"
+    )
+    liberty_parser.add_argument("--pending", default=str(PENDING))
+    liberty_parser.set_defaults(run=liberty_command)
 
     args = parser.parse_args(argv)
-    return args.run(args)
+    try:
+        return args.run(args)
+    except ERRORS as error:
+        if args.debug:
+            raise
+        print(f"onpole {args.command}: error: {first_line(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

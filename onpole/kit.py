@@ -68,17 +68,33 @@ def pdk_root():
 
 
 def corner(name):
-    """Parse a corner name such as tt_025C_1v80 or ff_n40C_1v95."""
-    match = re.fullmatch(r"(tt|ss|ff|sf|fs)_(?:n(\d\d)|(\d{3}))C_(\d)v(\d\d)", name)
+    """Parse a corner name such as tt_025C_1v80 or ff_n40C_1v95 whose process the kit has."""
+    match = re.fullmatch(r"([a-z]+)_(?:n(\d\d)|(\d{3}))C_(\d)v(\d\d)", name)
     if not match:
-        raise KitError(f"corner {name!r}: not of the form PROCESS_TEMPC_VvVV")
+        raise KitError(f"corner {name!r}: not of the form PROCESS_TEMPC_VvVV, for example tt_025C_1v80")
     process, below, above, volts, hundredths = match.groups()
+    known = processes()
+    if process not in known:
+        raise KitError(
+            f"corner {name!r}: has the form of a corner name, but the kit has no process {process!r} "
+            f"({LIBRARY} has Liberty for {', '.join(known[:-1])} and {known[-1]})"
+        )
     return Corner(
         name=name,
         process=process,
         temperature=-float(below) if below else float(above),
         voltage=int(volts) + int(hundredths) / 100.0,
     )
+
+
+def processes():
+    """Processes for which the kit ships the cell library's Liberty, from the file names."""
+    folder = pdk_root() / "libs.ref" / LIBRARY / "lib"
+    pattern = re.compile(rf"{LIBRARY}__([a-z]+)_n?\d+C_\dv\d\d\.lib")
+    found = sorted({m.group(1) for m in (pattern.fullmatch(p.name) for p in folder.glob("*.lib")) if m})
+    if not found:
+        raise KitError(f"{folder}: no Liberty file of the form {LIBRARY}__PROCESS_TEMPC_VvVV.lib")
+    return found
 
 
 def liberty_path(corner_name):
@@ -286,6 +302,109 @@ def check_corner(header, corner):
             f"{header.path}: operating conditions {header.voltage} V, {header.temperature} C "
             f"are not those of corner {corner.name}"
         )
+
+
+# Table range of a kit cell
+
+@dataclass(frozen=True)
+class TableRange:
+    """Smallest and largest input slew (s) and output load (F) of a cell's kit tables."""
+
+    slew_min: float
+    slew_max: float
+    load_min: float
+    load_max: float
+
+
+def _skip_quoted(text, start):
+    """Index after a string or comment that starts at start, or start if there is none."""
+    if text.startswith('"', start):
+        end = text.find('"', start + 1)
+    elif text.startswith("/*", start):
+        end = text.find("*/", start + 2) + 1
+    else:
+        return start
+    return len(text) if end <= 0 else end + 1
+
+
+def cell_group(path, cell):
+    """The text of one cell group of a Liberty file, from its name to its closing brace."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: Liberty file not found")
+    text = path.read_text()
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE)
+    if match is None:
+        raise KitError(f"{path}: no cell {cell}")
+    depth = 1
+    index = match.end()
+    while index < len(text):
+        skipped = _skip_quoted(text, index)
+        if skipped != index:
+            index = skipped
+            continue
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start(): index + 1]
+        index += 1
+    raise KitError(f"{path}: cell {cell} has no closing brace")
+
+
+def _index(path, cell, table, name):
+    value = table.get(name)
+    if value is None:
+        raise KitError(f"{path}: cell {cell}: attribute {name} of {table.group_name} is missing")
+    try:
+        numbers = [float(v) for v in str(value[0] if isinstance(value, list) else value).strip('"').split(",")]
+    except (TypeError, ValueError, IndexError):
+        raise KitError(f"{path}: cell {cell}: attribute {name} of {table.group_name} is garbled: {value!r}") from None
+    if not numbers or any(not v > 0 for v in numbers):
+        raise KitError(f"{path}: cell {cell}: attribute {name} of {table.group_name} is garbled: {value!r}")
+    return numbers
+
+
+def table_range(header, cell):
+    """Slew and load range of a cell's delay tables in the kit Liberty that header was read from.
+
+    The slews span index_1 of every cell_rise and cell_fall table. The loads span
+    index_2 and reach at least the output pin's max_capacitance.
+    """
+    path = header.path
+    try:
+        group = parse_liberty("library (range) {\n" + cell_group(path, cell) + "\n}\n").get_groups("cell")[0]
+    except KitError:
+        raise
+    except Exception as error:
+        raise KitError(f"{path}: cell {cell} does not parse: {error}") from None
+    slews, loads, limits = [], [], []
+    for pin in group.get_groups("pin"):
+        if str(pin.get("direction")).strip('"') != "output":
+            continue
+        limit = pin.get("max_capacitance")
+        if limit is None:
+            name = str(pin.args[0]).strip('"')
+            raise KitError(f"{path}: cell {cell}: attribute max_capacitance of pin {name} is missing")
+        try:
+            limits.append(float(limit))
+        except (TypeError, ValueError):
+            raise KitError(f"{path}: cell {cell}: attribute max_capacitance is garbled: {limit!r}") from None
+        for timing in pin.get_groups("timing"):
+            for table in timing.get_groups("cell_rise") + timing.get_groups("cell_fall"):
+                slews += _index(path, cell, table, "index_1")
+                loads += _index(path, cell, table, "index_2")
+    if not limits:
+        raise KitError(f"{path}: cell {cell} has no output pin")
+    if not slews:
+        raise KitError(f"{path}: cell {cell} has no cell_rise or cell_fall table")
+    return TableRange(
+        slew_min=min(slews) * header.time_unit,
+        slew_max=max(slews) * header.time_unit,
+        load_min=min(loads) * header.capacitance_unit,
+        load_max=max(max(loads), max(limits)) * header.capacitance_unit,
+    )
 
 
 # Cell area

@@ -5,26 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from onpole import cells
+from onpole import cells, kit
 from onpole.csm import playback
 
 GRID_POINTS = 12
-SLEW_MIN = 10e-12
-LOAD_MIN = 0.5e-15
-
-# Largest input slew and output load of each cell's tables, in seconds and farads.
-# Each reaches at least the range of the kit's own tables, which a test checks.
-GRID_LIMITS = {
-    "sky130_fd_sc_hd__inv_1": (1.5e-9, 0.19e-12),
-    "sky130_fd_sc_hd__nand2_1": (1.5e-9, 0.17e-12),
-    "sky130_fd_sc_hd__nand3_2": (1.5e-9, 0.27e-12),
-    "sky130_fd_sc_hd__a21oi_1": (1.5e-9, 0.075e-12),
-    "sky130_fd_sc_hd__mux2i_1": (1.5e-9, 0.07e-12),
-    "sky130_fd_sc_hd__xnor2_1": (1.5e-9, 0.07e-12),
-    "sky130_fd_sc_hd__clkbuf_4": (1.5e-9, 0.52e-12),
-    "sky130_fd_sc_hd__buf_8": (5.0e-9, 5.0e-12),
-}
-
 TEMPLATE = f"onpole_delay_{GRID_POINTS}x{GRID_POINTS}"
 
 
@@ -32,11 +16,11 @@ class LibertyError(Exception):
     """A cell cannot be written."""
 
 
-def grid(cell):
-    if cell not in GRID_LIMITS:
-        raise LibertyError(f"{cell}: no table range is set")
-    slew_max, load_max = GRID_LIMITS[cell]
-    return np.geomspace(SLEW_MIN, slew_max, GRID_POINTS), np.geomspace(LOAD_MIN, load_max, GRID_POINTS)
+def grid(header, cell):
+    """Geometric slew and load axes over the range of the cell's tables in the kit Liberty of header."""
+    span = kit.table_range(header, cell)
+    return (np.geomspace(span.slew_min, span.slew_max, GRID_POINTS),
+            np.geomspace(span.load_min, span.load_max, GRID_POINTS))
 
 
 @dataclass
@@ -57,15 +41,13 @@ def _key(arc):
     return arc.pin, tuple(sorted(arc.state.items()))
 
 
-def play_cell(cell_model, thresholds, slews=None, loads=None):
+def play_cell(cell_model, thresholds, slews, loads):
     """Play every arc of a cell into the lumped-load grid.
 
     Arcs without a modelled node play in one batch, and each arc with modelled nodes
     in a batch of its own. Tables come back per pin and side state, in the order of
     the model's arcs.
     """
-    if slews is None or loads is None:
-        slews, loads = grid(cell_model.cell)
     slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
     size = slew_grid.size
     tables = {}

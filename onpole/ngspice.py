@@ -28,8 +28,13 @@ class NgspiceError(Exception):
 
     def __init__(self, deck, reason, log_tail=""):
         self.deck = Path(deck)
+        self.reason = reason
         self.log_tail = log_tail
         super().__init__(f"{deck}: {reason}\n{log_tail}")
+
+    # Rebuild from the three fields, so that an error raised in a pool worker reaches the caller.
+    def __reduce__(self):
+        return type(self), (str(self.deck), self.reason, self.log_tail)
 
 
 class RawError(Exception):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from onpole import ngspice
+from onpole import cells, ngspice
 from onpole.csm import characterise as ch
 from onpole.csm.model import Table2D
 
@@ -86,11 +86,56 @@ def test_miller_term_is_dq_out_by_dv_in(inverter):
 def test_states_give_the_nand_truth_table(run_folder):
     setup = ch.setup(NAND3, CORNER)
     print(f"operating points of {NAND3} in all eight states")
-    truth, leakage, voltages, _ = ch.dc_states(setup)
+    truth, voltages, _ = ch.dc_states(setup)
     for bits, value in truth.items():
         assert value == (0 if all(bits) else 1)
-    assert all(power > 0 for power in leakage.values())
     assert voltages[(1, 1, 0)]["a_27_47#"] > 0.5 * setup.vdd
+
+
+def device_supply_deck(setup, bits):
+    """A flat deck of the cell's transistors with an ammeter on each device terminal at a supply net."""
+    inputs = dict(zip(setup.subcircuit.inputs, bits))
+    lines = [f"* onpole test: supply current of each device of {setup.cell}"] + list(setup.models)
+    lines += [".option scale=1e-6", f".option gmin={ch.LEAKAGE_GMIN:g}", f".temp {setup.corner.temperature:g}"]
+    for pin in setup.subcircuit.ports:
+        if pin in cells.POWER_NETS:
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 dc {setup.vdd:.6g}")
+        elif pin in cells.GROUND_NETS:
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 dc 0")
+        elif pin in inputs:
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 dc {setup.vdd * inputs[pin]:.6g}")
+    text = setup.subcircuit.path.read_text()
+    body = cells._logical_lines(text[text.index(f".subckt {setup.cell} "):])
+    ammeters = []
+    for line in body[1: body.index(next(b for b in body if b.lower().startswith(".ends")))]:
+        words = line.split()
+        for k in range(1, 5):
+            if words[k] in cells.POWER_NETS:
+                ammeter = f"Vm_{words[0]}_{k}"
+                lines.append(f"{ammeter} {words[k].lower()} {words[0]}_{k} dc 0")
+                ammeters.append((words[0], ammeter))
+                words[k] = f"{words[0]}_{k}"
+            elif words[k] in setup.subcircuit.ports:
+                words[k] = words[k].lower()
+        lines.append(" ".join(words))
+    vectors = " ".join(f"i({ammeter})" for _, ammeter in ammeters)
+    lines += [".control", "op", f"write devices.raw {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ammeters
+
+
+@pytest.mark.parametrize("bits", [(0,), (1,)], ids=["A low", "A high"])
+def test_leakage_is_the_sum_over_devices(run_folder, bits):
+    """Supply power from the rail sources against the supply current of each device in a flat deck."""
+    setup = ch.setup(INV, CORNER)
+    power, _ = ch.leakage(setup)
+    deck, ammeters = device_supply_deck(setup, bits)
+    plot = ngspice.run(deck, "devices").plots[0]
+    drawn = {}
+    for device, ammeter in ammeters:
+        drawn[device] = drawn.get(device, 0.0) + setup.vdd * float(plot[f"i({ammeter.lower()})"][0].real)
+    print(f"{INV} A={bits[0]}: {power[bits] * 1e12:.4f} pW from the rails; per device "
+          + ", ".join(f"{device} {watt * 1e12:.4f} pW" for device, watt in drawn.items()))
+    assert power[bits] == pytest.approx(sum(drawn.values()), rel=0.01)
 
 
 def test_node_current_table_follows_its_axes(run_folder):

@@ -150,6 +150,97 @@ def test_header_without_cell(tmp_path):
     assert str(path) in kit_error(kit.read_liberty_header, path)
 
 
+# Table range of a kit cell
+
+def timing(pin, rise_slews, rise_loads, fall_slews, fall_loads):
+    lines = ["            timing () {", f'                related_pin : "{pin}";']
+    for name, slews, loads in (("cell_rise", rise_slews, rise_loads), ("cell_fall", fall_slews, fall_loads)):
+        lines += [
+            f'                {name} ("del_1_3_3") {{',
+            f'                    index_1 ("{slews}");',
+            f'                    index_2 ("{loads}");',
+            '                    values ("1, 2, 3", "4, 5, 6", "7, 8, 9");',
+            "                }",
+        ]
+    return lines + ["            }"]
+
+
+def range_text(limit="0.3", arcs=None, comment="", **changes):
+    """A small Liberty file whose cell small_nand has two arcs with different indexes."""
+    arcs = arcs or [
+        ("A", "0.01, 0.1, 1.2", "0.0005, 0.01, 0.2", "0.02, 0.1, 0.9", "0.0007, 0.01, 0.15"),
+        ("B", "0.03, 0.2, 1.5", "0.0009, 0.02, 0.25", "0.015, 0.1, 1.1", "0.0006, 0.01, 0.22"),
+    ]
+    body = ['    cell ("small_nand") {', "        area : 2.0;", f"        {comment}"]
+    body += ['        pin ("A") {', "            direction : input;", "        }"]
+    body += ['        pin ("B") {', "            direction : input;", "        }"]
+    body += ['        pin ("Y") {', "            direction : output;"]
+    if limit is not None:
+        body.append(f"            max_capacitance : {limit};")
+    for arc in arcs:
+        body += timing(*arc)
+    body += ["        }", "    }"]
+    text = liberty_text(**changes)
+    return text[: text.rindex("}")] + "\n".join(body) + "\n}\n"
+
+
+def small_range(tmp_path, text):
+    header = kit.read_liberty_header(write(tmp_path / "small.lib", text))
+    return kit.table_range(header, "small_nand")
+
+
+def test_table_range_spans_every_delay_table(tmp_path):
+    span = small_range(tmp_path, range_text(comment="/* a brace } in a comment */"))
+    print(span)
+    assert span.slew_min == pytest.approx(0.01e-9, rel=1e-12)
+    assert span.slew_max == pytest.approx(1.5e-9, rel=1e-12)
+    assert span.load_min == pytest.approx(0.0005e-12, rel=1e-12)
+    assert span.load_max == pytest.approx(0.3e-12, rel=1e-12)
+
+
+def test_table_range_in_either_order_of_arcs(tmp_path):
+    arcs = [
+        ("B", "0.01, 0.2, 1.5", "0.0005, 0.02, 0.25", "0.015, 0.1, 1.1", "0.0006, 0.01, 0.22"),
+        ("A", "0.03, 0.1, 1.2", "0.0009, 0.01, 0.2", "0.02, 0.1, 0.9", "0.0007, 0.01, 0.15"),
+    ]
+    for order in (arcs, arcs[::-1]):
+        span = small_range(tmp_path, range_text(arcs=order, limit="0.1"))
+        print(span)
+        assert (span.slew_min, span.slew_max) == pytest.approx((0.01e-9, 1.5e-9), rel=1e-12)
+        assert (span.load_min, span.load_max) == pytest.approx((0.0005e-12, 0.25e-12), rel=1e-12)
+
+
+def test_table_range_follows_the_header_units(tmp_path):
+    text = range_text(time_unit='"1ps"', load='1.0, "ff"')
+    span = small_range(tmp_path, text)
+    assert span.slew_max == pytest.approx(1.5e-12, rel=1e-12)
+    assert span.load_max == pytest.approx(0.3e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, words", [
+    (range_text(limit=None), "max_capacitance"),
+    (range_text(limit="large"), "max_capacitance"),
+    (range_text().replace('index_1 ("0.03, 0.2, 1.5");', 'index_1 ("0.03, fast, 1.5");'), "index_1"),
+    (range_text().replace('index_2 ("0.0009, 0.02, 0.25");', ""), "index_2"),
+    (range_text().replace("cell_rise", "rise_power").replace("cell_fall", "fall_power"), "no cell_rise or cell_fall"),
+    (range_text()[:-20], "closing brace"),
+    (range_text().replace("direction : output;", "direction output;"), "does not parse"),
+], ids=["no max_capacitance", "max_capacitance not a number", "index_1 garbled", "index_2 missing",
+        "no delay table", "truncated", "garbled attribute"])
+def test_table_range_fails(tmp_path, text, words):
+    path = write(tmp_path / "small.lib", text)
+    header = kit.read_liberty_header(path)
+    message = kit_error(kit.table_range, header, "small_nand")
+    assert str(path) in message and words in message
+
+
+def test_table_range_of_a_missing_cell(tmp_path):
+    path = write(tmp_path / "small.lib", range_text())
+    header = kit.read_liberty_header(path)
+    message = kit_error(kit.table_range, header, "small_xor")
+    assert str(path) in message and "small_xor" in message
+
+
 # Corner names
 
 @pytest.mark.parametrize("name, process, temperature, voltage", [
@@ -167,6 +258,12 @@ def test_corner(name, process, temperature, voltage):
 @pytest.mark.parametrize("name", ["nokit_025C_1v80", "tt_25C_1v8", "tt_025C_1v8", "tt_025_1v80", ""])
 def test_corner_fails(name):
     assert repr(name) in kit_error(kit.corner, name)
+
+
+def test_corner_of_a_process_the_kit_lacks():
+    message = kit_error(kit.corner, "nokit_025C_1v80")
+    assert "has the form of a corner name" in message and "no process 'nokit'" in message
+    assert "tt" in message
 
 
 # Model include list

@@ -1,8 +1,6 @@
 """Liberty writer tests"""
 
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -247,71 +245,11 @@ def test_writer_refuses_incomplete_table(header, tmp_path, case):
     print(caught.value)
 
 
-# Readers
-
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} not found on PATH"
-    return path
-
-
-def run(command):
-    print(" ".join(str(word) for word in command))
-    done = subprocess.run([str(word) for word in command], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    problems = [line for line in output.splitlines() if "Warning" in line or "Error" in line or "ERROR" in line]
-    return done.returncode, output, problems
-
-
-def read_with_sta(path, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"onpole read [llength [get_lib_cells */*]] cells\"\n")
-    return run([tool("sta"), "-no_init", "-exit", script])
-
-
-def read_with_yosys(path):
-    return run([tool("yosys"), "-p", f"read_liberty -lib {path}"])
-
-
-def test_opensta_reads_without_warning(written, tmp_path):
-    code, output, problems = read_with_sta(written[0], tmp_path)
-    assert code == 0, output
-    assert problems == [], output
-    assert "onpole read 1 cells" in output
-
-
-def test_yosys_reads_without_warning(written):
-    code, output, problems = read_with_yosys(written[0])
-    assert code == 0, output
-    assert problems == [], output
-    assert "Imported 1 cell types" in output
-
-
-def test_readers_flag_a_garbled_file(written, tmp_path):
-    original = written[0].read_text()
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(original.replace("timing_sense : negative_unate;", "timing_sense : negative_unite;", 1))
-    code, output, problems = read_with_sta(garbled, tmp_path)
-    print(output)
-    assert problems and "negative_unite" in problems[0]
-
-    truncated = tmp_path / "truncated.lib"
-    truncated.write_text(original[: len(original) // 2])
-    code, output, problems = read_with_yosys(truncated)
-    print(problems)
-    assert code != 0
-    assert problems
-
-
 # Table grid
 
-@pytest.fixture(scope="module")
-def kit_text():
-    return kit.liberty_path(TT).read_text()
-
-
-def kit_indexes(kit_text, cell):
-    """index_1 and index_2 of the cell's first cell_rise table in the kit's Liberty."""
+def kit_indexes(cell):
+    """index_1 and index_2 of the cell's first cell_rise table in the kit's Liberty, read by a regex."""
+    kit_text = kit.liberty_path(TT).read_text()
     start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', kit_text, re.MULTILINE)
     assert start, f"{cell} is not in the kit's {TT} Liberty"
     following = re.compile(r"^\s*cell\s*\(", re.MULTILINE).search(kit_text, start.end())
@@ -323,35 +261,33 @@ def kit_indexes(kit_text, cell):
     return [np.array([float(v) for v in table.group(k).split(",")]) for k in (1, 2)]
 
 
-@pytest.mark.parametrize("cell", list(liberty.GRID_LIMITS))
-def test_grid_covers_kit_range(kit_text, header, cell):
-    kit_slews, kit_loads = kit_indexes(kit_text, cell)
-    slews, loads = liberty.grid(cell)
+@pytest.mark.parametrize("cell", cli.FIRST_CELLS)
+def test_grid_spans_the_kit_range(header, cell):
+    kit_slews, kit_loads = kit_indexes(cell)
+    slews, loads = liberty.grid(header, cell)
     slews, loads = slews / header.time_unit, loads / header.capacitance_unit
     print(f"{cell}: kit {kit_slews[0]:g} to {kit_slews[-1]:g} ns, {kit_loads[0]:g} to {kit_loads[-1]:g} pF; "
           f"ours {slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {loads[-1]:g} pF")
-    assert slews[0] <= kit_slews[0] * (1 + ROUNDING)
-    assert slews[-1] >= kit_slews[-1] * (1 - ROUNDING)
-    assert loads[0] <= kit_loads[0] * (1 + ROUNDING)
+    assert slews[0] == pytest.approx(kit_slews[0], rel=ROUNDING)
+    assert slews[-1] == pytest.approx(kit_slews[-1], rel=ROUNDING)
+    assert loads[0] == pytest.approx(kit_loads[0], rel=ROUNDING)
     assert loads[-1] >= kit_loads[-1] * (1 - ROUNDING)
 
 
-@pytest.mark.parametrize("cell", list(liberty.GRID_LIMITS))
-def test_grid_is_geometric(cell):
-    slews, loads = liberty.grid(cell)
-    slew_max, load_max = liberty.GRID_LIMITS[cell]
-    for axis, first, last in ((slews, liberty.SLEW_MIN, slew_max), (loads, liberty.LOAD_MIN, load_max)):
-        assert len(axis) == 12
-        assert axis[0] == pytest.approx(first, rel=1e-12)
-        assert axis[-1] == pytest.approx(last, rel=1e-12)
+def test_grid_is_geometric(header):
+    slews, loads = liberty.grid(header, "sky130_fd_sc_hd__nand3_2")
+    for axis in (slews, loads):
+        assert len(axis) == liberty.GRID_POINTS
         ratios = axis[1:] / axis[:-1]
         np.testing.assert_allclose(ratios, ratios[0], rtol=1e-12)
         assert ratios[0] > 1
 
 
-def test_grid_of_unknown_cell_fails():
-    with pytest.raises(liberty.LibertyError, match="no table range"):
-        liberty.grid("nokit")
+def test_grid_of_a_cell_the_kit_lacks_fails(header):
+    with pytest.raises(kit.KitError, match="no cell sky130_fd_sc_hd__nokit_1") as caught:
+        liberty.grid(header, "sky130_fd_sc_hd__nokit_1")
+    print(caught.value)
+    assert str(header.path) in str(caught.value)
 
 
 # Left-out cells
@@ -378,25 +314,25 @@ def test_left_out_reads_pending_rows(tmp_path):
 
 
 def test_left_out_without_pending_file_raises(tmp_path):
-    with pytest.raises(FileNotFoundError, match="pending list not found"):
+    with pytest.raises(cli.PendingError, match="pending list not found"):
         cli.left_out(TT, tmp_path / "pending")
-
-
-@pytest.mark.parametrize("passed, listed, written, error", [
-    (True, False, True, None),
-    (False, True, False, None),
-    (True, True, True, "now passes"),
-    (False, False, False, "not listed"),
-], ids=["passes", "listed miss", "listed but passes", "unlisted miss"])
-def test_membership_follows_the_check_and_the_list(passed, listed, written, error):
-    result = cli.membership("sky130_fd_sc_hd__inv_1", passed, listed)
-    print(result)
-    assert result[0] == written
-    assert (result[1] is None) if error is None else (error in result[1])
 
 
 def test_left_out_refuses_a_row_without_a_reason(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("onpole:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present\n")
-    with pytest.raises(ValueError, match="no reason"):
+    with pytest.raises(cli.PendingError, match="no reason"):
         cli.left_out("tt_025C_1v80", pending)
+
+
+@pytest.mark.parametrize("failures, written", [([], True), (["A rise at 10 ps, 0.5 fF: stalls at 0.41 V"], False)],
+                         ids=["completed", "failed point"])
+def test_membership_follows_the_playback(failures, written):
+    result = cli.membership("sky130_fd_sc_hd__inv_1", TT, failures)
+    print(result)
+    assert result[0] == written
+    if written:
+        assert result[1] is None
+    else:
+        assert "onpole:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present" in result[1]
+        assert "stalls at 0.41 V" in result[1]

@@ -212,8 +212,8 @@ def test_run_removes_stale_raw(tmp_path):
 
 def test_render_missing_placeholder():
     with pytest.raises(KeyError) as caught:
-        ngspice.render("lumped", cell="sky130_fd_sc_hd__inv_1")
-    assert "lumped" in str(caught.value)
+        ngspice.render("leakage", cell="sky130_fd_sc_hd__inv_1")
+    assert "leakage" in str(caught.value)
 
 
 def test_missing_template():

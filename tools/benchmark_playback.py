@@ -22,13 +22,14 @@ def main():
     print(f"playback of the 12 x 12 grid, both input edges, median of {args.repeats} runs")
     for cell in args.cells:
         cell_model = model.load(build.model_path(args.build, args.corner, cell))
+        slews, loads = liberty.grid(header, cell)
         times = []
         for _ in range(args.repeats):
             # Rebuild the interpolants each time so that the figure includes them.
             for arc in cell_model.arcs:
                 arc._splines.clear()
             started = time.perf_counter()
-            _, _, tables = liberty.play_cell(cell_model, header.thresholds)
+            _, _, tables = liberty.play_cell(cell_model, header.thresholds, slews, loads)
             times.append(time.perf_counter() - started)
         waveforms = sum(2 * t.rise_delay.size for t in tables)
         median = statistics.median(times)
@@ -36,7 +37,6 @@ def main():
         print(f"{cell}: {waveforms} waveforms ({kinds} arcs) in {median:.2f} s, {1e3 * median / waveforms:.2f} ms a waveform")
 
         # Time each arc with modelled nodes on its own, since those cost the most.
-        slews, loads = liberty.grid(cell)
         slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
         size = slew_grid.size
         for arc in cell_model.arcs:

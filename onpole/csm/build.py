@@ -18,6 +18,8 @@ def _job(kind, cell, corner, *args):
     setup = _setup(cell, corner)
     if kind == "states":
         return ch.dc_states(setup)
+    if kind == "leakage":
+        return ch.leakage(setup)
     if kind == "current":
         return ch.dc_current(setup, *args)
     if kind == "capacitance":
@@ -67,16 +69,17 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
 
     # Find the logic and the arcs first; every other sweep depends on them.
     states = {cell: pool.submit(_job, "states", cell, corner) for cell in cell_names}
+    leakage = {cell: pool.submit(_job, "leakage", cell, corner) for cell in cell_names}
     plans = {}
     for cell, future in states.items():
-        truth, leakage, voltages, record = future.result()
+        truth, voltages, record = future.result()
         subcircuit = setups[cell].subcircuit
         inputs = subcircuit.inputs
         arcs = cells.arcs_from_truth(inputs, truth)
         nodes = [cells.modelled_nodes(subcircuit, pin, state) for pin, state, _ in arcs]
         variables = [cells.local_variables(subcircuit, pin, n) for (pin, _, _), n in zip(arcs, nodes)]
-        plans[cell] = dict(truth=truth, leakage=leakage, voltages=voltages, arcs=arcs, nodes=nodes,
-                           variables=variables, runs=[record])
+        plans[cell] = dict(truth=truth, voltages=voltages, arcs=arcs, nodes=nodes, variables=variables,
+                           runs=[record])
         progress(f"{cell}: {len(arcs)} arcs, function {cells.liberty_function(inputs, truth)}")
 
     # Sweep every arc and pin charge in parallel.
@@ -93,6 +96,8 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
     written = {}
     for cell, plan in plans.items():
         setup = setups[cell]
+        plan["leakage"], record = leakage[cell].result()
+        plan["runs"].append(record)
         inputs = setup.subcircuit.inputs
         arcs = []
         charges = {}
@@ -165,6 +170,7 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
                 "node_capacitance_points": ch.NODE_CAPACITANCE_POINTS,
                 "rail_margin_v": ch.RAIL_MARGIN,
                 "ac_frequency_hz": ch.AC_FREQUENCY,
+                "leakage_gmin_s": ch.LEAKAGE_GMIN,
             },
             "runs": plan["runs"],
         }

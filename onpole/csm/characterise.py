@@ -16,6 +16,10 @@ NODE_CAPACITANCE_POINTS = 21
 RAIL_MARGIN = 0.5
 AC_FREQUENCY = 1e6
 
+# Leakage is measured at this gmin: at ngspice's default of 1e-12 S the conductance
+# that ngspice puts across every junction carries more current than the devices leak.
+LEAKAGE_GMIN = 1e-15
+
 # Pin charge testbench: 20-80 % input slew, output load, settle time
 PIN_SLEW = 100e-12
 PIN_LOAD = 5e-15
@@ -119,31 +123,27 @@ def _run_name(setup, kind, *parts):
 # DC operating points
 
 def dc_states(setup):
-    """Output voltage and supply power in every input state."""
+    """Output and internal node voltages in every input state, at ngspice's default gmin.
+
+    The default gmin is kept here because the transient runs that the model is judged
+    against start from operating points at that gmin.
+    """
     inputs = setup.subcircuit.inputs
     states = cells.vectors(inputs)
     sources = "\n".join(f"V{node(p)} {node(p)} 0 dc 0" for p in inputs)
     raw = _run_name(setup, "states") + ".raw"
     internal = internal_nodes(setup)
-    vectors = [f"v({node(setup.output)})"] + [
-        f"i(V{node(p)})" for p in setup.subcircuit.ports if p in cells.POWER_NETS + cells.GROUND_NETS
-    ] + [f"v(xdut.{n})" for n in internal]
-    steps = []
-    for state in states:
-        for pin, value in state.items():
-            steps.append(f"alter V{node(pin)} dc = {setup.vdd * value:.6g}")
-        steps += ["op", f"write {raw} " + " ".join(vectors), "destroy"]
-    deck = ngspice.render("states", **_frame(setup, inputs=sources, steps="\n".join(steps)))
+    vectors = [f"v({node(setup.output)})"] + [f"v(xdut.{n})" for n in internal]
+    deck = ngspice.render("states", **_frame(setup, inputs=sources, steps=_state_steps(setup, states, raw, vectors)))
     started = time.perf_counter()
     result = ngspice.run(deck, raw[:-4])
     if len(result.plots) != len(states):
         raise CharacterisationError(f"{result.deck}: {len(result.plots)} operating points, expected {len(states)}")
     truth = {}
-    leakage = {}
     voltages = {}
     for state, plot in zip(states, result.plots):
         bits = tuple(state[p] for p in inputs)
-        level = float(plot[f"v({node(setup.output)})"][0])
+        level = float(plot[f"v({node(setup.output)})"][0].real)
         voltages[bits] = {n: float(plot[f"v(xdut.{n})"][0].real) for n in internal}
         voltages[bits][setup.output] = level
         if level > 0.9 * setup.vdd:
@@ -154,12 +154,41 @@ def dc_states(setup):
             raise CharacterisationError(
                 f"{result.deck}: output {setup.output} settles at {level:.3f} V in state {_state_text(state)}"
             )
-        power = 0.0
-        for pin in setup.subcircuit.ports:
-            if pin in cells.POWER_NETS:
-                power += -setup.vdd * float(plot[f"i(V{node(pin)})"][0])
-        leakage[bits] = power
-    return truth, leakage, voltages, _record(raw[:-4], deck, started)
+    return truth, voltages, _record(raw[:-4], deck, started)
+
+
+def leakage(setup):
+    """Power drawn from the supplies in every input state, at gmin LEAKAGE_GMIN."""
+    inputs = setup.subcircuit.inputs
+    states = cells.vectors(inputs)
+    sources = "\n".join(f"V{node(p)} {node(p)} 0 dc 0" for p in inputs)
+    raw = _run_name(setup, "leakage") + ".raw"
+    supplies = [p for p in setup.subcircuit.ports if p in cells.POWER_NETS]
+    vectors = [f"i(V{node(p)})" for p in supplies]
+    values = _frame(setup, inputs=sources, gmin=f"{LEAKAGE_GMIN:g}",
+                    steps=_state_steps(setup, states, raw, vectors))
+    deck = ngspice.render("leakage", **values)
+    started = time.perf_counter()
+    result = ngspice.run(deck, raw[:-4])
+    if len(result.plots) != len(states):
+        raise CharacterisationError(f"{result.deck}: {len(result.plots)} operating points, expected {len(states)}")
+    power = {}
+    for state, plot in zip(states, result.plots):
+        # A supply source's branch current flows into its positive node, so the cell draws minus it.
+        drawn = sum(-setup.vdd * float(plot[f"i(V{node(p)})"][0].real) for p in supplies)
+        if not drawn > 0:
+            raise CharacterisationError(f"{result.deck}: supply power {drawn:.4g} W in state {_state_text(state)}")
+        power[tuple(state[p] for p in inputs)] = drawn
+    return power, _record(raw[:-4], deck, started)
+
+
+def _state_steps(setup, states, raw, vectors):
+    steps = []
+    for state in states:
+        for pin, value in state.items():
+            steps.append(f"alter V{node(pin)} dc = {setup.vdd * value:.6g}")
+        steps += ["op", f"write {raw} " + " ".join(vectors), "destroy"]
+    return "\n".join(steps)
 
 
 def internal_nodes(setup):

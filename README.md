@@ -11,7 +11,10 @@ For every timing arc and side-input state of a cell, onpole runs ngspice on the 
 | DC output current I_out(V_in, V_out) | 61 x 61, 0.5 V beyond each rail | nested DC sweep |
 | capacitance matrix C11, C12, C21, C22 | 29 x 29 | AC at 1 MHz at each bias point, each port driven in turn with the other AC-shorted |
 | pin capacitance per edge | one value | charge over swing with the output switching into 5 fF, the largest over the pin's side states |
-| logic function and leakage | every input state | DC operating points |
+| logic function and rest voltages | every input state | DC operating points at ngspice's default gmin, as in the transient runs that judge the model |
+| leakage | every input state | DC operating points at gmin 1e-15 S |
+
+Leakage is measured at a gmin of 1e-15 S, where every state of the three cells converges. At ngspice's default of 1e-12 S the conductance that ngspice puts across each junction carries more current than the devices leak. signoff's arcs check of the tt_025C_1v80 Liberty shows it: inv_1 with A low draws 3.46 pW at the default gmin and 0.225 pW at 1e-15 S. A test sets the supply power of inv_1 in both states beside the sum of each transistor's supply current in a second, flat deck.
 
 The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in.
 
@@ -25,7 +28,11 @@ A quasi-static model lumps every internal node into the output, which fails wher
 
 The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge depend only on the terminals of the transistors on it. A cell whose node sees more than three modelled voltages is refused.
 
-The Liberty tables come from playing the model into lumped loads on a 12 x 12 geometric grid (10 ps to at least the kit's largest slew, 0.5 fF to at least the kit's largest load) with a linear ramp by the kit header's slew thresholds. Every table entry is then compared with ngspice on the same grid. A cell with an entry outside the specification's bound (5 % or 2 ps) is left out of the written Liberty, and it must stand in `signoff/pending` with its measured error.
+The Liberty tables come from playing the model into lumped loads with a linear ramp by the kit header's slew thresholds. The grid is 12 x 12 and geometric. Its slew axis spans index_1 of the cell's cell_rise and cell_fall tables in the kit's Liberty of the same corner, and its load axis spans their index_2 up to at least the output's max_capacitance. These ranges are read when the Liberty is written, so a new cell or corner needs no code change.
+
+### Which cells are written
+
+`onpole liberty` writes every cell whose playback completed, less the cells that `signoff/pending` lists as not present at that corner (`onpole:liberty:CELL/CORNER/present`). A cell with a failed playback point is left out, and the command fails until that cell is listed with the error it prints. onpole does not compare the written tables with ngspice itself. That is the work of signoff's liberty and arcs checks. A cell that fails signoff's arcs check is left out by listing it with the error that `build/signoff/onpole/report.json` gives. A listed cell is not played or judged again, so you remove its row when you have improved its model, and the next signoff run judges it.
 
 ## Commands
 
@@ -33,7 +40,7 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/`, writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` and the ngspice comparison `build/check/tt_025C_1v80.json` |
+| `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/` and writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | `make test` | runs `make lib`, then pytest, then `signoff run signoff/onpole.toml` whole |
 
 `make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
@@ -42,8 +49,10 @@ The `onpole` command behind them has two subcommands.
 
 | subcommand | options |
 |---|---|
-| `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build` |
-| `onpole liberty` | `--corner`, `--cells`, `--workers`, `--build`, `--pending`, `--limits` |
+| `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build`, `--debug` |
+| `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
+
+An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
 
 ## Sign-off
 
@@ -57,7 +66,7 @@ The `onpole` command behind them has two subcommands.
 |---|---|
 | NumPy | tables, the vectorised integrator and the raw-file reader (the ngspice binary format is a short text header and a NumPy record array) |
 | SciPy | bicubic and tricubic spline interpolation, root finding |
-| liberty-parser | reads the header of the kit's Liberty files, and the written Liberty in the tests |
+| liberty-parser | reads the header and the cell table ranges of the kit's Liberty files, and the written Liberty in the tests |
 | SymPy | the minimal sum-of-products form of each cell's logic function |
 | pytest | the tests |
 
@@ -67,12 +76,15 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 
 | path | contents |
 |---|---|
-| `onpole/kit.py` | corner names, the model include list, the Liberty header reader, LEF area |
+| `onpole/kit.py` | corner names, the model include list, the Liberty header reader, the table range of a kit cell, LEF area |
 | `onpole/ngspice.py` | deck templates, run folders, the runner and the raw reader |
 | `onpole/spice/` | deck templates |
 | `onpole/cells.py` | subcircuit reader, channel-connected stages, logic function, modelled stack nodes |
-| `onpole/csm/` | characterisation, model files and interpolation, playback, the grid comparison with ngspice |
-| `onpole/liberty.py` | Liberty writer |
-| `onpole/truth.py` | transistor-level reference runs |
+| `onpole/csm/` | characterisation, model files and interpolation, playback |
+| `onpole/liberty.py` | the table grid and the Liberty writer |
+| `onpole/cli.py` | the `onpole` command |
 | `tools/benchmark_playback.py` | playback cost per waveform |
+| `tools/review_cases.py` | exact figures of the design review's RC cases that the wire model is not built to show yet |
 | `doc/design_review.rst` | the project's design-review table |
+
+The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
