@@ -297,13 +297,15 @@ Findings of the design review
        test_left_out_refuses_a_row_without_a_reason read the pending list, and
        test_membership_follows_the_playback decides which played cells are written.
        ``signoff run`` fails on a pending row under which nothing fails. In signoff's
-       report of the landed run on the written Liberty of inv_1, nand3_2 and a21oi_1, 89
-       of 89 arcs items and 3 of 3 logic items passed, the liberty check passed for the
-       three cells, and the reference check gave a median error against the kit's tables
-       of 9.73 % (bound 25 %). The worst arcs items were 3.39 ps for inv_1 (0.17 of the
-       bound, a slew between points), 2.90 ps for nand3_2 (0.35) and 0.56 ps for a21oi_1
-       (0.27). The committed sample lib/tt_025C_1v80/ holds the same three cells, and
-       signoff's rebuilt check compares it with the build.
+       report of the .ci/run on a clean clone after the table ranges came to be read from
+       the kit's Liberty, 89 of 89 arcs items and 3 of 3 logic items passed for inv_1,
+       nand3_2 and a21oi_1, the liberty check passed for the three cells, and the
+       reference check gave a median error against the kit's tables of 8.97 % (bound
+       25 %). The worst arcs items were 3.70 ps for inv_1 (0.19 of the bound, a fall slew
+       between points), 2.81 ps for nand3_2 (0.34, a rise slew between points) and
+       0.57 ps for a21oi_1 (0.27, a fall delay between points). The committed sample
+       lib/tt_025C_1v80/ holds the same three cells, and signoff's rebuilt check compares
+       it with the build.
    * - 20
      - The last-crossing rule jumps on a glitch after the edge. A bump that reaches
        0.92 V in the truth and 0.88 V in the model moves the last crossing by about
@@ -508,8 +510,9 @@ Findings of the design review
        at tt and a named sample at ss and ff, and the validation cases at ss and ff use
        only that sample. Listed as ``project:budget:characterisation_per_corner``. Today
        CI characterises inv_1, nand3_2 and a21oi_1 at tt_025C_1v80 only.
-     - The characterisation of each cell alone with 2 workers on this machine, quoted in
-       onpole architecture, section Budgets, shows the budget unmet. Tests of the fixed
+     - The .ci/run on a clean clone pinned to 2 cores with taskset characterised inv_1,
+       nand3_2 and a21oi_1 at tt_025C_1v80 in 299 s, so the three single-stage cells
+       alone take 5.0 of the 6 min, and the budget is unmet. Tests of the fixed
        validation size are to be added with the case generator.
    * - 33
      - The generator's net classes do not cover every user net. A 200 um met2 net with

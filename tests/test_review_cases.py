@@ -170,7 +170,7 @@ def test_level_just_past_the_final_value_is_never_crossed():
     ((1.0,), (0.0,)),
     ((math.nan,), (50.0,)),
     (("1 kohm",), (50.0,)),
-])
+], ids=["no branch", "unequal counts", "negative resistance", "zero capacitance", "not a number", "text"])
 def test_garbled_branches_fail(resistances, capacitances):
     with pytest.raises(ValueError) as caught:
         review.admittance_moments(resistances, capacitances)

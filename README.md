@@ -54,6 +54,17 @@ The `onpole` command behind them has two subcommands.
 
 An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
 
+### Run times
+
+These figures come from `.ci/run` on a clean clone, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine.
+
+| step | wall time on 2 cores |
+|---|---|
+| characterisation of inv_1, nand3_2 and a21oi_1 (50 ngspice runs) | 299 s |
+| playback of 2,592 waveforms into the Liberty grid | 30 s, 11.5 ms a waveform |
+| pytest | 152 s |
+| whole CI run, with installs and signoff | 9.3 min |
+
 ## Sign-off
 
 `signoff` is the machine's sign-off command and a tool that this project needs. `make test` runs it on `signoff/onpole.toml`, which includes the locked specification `signoff/onpole.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
