@@ -128,21 +128,12 @@ def dc_states(setup):
     The default gmin is kept here because the transient runs that the model is judged
     against start from operating points at that gmin.
     """
-    inputs = setup.subcircuit.inputs
-    states = cells.vectors(inputs)
-    sources = "\n".join(f"V{node(p)} {node(p)} 0 dc 0" for p in inputs)
-    raw = _run_name(setup, "states") + ".raw"
     internal = internal_nodes(setup)
     vectors = [f"v({node(setup.output)})"] + [f"v(xdut.{n})" for n in internal]
-    deck = ngspice.render("states", **_frame(setup, inputs=sources, steps=_state_steps(setup, states, raw, vectors)))
-    started = time.perf_counter()
-    result = ngspice.run(deck, raw[:-4])
-    if len(result.plots) != len(states):
-        raise CharacterisationError(f"{result.deck}: {len(result.plots)} operating points, expected {len(states)}")
+    points, deck, record = _operating_points(setup, "states", vectors)
     truth = {}
     voltages = {}
-    for state, plot in zip(states, result.plots):
-        bits = tuple(state[p] for p in inputs)
+    for bits, state, plot in points:
         level = float(plot[f"v({node(setup.output)})"][0].real)
         voltages[bits] = {n: float(plot[f"v(xdut.{n})"][0].real) for n in internal}
         voltages[bits][setup.output] = level
@@ -152,43 +143,44 @@ def dc_states(setup):
             truth[bits] = 0
         else:
             raise CharacterisationError(
-                f"{result.deck}: output {setup.output} settles at {level:.3f} V in state {_state_text(state)}"
+                f"{deck}: output {setup.output} settles at {level:.3f} V in state {_state_text(state)}"
             )
-    return truth, voltages, _record(raw[:-4], deck, started)
+    return truth, voltages, record
 
 
 def leakage(setup):
     """Power drawn from the supplies in every input state, at gmin LEAKAGE_GMIN."""
-    inputs = setup.subcircuit.inputs
-    states = cells.vectors(inputs)
-    sources = "\n".join(f"V{node(p)} {node(p)} 0 dc 0" for p in inputs)
-    raw = _run_name(setup, "leakage") + ".raw"
     supplies = [p for p in setup.subcircuit.ports if p in cells.POWER_NETS]
     vectors = [f"i(V{node(p)})" for p in supplies]
-    values = _frame(setup, inputs=sources, gmin=f"{LEAKAGE_GMIN:g}",
-                    steps=_state_steps(setup, states, raw, vectors))
-    deck = ngspice.render("leakage", **values)
-    started = time.perf_counter()
-    result = ngspice.run(deck, raw[:-4])
-    if len(result.plots) != len(states):
-        raise CharacterisationError(f"{result.deck}: {len(result.plots)} operating points, expected {len(states)}")
+    points, deck, record = _operating_points(setup, "leakage", vectors, gmin=f"{LEAKAGE_GMIN:g}")
     power = {}
-    for state, plot in zip(states, result.plots):
+    for bits, state, plot in points:
         # A supply source's branch current flows into its positive node, so the cell draws minus it.
         drawn = sum(-setup.vdd * float(plot[f"i(V{node(p)})"][0].real) for p in supplies)
         if not drawn > 0:
-            raise CharacterisationError(f"{result.deck}: supply power {drawn:.4g} W in state {_state_text(state)}")
-        power[tuple(state[p] for p in inputs)] = drawn
-    return power, _record(raw[:-4], deck, started)
+            raise CharacterisationError(f"{deck}: supply power {drawn:.4g} W in state {_state_text(state)}")
+        power[bits] = drawn
+    return power, record
 
 
-def _state_steps(setup, states, raw, vectors):
+def _operating_points(setup, template, vectors, **values):
+    """Operating points of every input state as (bits, state, plot), with the deck path and its run record."""
+    inputs = setup.subcircuit.inputs
+    states = cells.vectors(inputs)
+    name = _run_name(setup, template)
     steps = []
     for state in states:
         for pin, value in state.items():
             steps.append(f"alter V{node(pin)} dc = {setup.vdd * value:.6g}")
-        steps += ["op", f"write {raw} " + " ".join(vectors), "destroy"]
-    return "\n".join(steps)
+        steps += ["op", f"write {name}.raw " + " ".join(vectors), "destroy"]
+    sources = "\n".join(f"V{node(p)} {node(p)} 0 dc 0" for p in inputs)
+    deck = ngspice.render(template, **_frame(setup, inputs=sources, steps="\n".join(steps), **values))
+    started = time.perf_counter()
+    result = ngspice.run(deck, name)
+    if len(result.plots) != len(states):
+        raise CharacterisationError(f"{result.deck}: {len(result.plots)} operating points, expected {len(states)}")
+    points = [(tuple(state[p] for p in inputs), state, plot) for state, plot in zip(states, result.plots)]
+    return points, result.deck, _record(name, deck, started)
 
 
 def internal_nodes(setup):
