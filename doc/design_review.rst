@@ -35,10 +35,12 @@ points to it.
 Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation
 of the single-stage cells inv_1, nand3_2 and a21oi_1 at tt_025C_1v80, playback of the
 model into lumped loads and the Liberty writer, and CI runs ``signoff run`` on the
-written Liberty. The whole wire model (S2P, PRIMA, the model choice, the delay table and
-coupling noise), the stage calculation, SDF, the comparison with OpenSTA, the accuracy
-gates, the validation set, net classes, timed paths, the deliberate faults, XSPICE
-playback, two-stage cells and the other two corners are not built yet. You run the tests
+written Liberty. It also holds the S2P wire model with its SPEF reader and writer, the
+generated test nets and their classes, the delay table, the paper's closed-form noise,
+the ``onpole wire`` command and two of the three deliberate faults. PRIMA, the model
+choice, the wire study, the stage calculation, SDF, the comparison with OpenSTA, the
+accuracy gates, timed paths, XSPICE playback, two-stage cells and the other two corners
+are not built yet. You run the tests
 with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
 
 Findings of the design review
@@ -58,13 +60,16 @@ Findings of the design review
        ``y2 y4 - y3^2`` is exactly zero, so ``a2`` is roundoff and gives a positive pole or
        a division by zero, and a lone capacitor gives 0/0.
      - severe
-     - Not built yet. Listed in signoff/pending as ``project:wire:order_from_hankel``.
-       The order is chosen first from the two Hankel determinants, each divided by its
-       larger term. Order zero is a capacitor, order one the exact pi load with a one-pole
-       transfer, and only order two uses the S2P form. Row 27 changes the test for order
-       zero.
-     - Order tests on one-resistor nets and a lone capacitor, to be added with the wire
-       model.
+     - Fixed. ``driving_point`` in onpole/wire/s2p.py chooses the order first from the
+       two Hankel determinants, each divided by its larger term, against
+       ``ORDER_TOLERANCE`` (1e-9). Order zero is a capacitor, order one the exact pi load
+       with a one-pole transfer, and only order two uses the S2P form. Row 27 changes the
+       test for order zero.
+     - tests/test_s2p.py::test_row_1_lone_capacitor_and_single_resistor, the order test
+       just either side of its tolerance (``test_order_by_first_determinant``,
+       ``test_order_by_second_determinant``), with 2001 one-resistor nets in the first
+       of these. The nets of tests/cases/nets/degenerate.spef
+       come out as order zero and order one in ``onpole wire``.
    * - 2
      - Two of the three deliberate faults end in a crash, which signoff does not count as
        a catch. The pole fit shifted to m0 to m3 gives a positive pole on every net, and
@@ -74,15 +79,17 @@ Findings of the design review
        leaves the table grid or is rejected at the smallest step is a failed item with its
        last output voltage and a reason, never an exception (``play_batch`` in
        onpole/csm/playback.py). ``onpole liberty`` leaves a cell with failed points out of
-       the file, and fails when that cell is not listed in signoff/pending. The pole fit
-       and the [[fault]] entries are not built yet. Listed as
-       ``project:fault:poles_from_m0_to_m3``, ``project:fault:current_table_transposed``
-       and ``project:fault:residue_from_driving_point``. Each fault will name the check
-       that fails on a value (onpole architecture, section Deliberate faults).
+       the file, and fails when that cell is not listed in signoff/pending. An unstable
+       pole fit is a failed result that carries a1, a2 and the pole values
+       (``driving_point`` in onpole/wire/s2p.py). The [[fault]] entries
+       poles_from_m0_to_m3 and residue_from_driving_point run tests/test_reference_nets.py,
+       which fails on the pole and moment values. The transposed current table is not
+       built yet and is listed as ``project:fault:current_table_transposed``.
      - tests/test_playback.py::test_step_limit_fails_the_point and
        test_output_that_settles_short_fails (a playback that stalls short of its
-       thresholds is a failed item with its last voltage). The faults run in
-       ``signoff run`` once their entries exist.
+       thresholds is a failed item with its last voltage), and
+       tests/test_s2p.py::test_moments_shifted_to_y0_give_an_unstable_failure. signoff's
+       faults check plants both wire faults in ``signoff run``.
    * - 3
      - The paper's closed-form noise misses on ordinary coupled lines, because the
        aggressor's admittance leaves out the victim line's own mode. On two 1 mm met1
@@ -220,11 +227,16 @@ Findings of the design review
        the far end. A load with a true delay of 0.04 ps got 26 to 32 ps, and met1 branches
        came out 13 to 22 % fast.
      - severe
-     - Not built yet. Listed as ``project:wire:two_two_pade``. Waveforms use the [2/2]
-       partial Padé at each load, with a direct term and two residues that match m0*, m1*
-       and m2*. The paper's [1/2] form, its table and its noise formula stay as the
-       paper's metric.
-     - Wire study against ngspice on the linear net, to be added with the part.
+     - ``transfer_two_two`` in onpole/wire/s2p.py gives each load a direct term and two
+       residues that match m0*, m1* and m2*, and ``onpole wire`` prints its ramp delay
+       beside the paper's [1/2] form, its table and Elmore. On the row's tree
+       (``slow_li1_tree`` in tests/cases/nets/review.spef) ``onpole wire
+       tests/cases/nets/review.spef --ramp 20ps`` gives the near load 0.07 ps in the [2/2]
+       form and 17.7 ps in the [1/2] form, with receiver pins at tt_025C_1v80. The stage waveforms through
+       the [2/2] transfer are not built yet and are listed as ``project:wire:two_two_pade``.
+     - tests/test_s2p.py::test_direct_term_on_near_load and
+       ``test_forms_match_their_moments``. The wire study against ngspice on the linear
+       net is listed as ``project:wire:study``.
    * - 15
      - The fix of row 10 was too coarse, and the plan's capacitance model was wrong. On
        nand3_2 constant capacitances missed by 5.7 ps, a Miller term from C12 by 24.6 ps,
@@ -273,7 +285,9 @@ Findings of the design review
        choice rejects is reduced by PRIMA with six states, which held every load of this
        star within 0.43 % (onpole architecture, section S2P wire model). A wrong-sign
        pole stays a failed item and never falls back to PRIMA.
-     - Model-choice tests on this star, to be added with the part (row 28).
+     - Model-choice tests on this star, to be added with the part (row 28). The star and
+       the all-met1 star of 1500, 800 and 400 um are ``mixed_star`` and ``met1_star`` in
+       tests/cases/nets/review.spef (tests/test_make_cases.py::test_row_18_and_22_stars).
    * - 19
      - The claim rule charged a wire-model miss to the driver. One tree miss would take
        buf_8 and clkbuf_4 out of a Liberty that signoff passes and fail CI for good.
@@ -424,12 +438,15 @@ Findings of the design review
        zero, and the normalised ratio is 0 here and 0/0 for a lone capacitor, so the net
        reads as order zero and loses its 34.7 ps wire delay.
      - serious
-     - Not built yet. Listed as ``project:wire:order_one_without_near_cap``. A net is of
-       order zero only when y2 is zero against y1 times the net's largest RC product.
-       When y2 is nonzero and both determinants vanish, the net is of order one, and its
-       pi load has zero near capacitance. tools/review_cases.py finds that pi load exact
-       for this net.
-     - Order tests with this net, to be added with the wire model.
+     - Fixed. ``driving_point`` in onpole/wire/s2p.py makes a net order zero only when y2
+       is zero against y1 times the net's largest RC product (``rc_max`` of
+       onpole/wire/moments.py). When y2 is nonzero and a determinant vanishes, the net is
+       of order one, and its pi load has zero near capacitance.
+     - tests/test_s2p.py::test_row_27_resistor_without_driver_capacitor and
+       ``test_order_zero_by_y2`` just either side of the limit.
+       tests/test_wire_command.py::test_one_kilohm_step_against_hand_values runs
+       ``onpole wire`` on the net ``kilohm_50ff`` of tests/cases/nets/degenerate.spef and
+       finds order one and a 34.66 ps step delay, 1 kohm times 50 fF times ln 2.
    * - 28
      - The m3* check cannot tell whether a load's [2/2] waveform is right, because a near
        load's predicted m3* is about ``|m1*| tau1 tau2`` whatever its delay. On a 0.5 mm
@@ -447,7 +464,8 @@ Findings of the design review
        is a reported column and decides nothing. The report says which model each net
        used, counted per net class. This replaces the checks of rows 18 and 22.
      - Model-choice tests on this net at a 10 ps ramp and on the star of row 22, against
-       the exact response of the RC net, to be added with the part.
+       the exact response of the RC net, to be added with the part. Both nets are in
+       tests/cases/nets/review.spef (``line_li1_branch`` and ``lumped_star``).
    * - 29
      - Pairing the output edge with the input crossing that precedes it jumps when the
        output moves past an input crossing. With an input that rises at 100 ps, dips
@@ -520,9 +538,14 @@ Findings of the design review
        coupling on every net would fall wholly into the coupled class. No run confirmed
        this.
      - minor
-     - Not built yet. Listed as ``project:gates:net_class_rule``. The case generator and
-       the SDF writer share one class rule, which gives every net exactly one class by a
-       fixed order of priority. A net outside the ranges that its class's validation
-       cases span is reported as outside the validation set.
-     - Class tests on a 200 um met2 net with two loads, a tree with an li1 run and a
-       coupled net, to be added with the case generator.
+     - ``classify`` in onpole/wire/classes.py gives every SPEF net exactly one class in
+       the order coupled, star, tree, resistive, long and short, and tools/make_cases.py
+       writes only nets that come back as the class they were made for. ``spans`` and
+       ``outside`` find a net outside the feature ranges of its class's validation nets.
+       The SDF writer and the stage report do not use them yet, which is listed as
+       ``project:gates:net_class_rule``. A real SPEF with coupling on every net still
+       falls mostly into the coupled class, where ``outside`` reports it.
+     - tests/test_classes.py::test_net_of_no_generated_shape_gets_one_class,
+       ``test_net_fitting_two_shapes_takes_the_first_in_priority``,
+       ``test_row_33_net_lies_outside_the_validation_set`` and
+       ``test_generated_nets_come_back_as_their_class``.

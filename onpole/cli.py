@@ -1,6 +1,7 @@
 """The onpole command"""
 
 import argparse
+import json
 import re
 import sys
 import time
@@ -9,6 +10,7 @@ from pathlib import Path
 from onpole import cells, kit, liberty, ngspice
 from onpole.csm import build, model
 from onpole.csm.characterise import CharacterisationError
+from onpole.wire import metrics, spef, table
 
 FIRST_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1"]
 PENDING = Path("signoff/pending")
@@ -21,8 +23,10 @@ class PendingError(Exception):
 # The project's own errors; any other exception is a fault of onpole and keeps its traceback.
 ERRORS = (
     kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError,
-    model.ModelError, liberty.LibertyError, PendingError, OSError,
+    model.ModelError, liberty.LibertyError, PendingError, spef.SpefError, spef.WireError, table.TableError, OSError,
 )
+
+TIME_SUFFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 
 
 def left_out(corner, pending=PENDING):
@@ -105,6 +109,85 @@ def liberty_command(args):
     return 1 if errors else 0
 
 
+def parse_time(text, unit):
+    """Seconds from '20ps', '0.02ns' or a bare number in the SPEF's time unit."""
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([a-zA-Z]*)\s*", text)
+    suffix = match.group(2).lower() if match else ""
+    if not match or (suffix and suffix not in TIME_SUFFIXES):
+        raise spef.WireError(f"--ramp {text!r}: give a time such as 20ps, 0.02ns or a number in the SPEF's time unit")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise spef.WireError(f"--ramp {text!r}: {match.group(1)!r} is not a number") from None
+    return value * (TIME_SUFFIXES[suffix] if suffix else unit)
+
+
+def receiver_capacitance(nets, corner, build_folder, edge):
+    """onpole's own pin capacitance of every instance load, for the edge that arrives there."""
+    models = {}
+    capacitance = {}
+    for net in nets:
+        for load in net.loads():
+            if load.kind != "I":
+                continue
+            if not load.cell:
+                raise spef.WireError(f"net {net.name}: load {load.name} has no cell (*D) in *CONN; "
+                                     f"give --no-pin-cap to take the SPEF's capacitance alone")
+            if load.cell not in models:
+                path = build.model_path(build_folder, corner, load.cell)
+                if not path.is_file():
+                    raise model.ModelError(f"{path}: model file not found; run onpole characterise "
+                                           f"--corner {corner} --cells {load.cell} first")
+                models[load.cell] = model.load(path).meta["pins"]
+            pin = load.name.rsplit(":", 1)[-1]
+            if pin not in models[load.cell]:
+                raise spef.WireError(f"net {net.name}: load {load.name}: {load.cell} has no input pin {pin}")
+            capacitance[load.name] = models[load.cell][pin][f"{edge}_capacitance"]
+    return capacitance
+
+
+def _time(value, unit):
+    return "-" if value is None else f"{value / unit:.4g}"
+
+
+def wire_command(args):
+    design = spef.read(args.spef)
+    unit, unit_name = design.time_unit
+    ramp = parse_time(args.ramp, unit)
+    names = [args.net] if args.net else None
+    chosen = [design.net(name) for name in names] if names else design.nets
+    nets = {net.name: net for net in chosen}
+    for net in chosen:
+        nets.update((other.name, other) for other in metrics.coupled_nets(design, net))
+    pin_caps = None if args.no_pin_cap else receiver_capacitance(nets.values(), args.corner, args.build, args.edge)
+    counts = metrics.Counts()
+    rows = metrics.rows(design, ramp, pin_caps, args.hold, names, counts)
+
+    if args.json:
+        print(json.dumps(rows, indent=1))
+        return 1 if counts.failed else 0
+
+    # Print one block a net
+    columns = ("s2p_table_s", "s2p_root_s", "two_two_s", "elmore_s", "elmore07_s")
+    print(f"{args.spef}: ramp {ramp / unit:.4g} {unit_name} (0 to 100 %), times in {unit_name} from the ramp's 50 % point, "
+          f"receiver pins {'left out' if args.no_pin_cap else args.edge + ' capacitance at ' + args.corner}")
+    width = max([len(row["load"]) for row in rows] + [16])
+    current = None
+    for row in rows:
+        if row["net"] != current:
+            current = row["net"]
+            poles = " ".join(f"{p:.4g}" for p in row["poles"]) or "none"
+            print(f"net {current}  class {row['class']}  order {row['order']}  poles {poles} /s")
+            print(f"  {'load':<{width}} {'table':>9} {'root':>9} {'[2/2]':>9} {'elmore':>9} {'0.7 elm':>9} {'noise V':>9}")
+        noise = row.get("noise_closed_form_v")
+        print(f"  {row['load']:<{width}} " + " ".join(f"{_time(row[key], unit):>9}" for key in columns)
+              + f" {'-' if noise is None else f'{noise:.4g}':>9}" + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
+    orders = ", ".join(f"order {order}: {count}" for order, count in sorted(counts.orders.items()))
+    print(f"{counts.loads} loads on {counts.nets} nets ({orders}); "
+          f"table {counts.table}, root solve {counts.root_solve} (outside the table or below order two), failed {counts.failed}")
+    return 1 if counts.failed else 0
+
+
 def first_line(error):
     lines = str(error).strip().splitlines()
     return lines[0] if lines else type(error).__name__
@@ -113,11 +196,12 @@ def first_line(error):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="onpole", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--corner", default="tt_025C_1v80")
+    base = argparse.ArgumentParser(add_help=False)
+    base.add_argument("--corner", default="tt_025C_1v80")
+    base.add_argument("--build", default="build")
+    base.add_argument("--debug", action="store_true", help="show the traceback of an error")
+    common = argparse.ArgumentParser(add_help=False, parents=[base])
     common.add_argument("--cells", nargs="+", default=FIRST_CELLS)
-    common.add_argument("--build", default="build")
-    common.add_argument("--debug", action="store_true", help="show the traceback of an error")
 
     characterise = commands.add_parser("characterise", parents=[common], help="build CSM models of cells with ngspice")
     characterise.add_argument("--workers", type=int, default=None)
@@ -128,6 +212,16 @@ def main(argv=None):
     )
     liberty_parser.add_argument("--pending", default=str(PENDING))
     liberty_parser.set_defaults(run=liberty_command)
+
+    wire = commands.add_parser("wire", parents=[base], help="S2P, Elmore and noise metrics of every load of a SPEF")
+    wire.add_argument("spef")
+    wire.add_argument("--net", help="one net only")
+    wire.add_argument("--ramp", required=True, help="0 to 100 %% ramp time at the driving point: 20ps, or a number in the SPEF's time unit")
+    wire.add_argument("--no-pin-cap", action="store_true", help="take the SPEF's capacitance alone, without receiver pins")
+    wire.add_argument("--edge", choices=("rise", "fall"), default="rise", help="edge whose pin capacitance the receivers get")
+    wire.add_argument("--hold", type=float, help="victim holding resistance in ohms, for coupled nets")
+    wire.add_argument("--json", action="store_true", help="print one JSON list of objects")
+    wire.set_defaults(run=wire_command)
 
     args = parser.parse_args(argv)
     try:

@@ -13,6 +13,7 @@ LAYERS = [
     ("onpole.cells",),
     ("onpole.csm",),
     ("onpole.liberty",),
+    ("onpole.wire",),
     ("onpole.cli",),
 ]
 

@@ -1,6 +1,6 @@
 # onpole
 
-onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it will reduce each RC net to a stable two-pole (S2P) load. This first part builds the CSM of single-stage cells at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs.
+onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of single-stage cells at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the S2P model, the S2P and Elmore delays and the paper's coupling noise of every load. The stage calculation that joins the two is not built yet.
 
 ## How the model is built
 
@@ -34,6 +34,37 @@ The Liberty tables come from playing the model into lumped loads with a linear r
 
 `onpole liberty` writes every cell whose playback completed, less the cells that `signoff/pending` lists as not present at that corner (`onpole:liberty:CELL/CORNER/present`). A cell with a failed playback point is left out, and the command fails until that cell is listed with the error it prints. onpole does not compare the written tables with ngspice itself. That is the work of signoff's liberty and arcs checks. A cell that fails signoff's arcs check is left out by listing it with the error that `build/signoff/onpole/report.json` gives. A listed cell is not played or judged again, so you remove its row when you have improved its model, and the next signoff run judges it.
 
+## How the wire model works
+
+`onpole wire` follows "S2P: a stable two-pole RC delay and coupling noise metric". It reads each net of a SPEF as a tree of resistors rooted at the net's driving pin, with grounded and coupling capacitors. One downstream and one upstream pass per order give the driving-point admittance moments y1 to y4 and the voltage moments m0* to m3* at every load, at a cost linear in the node count. The net's order comes first, then its poles and the transfer to each load.
+
+| order | when | load at the driving point | transfer to a load |
+|---|---|---|---|
+| 0 | y2 is zero against y1 times the net's largest RC product | a capacitor | H = m0* |
+| 1 | either normalised Hankel determinant is zero | the exact pi load from y1, y2 and y3 | one pole and a direct term, matching m0* and m1* |
+| 2 | otherwise | two series-RC branches from the Padé fit of Y(s)/s | the paper's [1/2] form, matching m0* and m1*, and the [2/2] form with a direct term, matching m0* to m2* |
+
+"Zero" is against `ORDER_TOLERANCE` in `onpole/wire/s2p.py`. A positive or complex pole, or a negative branch, is a failed result that carries its values.
+
+For a linear ramp at the driving point, onpole finds each load's 50 % delay by a root solve on the two-pole ramp response, for both forms, and looks the paper's delay up in a table over T/tau1, Elmore/tau1 and tau2/tau1. A load outside the table gets the root solve, and the command counts it. The [2/2] delay is the product's figure. The paper's [1/2] form puts the net's poles on a load next to the driver, as the design review found. For a coupled net, each victim load also gets the paper's closed-form peak noise for a 1 V aggressor ramp, with the victim's driving pin held to ground through a resistor. Each relation is derived in `doc/s2p.rst`, which also lists where the paper's printed equations differ.
+
+Coupling capacitors to quiet nets are grounded for the delays. The noise calculation couples the aggressor and the victim tree and grounds any other coupling.
+
+### Test nets
+
+`tools/make_cases.py` writes the SPEF nets of `tests/cases/nets` from fixed seeds, with wire R and C per um from the sky130hd platform's setRC.tcl. Each class has 12 development nets and 12 validation nets from disjoint seed ranges, and two further files hold the degenerate nets and the nets of the design review. `tests/cases/nets/README.md` lists the files.
+
+Each net gets exactly one class from `classify` in `onpole/wire/classes.py`, which takes the first class whose rule the net meets, in this order.
+
+| class | rule |
+|---|---|
+| coupled | coupling capacitance is at least 5 % of the wire capacitance |
+| star | the paths to the loads part at one point only, into three or more branches whose time constants differ by a factor of 4 or more |
+| tree | three or more loads |
+| resistive | at least half of the resistance lies in li1-like resistors (over 10 ohm and at least 50 ohm/fF) |
+| long | the largest driver-to-load resistance times the wire capacitance is at least 4 ps |
+| short | every other net |
+
 ## Commands
 
 You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and `PDK_ROOT` set to the folder that holds sky130A. The first command creates the virtual environment `.venv` in the clone.
@@ -45,14 +76,44 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 
 `make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
 
-The `onpole` command behind them has two subcommands.
+The `onpole` command behind them has three subcommands.
 
 | subcommand | options |
 |---|---|
 | `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build`, `--debug` |
 | `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
+| `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
 
 An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
+
+### The wire command
+
+`onpole wire tests/cases/nets/review.spef --ramp 20ps` prints one block a net with the class, order and poles, and one line a load. Times are in the SPEF header's unit and run from the ramp's 50 % point.
+
+| option | meaning |
+|---|---|
+| `--ramp TIME` | 0 to 100 % duration of the linear ramp at the driving pin, such as `20ps` or `0.02ns`, or a bare number in the SPEF's time unit |
+| `--net NAME` | one net only |
+| `--no-pin-cap` | takes the SPEF's capacitance alone; by default each instance load adds onpole's own characterised pin capacitance from `build/models/CORNER/` |
+| `--edge rise` or `fall` | the edge whose pin capacitance the loads get (rise by default) |
+| `--hold OHMS` | the victim's holding resistance for the noise of a coupled net, which the command needs when a chosen net has coupling capacitors |
+| `--json` | one JSON list of objects, one a load |
+
+The driving pin is the net's output pin in `*CONN` (or an input port), and the loads are its input pins (or output ports). A load on a port gets no pin capacitance. With `--json` each object has these keys.
+
+| key | value |
+|---|---|
+| `net`, `class`, `load` | the net, its class and the load pin |
+| `order`, `poles` | the net's order and poles in 1/s, slow pole first |
+| `s2p_table_s`, `s2p_root_s` | the paper's [1/2] delay from the table and from the root solve, in s |
+| `two_two_s` | the [2/2] delay in s |
+| `elmore_s`, `elmore07_s` | Elmore and 0.7 Elmore in s |
+| `m3_traced_s3`, `m3_two_two_s3` | the path-traced m3* and the m3* that the [2/2] form predicts |
+| `in_table` | whether the table gave `s2p_table_s` |
+| `aggressor`, `noise_closed_form_v`, `noise_time_s`, `noise_bound_v` | on victim loads: the aggressor with the largest closed-form peak, that peak in V and its time, and the m1*/T bound |
+| `failure` | null, or the failed fit, transfer or delay with its values |
+
+The command exits with status 1 when any load has a failure, after printing every load.
 
 ### Run times
 
@@ -68,6 +129,8 @@ These figures come from `.ci/run` on a clean clone, pinned to 2 cores with `task
 ## Sign-off
 
 `signoff` is the machine's sign-off command and a tool that this project needs. `make test` runs it on `signoff/onpole.toml`, which includes the locked specification `signoff/onpole.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+
+signoff's faults check plants each patch of `tests/faults` in a copy of the project and runs the command that its `[[fault]]` entry names. Both wire faults (the Padé fit from y0 to y3, and load residues from the driving-point moments) must make `tests/test_reference_nets.py` fail on a pole or moment value against the dense solve of the same net.
 
 `signoff/pending` lists every cell, corner, fault and figure of the specification that is not built or not met, one row each with its reason. CI prints it. Rows whose key starts with `onpole:` are signoff items; rows starting with `project:` are the project's own parts that are not built yet.
 
@@ -94,8 +157,14 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `onpole/csm/` | characterisation, model files and interpolation, playback |
 | `onpole/liberty.py` | the table grid and the Liberty writer |
 | `onpole/cli.py` | the `onpole` command |
+| `onpole/wire/` | SPEF reader and writer, net classes, path-traced moments, the S2P fit, the delay table and the per-load figures |
+| `tools/make_cases.py` | generator of the test nets in `tests/cases/nets` |
+| `tools/make_delay_table.py` | generator of `onpole/wire/delay_table.npz` from the root solve |
+| `tools/benchmark_wire.py` | cost of an S2P delay against an Elmore delay on the same nets |
+| `tests/faults/` | deliberate-bug patches that signoff's faults check plants in a copy of the project |
+| `doc/s2p.rst` | derivation of every relation of the wire model |
 | `tools/benchmark_playback.py` | playback cost per waveform |
-| `tools/review_cases.py` | exact figures of the design review's RC cases that the wire model is not built to show yet |
+| `tools/review_cases.py` | exact waveform figures of the design review's rows 22 and 27, in closed form |
 | `doc/design_review.rst` | the project's design-review table |
 
-The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
+The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, then `wire`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
