@@ -7,17 +7,26 @@ PYTHON := $(VENV)/bin/python
 ONPOLE := $(VENV)/bin/onpole
 LIB := build/lib/$(CORNER)/onpole_sky130_fd_sc_hd__$(CORNER).lib
 
-.PHONY: lib test
+# Keep NumPy to one thread a process, since the ngspice workers already fill the cores
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: lib study test
 
 # Main job: CSM models and Liberty of the first cells at one corner
 lib: $(VENV)/.installed
 	$(ONPOLE) characterise --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 	$(ONPOLE) liberty --corner $(CORNER)
 
-# Tests: pytest, then signoff whole; pytest's exit 5 (nothing collected) fails too
+# Wire study and gate on the validation nets against ngspice
+study: $(VENV)/.installed
+	$(ONPOLE) study --gate $(if $(WORKERS),--workers $(WORKERS))
+
+# Tests: pytest, the wire gate, then signoff whole; pytest's exit 5 (nothing collected) fails too
 test: lib
 	$(PYTHON) -m pytest tests; status=$$?; \
 	if [ $$status -ne 0 ]; then echo "pytest failed with exit status $$status"; exit 1; fi
+	$(MAKE) study
 	signoff run signoff/onpole.toml
 
 $(VENV)/.installed: pyproject.toml

@@ -35,12 +35,12 @@ points to it.
 Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation
 of the single-stage cells inv_1, nand3_2 and a21oi_1 at tt_025C_1v80, playback of the
 model into lumped loads and the Liberty writer, and CI runs ``signoff run`` on the
-written Liberty. It also holds the S2P wire model with its SPEF reader and writer, the
-generated test nets and their classes, the delay table, the paper's closed-form noise,
-the ``onpole wire`` command and two of the three deliberate faults. PRIMA, the model
-choice, the wire study, the stage calculation, SDF, the comparison with OpenSTA, the
-accuracy gates, timed paths, XSPICE playback, two-stage cells and the other two corners
-are not built yet. You run the tests
+written Liberty. It also holds the wire model (S2P with its delay table and the paper's
+closed-form noise, PRIMA, and the choice between them), the SPEF reader and writer, the
+generated test nets and their classes, the ``onpole wire`` and ``onpole study``
+commands, the wire gate and two of the three deliberate faults. The stage calculation,
+SDF, the comparison with OpenSTA, the stage, noise and path gates, timed paths, XSPICE
+playback, two-stage cells and the other two corners are not built yet. You run the tests
 with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
 
 Findings of the design review
@@ -95,10 +95,15 @@ Findings of the design review
        aggressor's admittance leaves out the victim line's own mode. On two 1 mm met1
        lines with 40 % coupling and a 150 ohm holder the peak is 10 to 24 % high.
      - severe
-     - Not built yet. Listed as ``project:noise:prima_two_port``. The gated noise figure
-       comes from a two-port PRIMA reduction with three block moments. The closed form
-       stays as the paper's column (onpole architecture, section S2P wire model).
-     - Coupled cases in the noise gate, to be added with the part.
+     - The product's noise figure comes from a two-port PRIMA reduction with three block
+       moments (``reduce`` in onpole/wire/prima.py), and the closed form stays as the
+       paper's column. The wire study on the validation nets (``onpole study``, run by
+       ``make test``) found the closed form up to 105 % high against ngspice, and PRIMA
+       within 0.19 %, on the coupled pairs at 20 and 200 ps with holders of 300 ohm and
+       3 kohm. The victim driver's CSM holder is not built yet
+       (``project:noise:held_victim_csm``).
+     - tests/test_prima.py::test_two_port_block_moments and
+       ``test_victim_peak_against_full_network``, and the wire gate in ``make study``.
    * - 4
      - A linear victim holder misses the noise bound. An a21oi_1 held low has a chord
        conductance of 0.73 of its slope at 0.4 V, and its peak comes out 10.7 to 12.4 %
@@ -232,11 +237,13 @@ Findings of the design review
        beside the paper's [1/2] form, its table and Elmore. On the row's tree
        (``slow_li1_tree`` in tests/cases/nets/review.spef) ``onpole wire
        tests/cases/nets/review.spef --ramp 20ps`` gives the near load 0.07 ps in the [2/2]
-       form and 17.7 ps in the [1/2] form, with receiver pins at tt_025C_1v80. The stage waveforms through
-       the [2/2] transfer are not built yet and are listed as ``project:wire:two_two_pade``.
+       form and 17.7 ps in the [1/2] form, with receiver pins at tt_025C_1v80. The stage
+       waveforms through the [2/2] transfer are not built yet and are listed as
+       ``project:wire:two_two_pade``.
      - tests/test_s2p.py::test_direct_term_on_near_load and
-       ``test_forms_match_their_moments``. The wire study against ngspice on the linear
-       net is listed as ``project:wire:study``.
+       ``test_forms_match_their_moments``. In the wire study on the validation trees
+       (``onpole study``) the paper's S2P reached -37.4 % against ngspice and the
+       product -2.02 %.
    * - 15
      - The fix of row 10 was too coarse, and the plan's capacitance model was wrong. On
        nand3_2 constant capacitances missed by 5.7 ps, a Miller term from C12 by 24.6 ps,
@@ -280,14 +287,15 @@ Findings of the design review
        met1, 60 um li1 and 200 um li1 with a 20 ps ramp, the 200 um load is 15.7 % late
        and crosses 20 % three times, and the met1 load dips to -0.59 V.
      - severe
-     - Not built yet. Row 28 replaces the m3* check of this row with a model choice by
-       delay. Listed as ``project:wire:model_choice_by_delay``. A net that the model
-       choice rejects is reduced by PRIMA with six states, which held every load of this
-       star within 0.43 % (onpole architecture, section S2P wire model). A wrong-sign
-       pole stays a failed item and never falls back to PRIMA.
-     - Model-choice tests on this star, to be added with the part (row 28). The star and
-       the all-met1 star of 1500, 800 and 400 um are ``mixed_star`` and ``met1_star`` in
-       tests/cases/nets/review.spef (tests/test_make_cases.py::test_row_18_and_22_stars).
+     - Fixed as row 28 states, which replaces the m3* check of this row with a model
+       choice by delay. A net that the model choice rejects is reduced by PRIMA with six
+       states (onpole/wire/prima.py). A wrong-sign pole stays a failed item and never
+       falls back to PRIMA.
+     - The star and the all-met1 star of 1500, 800 and 400 um are ``mixed_star`` and
+       ``met1_star`` in tests/cases/nets/review.spef. ``onpole wire
+       tests/cases/nets/review.spef --ramp 10ps`` sends both to PRIMA, and
+       tests/test_prima.py::test_delay_against_full_network holds the six-state PRIMA
+       delay of both within 0.5 % of the full network's.
    * - 19
      - The claim rule charged a wire-model miss to the driver. One tree miss would take
        buf_8 and clkbuf_4 out of a Liberty that signoff passes and fail CI for good.
@@ -381,8 +389,8 @@ Findings of the design review
        that load dips to -0.125 V (a dip of -0.22 V needs a 28 ps ramp). The step delay
        is 3 % off at the 60 ps load and 100 % off at the 10 ps load.
      - serious
-     - Not built yet. Row 28 replaces the m3* check with a model choice by delay. Listed
-       as ``project:wire:model_choice_by_delay``. This row's fix divided each load's
+     - Fixed as row 28 states, which replaces the m3* check with a model choice by
+       delay. This row's fix divided each load's
        difference by its own m3* magnitude with an absolute floor. With that divisor the
        star goes to PRIMA for any floor below 5.8e7 ps^3, nearly the net's largest m3*
        magnitude (tools/review_cases.py), but row 28 shows that no floor separates good
@@ -393,12 +401,14 @@ Findings of the design review
        missing at 8 % are listed by name, the gate passes, and a user's star nets of the
        same shape get SDF with the same error.
      - serious
-     - Not built yet. Listed as ``project:gates:wire_miss_by_net_class``. A wire miss is
-       charged to its net class, which the SDF writer computes from any SPEF net by the
-       generator's rule (row 33). Every net of that class is left out of the SDF and
-       printed as untimed until all validation cases of the class pass. A wire miss never
-       removes a driver arc (row 31).
-     - Wire miss tests on star nets, to be added with the gates.
+     - The wire gate (``judge`` in onpole/wire/study.py) charges a wire miss to its net
+       class, which ``classify`` computes from any SPEF net by the generator's rule
+       (row 33), and fails unless signoff/pending lists every class that misses and no
+       class that passes. Leaving every net of a listed class out of the SDF is not built
+       yet, since no SDF is written (``project:gates:wire_miss_by_net_class``). A wire miss
+       never removes a driver arc (row 31).
+     - tests/test_study.py::test_unlisted_miss_fails_and_prints_its_row,
+       ``test_listed_class_that_now_passes_fails`` and ``test_garbled_pending_row_fails``.
    * - 24
      - A last-crossing delay pairs unrelated edges when the driver filters a glitch after
        the edge. An output crossing at 200 ps less an input crossing at 440 ps gives a
@@ -456,16 +466,17 @@ Findings of the design review
        difference of 527 ps^3 while good loads reach 7.4e4 ps^3, so no tolerance and
        floor separate them.
      - serious
-     - Not built yet. Listed as ``project:wire:model_choice_by_delay``. The stage
-       calculation compares each load's [2/2] ramp delay and slew, at the stage's own
-       driving-point slew, with the six-state PRIMA model of the same net. It keeps S2P
-       only where every load agrees within its share of the error budget, which is 1.5 %,
-       or 0.6 ps near the 2 ps floor. Otherwise PRIMA reduces the net. The m3* difference
-       is a reported column and decides nothing. The report says which model each net
-       used, counted per net class. This replaces the checks of rows 18 and 22.
-     - Model-choice tests on this net at a 10 ps ramp and on the star of row 22, against
-       the exact response of the RC net, to be added with the part. Both nets are in
-       tests/cases/nets/review.spef (``line_li1_branch`` and ``lumped_star``).
+     - ``choose`` in onpole/wire/metrics.py compares each load's [2/2] ramp delay and
+       slew, at the given driving-point ramp, with the six-state PRIMA model of the same
+       net. It keeps S2P only where every load agrees within 1.5 %, or 0.6 ps near the
+       2 ps floor. Otherwise the product's delay is PRIMA's. The m3* values are reported
+       columns and decide nothing. ``onpole study`` counts the nets sent to PRIMA per net
+       class. This replaces the checks of rows 18 and 22. The stage calculation will use
+       the same choice at the stage's own driving-point slew (``project:stage``).
+     - tests/test_model_choice.py::test_review_nets_at_a_10_ps_ramp finds PRIMA on this
+       net (``line_li1_branch``) and on the star of row 22 (``lumped_star``), and
+       ``test_agreement_limits_in_both_orders`` holds the choice just either side of both
+       limits.
    * - 29
      - Pairing the output edge with the input crossing that precedes it jumps when the
        output moves past an input crossing. With an input that rises at 100 ps, dips

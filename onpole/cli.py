@@ -10,7 +10,7 @@ from pathlib import Path
 from onpole import cells, kit, liberty, ngspice
 from onpole.csm import build, model
 from onpole.csm.characterise import CharacterisationError
-from onpole.wire import metrics, spef, table
+from onpole.wire import metrics, spef, study, table
 
 FIRST_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1"]
 PENDING = Path("signoff/pending")
@@ -23,7 +23,8 @@ class PendingError(Exception):
 # The project's own errors; any other exception is a fault of onpole and keeps its traceback.
 ERRORS = (
     kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError,
-    model.ModelError, liberty.LibertyError, PendingError, spef.SpefError, spef.WireError, table.TableError, OSError,
+    model.ModelError, liberty.LibertyError, PendingError, spef.SpefError, spef.WireError, table.TableError, study.StudyError,
+    OSError,
 )
 
 TIME_SUFFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
@@ -150,6 +151,18 @@ def _time(value, unit):
     return "-" if value is None else f"{value / unit:.4g}"
 
 
+def _volts(value):
+    return "-" if value is None else f"{value:.4g}"
+
+
+def slew_levels(corner, edge):
+    """The slew thresholds of the corner's kit Liberty as shares of a rising 0 to 1 swing."""
+    thresholds = kit.read_liberty_header(kit.liberty_path(corner)).thresholds
+    if edge == "rise":
+        return thresholds.slew_lower_rise, thresholds.slew_upper_rise
+    return 1.0 - thresholds.slew_upper_fall, 1.0 - thresholds.slew_lower_fall
+
+
 def wire_command(args):
     design = spef.read(args.spef)
     unit, unit_name = design.time_unit
@@ -161,14 +174,14 @@ def wire_command(args):
         nets.update((other.name, other) for other in metrics.coupled_nets(design, net))
     pin_caps = None if args.no_pin_cap else receiver_capacitance(nets.values(), args.corner, args.build, args.edge)
     counts = metrics.Counts()
-    rows = metrics.rows(design, ramp, pin_caps, args.hold, names, counts)
+    rows = metrics.rows(design, ramp, slew_levels(args.corner, args.edge), pin_caps, args.hold, names, counts)
 
     if args.json:
         print(json.dumps(rows, indent=1))
         return 1 if counts.failed else 0
 
     # Print one block a net
-    columns = ("s2p_table_s", "s2p_root_s", "two_two_s", "elmore_s", "elmore07_s")
+    columns = ("product_s", "s2p_table_s", "s2p_root_s", "two_two_s", "prima_s", "elmore_s", "elmore07_s")
     print(f"{args.spef}: ramp {ramp / unit:.4g} {unit_name} (0 to 100 %), times in {unit_name} from the ramp's 50 % point, "
           f"receiver pins {'left out' if args.no_pin_cap else args.edge + ' capacitance at ' + args.corner}")
     width = max([len(row["load"]) for row in rows] + [16])
@@ -177,15 +190,23 @@ def wire_command(args):
         if row["net"] != current:
             current = row["net"]
             poles = " ".join(f"{p:.4g}" for p in row["poles"]) or "none"
-            print(f"net {current}  class {row['class']}  order {row['order']}  poles {poles} /s")
-            print(f"  {'load':<{width}} {'table':>9} {'root':>9} {'[2/2]':>9} {'elmore':>9} {'0.7 elm':>9} {'noise V':>9}")
-        noise = row.get("noise_closed_form_v")
+            print(f"net {current}  class {row['class']}  order {row['order']}  poles {poles} /s  model {row['model']}")
+            print(f"  {'load':<{width}} {'product':>9} {'table':>9} {'root':>9} {'[2/2]':>9} {'prima':>9} "
+                  f"{'elmore':>9} {'0.7 elm':>9} {'noise V':>9} {'closed V':>9}")
+        noise = "".join(f" {_volts(row.get(key)):>9}" for key in ("noise_prima_v", "noise_closed_form_v"))
         print(f"  {row['load']:<{width}} " + " ".join(f"{_time(row[key], unit):>9}" for key in columns)
-              + f" {'-' if noise is None else f'{noise:.4g}':>9}" + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
+              + noise + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
     orders = ", ".join(f"order {order}: {count}" for order, count in sorted(counts.orders.items()))
-    print(f"{counts.loads} loads on {counts.nets} nets ({orders}); "
+    models = ", ".join(f"{model}: {count}" for model, count in sorted(counts.models.items()))
+    print(f"{counts.loads} loads on {counts.nets} nets ({orders}; {models}); "
           f"table {counts.table}, root solve {counts.root_solve} (outside the table or below order two), failed {counts.failed}")
     return 1 if counts.failed else 0
+
+
+def study_command(args):
+    args.ramps = None if args.ramps is None else [parse_time(text, 1e-12) for text in args.ramps]
+    args.paths = args.spef or None
+    return study.run(args)
 
 
 def first_line(error):
@@ -222,6 +243,16 @@ def main(argv=None):
     wire.add_argument("--hold", type=float, help="victim holding resistance in ohms, for coupled nets")
     wire.add_argument("--json", action="store_true", help="print one JSON list of objects")
     wire.set_defaults(run=wire_command)
+
+    study_parser = commands.add_parser(
+        "study", parents=[base], help="the wire models against ngspice on linear RC nets, and the wire gate")
+    study_parser.add_argument("spef", nargs="*", help="SPEF files (default: the validation nets)")
+    study_parser.add_argument("--ramps", nargs="+", help="ramp times such as 20ps (default: 20ps 200ps)")
+    study_parser.add_argument("--holders", nargs="+", type=float, help="victim holders in ohms (default: 300 3000)")
+    study_parser.add_argument("--gate", action="store_true", help="judge the wire gate against signoff/pending")
+    study_parser.add_argument("--pending", default=str(PENDING))
+    study_parser.add_argument("--workers", type=int, default=None)
+    study_parser.set_defaults(run=study_command)
 
     args = parser.parse_args(argv)
     try:

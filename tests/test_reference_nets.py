@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from onpole import cli
 from onpole.wire import metrics, moments, spef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,7 +88,7 @@ def test_tree_load_delay_against_the_dense_two_pole_model(design):
     r1, r2 = np.linalg.solve([[1.0, 1.0], [1 / p1, 1 / p2]], [-exact[0], -exact[1]])
     expected = two_pole_delay((p1, p2), (r1 * p1, r2 * p2), 0.0, ramp)
 
-    rows = metrics.load_rows(design.net(TREE), ramp)
+    rows = metrics.load_rows(design.net(TREE), ramp, cli.slew_levels("tt_025C_1v80", "rise"))
     row = next(r for r in rows if r["load"] == TREE_LOAD)
     print(f"{TREE_LOAD}: S2P root-solve delay {row['s2p_root_s']:.6g} s, dense two-pole model {expected:.6g} s")
     assert row["failure"] is None, f"load residue check failed at {TREE_LOAD}: {row['failure']}"

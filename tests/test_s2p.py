@@ -378,6 +378,64 @@ def test_never_crossing_fails_with_last_value():
     assert math.isnan(delay.value) and "no 50 % level" in delay.failure
 
 
+def one_pole_level(tau, T, level):
+    """First crossing of level by a ramp through 1/(1 + s tau), from the closed forms at 40 digits."""
+    with mpmath.workdps(40):
+        tau, T, level = mpmath.mpf(tau), mpmath.mpf(T), mpmath.mpf(level)
+        if T == 0:
+            return tau * mpmath.log(1 / (1 - level))
+
+        # After the ramp: level = 1 - (tau/T)(e^(T/tau) - 1) e^(-t/tau); during it: t - tau + tau e^(-t/tau) = level T
+        exact = tau * mpmath.log(tau * mpmath.expm1(T / tau) / (T * (1 - level)))
+        if exact < T:
+            shifted = 1 + level * T / tau
+            exact = tau * (shifted + mpmath.lambertw(-mpmath.exp(-shifted)).real)
+            assert abs(exact - tau * (1 - mpmath.exp(-exact / tau)) - level * T) < mpmath.mpf(10) ** -30 * T
+        return exact
+
+
+@pytest.mark.parametrize("share", [0.0, 0.2, 3.0, 10.0])
+def test_slew_against_one_pole_closed_form(share):
+    # A step or a short ramp crosses 20 % after the ramp ends, where the slew is tau ln 4 whatever the ramp
+    tau = 30e-12
+    T = share * tau
+    dp = s2p.driving_point(pi_moments(0.0, 600.0, 50e-15), tau)
+    tr = s2p.transfer_one_two(dp, [1.0, -tau, tau**2, -tau**3])
+    lower, upper = float(one_pole_level(tau, T, 0.2)), float(one_pole_level(tau, T, 0.8))
+    slew = s2p.ramp_slew(tr, T, 0.2, 0.8)
+    crossing = s2p.ramp_crossing(tr, T, 0.2)
+    print(f"T = {share} tau: 20 % at {crossing.value:.15g} s against {lower:.15g} s, slew {slew.value:.15g} s "
+          f"against {upper - lower:.15g} s (tau ln 4 = {tau * math.log(4):.15g} s)")
+    assert relative(crossing.value, lower) < 1e-9 and relative(slew.value, upper - lower) < 1e-9
+    if share < 1:
+        assert relative(slew.value, tau * math.log(4)) < 1e-9
+    assert relative(s2p.ramp_crossing(tr, T, 0.5).value, s2p.ramp_delay(tr, T).value + T / 2) < 1e-15
+
+
+def test_slew_levels_out_of_order_fail():
+    tau = 30e-12
+    tr = s2p.transfer_one_two(s2p.driving_point(pi_moments(0.0, 600.0, 50e-15), tau), [1.0, -tau, tau**2, -tau**3])
+    results = {
+        "20 to 80 %": s2p.ramp_slew(tr, 10e-12, 0.2, 0.8),
+        "80 to 20 %": s2p.ramp_slew(tr, 10e-12, 0.8, 0.2),
+        "50 to 50 %": s2p.ramp_slew(tr, 10e-12, 0.5, 0.5),
+        "0 to 80 %": s2p.ramp_slew(tr, 10e-12, 0.0, 0.8),
+        "20 % to nan": s2p.ramp_slew(tr, 10e-12, 0.2, math.nan),
+        "level 1": s2p.ramp_crossing(tr, 10e-12, 1.0),
+    }
+    for label, result in results.items():
+        print(f"{label}: {result}")
+    assert results["20 to 80 %"].failure is None and results["20 to 80 %"].value > 0
+    for label in list(results)[1:]:
+        assert math.isnan(results[label].value) and results[label].failure
+
+    # Carry a missing crossing's level and last value
+    never = Transfer("2/2", 1.0, (2.0**129, -(2.0**132)), (-(2.0**34), -(2.0**37)))
+    slew = s2p.ramp_slew(never, 10e-12, 0.2, 0.8)
+    print(f"never crossing: {slew.failure}")
+    assert math.isnan(slew.value) and "no 20 % crossing within 64 slow time constants" in slew.failure
+
+
 def test_ramp_response_against_convolution():
     dp, middle, _ = ladder_point()
     T = 30e-12

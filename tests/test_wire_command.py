@@ -108,7 +108,8 @@ def test_times_are_printed_in_the_header_unit(tmp_path):
     assert "times in NS" in done.stdout
     line = next(text for text in done.stdout.splitlines() if text.strip().startswith("load:A"))
     values = line.split()
-    assert float(values[4]) == pytest.approx(0.05, rel=1e-3)
+    print(f"load, product, table, root, [2/2], prima, Elmore: {values[:7]}")
+    assert float(values[6]) == pytest.approx(0.05, rel=1e-3)
 
 
 def test_coupled_victim_noise_against_numerical_maximum():
@@ -134,9 +135,9 @@ def test_coupled_victim_noise_against_numerical_maximum():
 
 
 def test_larger_peak_is_kept_in_both_orders():
-    small = {"aggressor": "a", "noise_closed_form_v": 0.1, "failure": None}
-    large = {"aggressor": "b", "noise_closed_form_v": 0.2, "failure": None}
-    failed = {"aggressor": "c", "noise_closed_form_v": None, "failure": "unstable fit"}
+    small = {"aggressor": "a", "noise_prima_v": 0.1, "failure": None}
+    large = {"aggressor": "b", "noise_prima_v": -0.2, "failure": None}
+    failed = {"aggressor": "c", "noise_prima_v": None, "failure": "unstable fit"}
     assert metrics._larger(small, large) is large
     assert metrics._larger(large, small) is large
     assert metrics._larger(large, failed) is failed

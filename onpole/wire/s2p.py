@@ -11,9 +11,9 @@ from scipy.optimize import brentq
 # net is never taken for order two, while a real second pole at the limit still gets its a2 within about 1e-4.
 ORDER_TOLERANCE = 1e-9
 
-# Give up on a 50 % crossing this many slow time constants after the response's last turning point. The slow mode
-# has then decayed by e^-64, so only a fit with absurd residues is still short of the level. The tail is scanned at
-# 1, 2, 4 and on to 64 time constants, seven points.
+# Give up on a crossing this many slow time constants after the response's last turning point. The slow mode has
+# then decayed by e^-64, so only a fit with absurd residues is still short of the level. The tail is scanned at 1, 2,
+# 4 and on to 64 time constants, seven points.
 DELAY_TIME_CONSTANTS = 64
 
 # Root solve limits
@@ -264,17 +264,58 @@ def _root(function, start, end, scale):
     return root if result.converged else None
 
 
+def ramp_crossing(tr, T, level):
+    """First crossing of level x final value at the load for a ramp of duration T, in seconds from the ramp start."""
+    if not (math.isfinite(level) and 0 < level < 1):
+        return Delay(math.nan, f"level {level!r} is not between 0 and 1")
+    return _first_crossing(tr, T, level)
+
+
+def delay_from(crossing, T):
+    """The 50 % delay from the ramp's 50 % point, given the first crossing as a function of the level."""
+    middle = crossing(0.5)
+    if middle.failure:
+        return middle
+    return Delay(middle.value - 0.5 * T)
+
+
+def slew_from(crossing, lower, upper):
+    """Time from the first crossing of lower to the first crossing of upper, given the crossing as a function of the level.
+
+    Levels out of the order 0 < lower < upper < 1 give a failed result, as does a missing crossing.
+    """
+    if not (math.isfinite(lower) and math.isfinite(upper) and 0 < lower < upper < 1):
+        return Delay(math.nan, f"slew levels {lower!r} and {upper!r} are not in the order 0 < lower < upper < 1")
+    first = crossing(lower)
+    if first.failure:
+        return first
+    second = crossing(upper)
+    if second.failure:
+        return second
+    return Delay(second.value - first.value)
+
+
 def ramp_delay(tr, T):
     """First 50 % crossing at the load for a ramp of duration T at the driving point, minus T/2."""
+    return delay_from(lambda level: _first_crossing(tr, T, level), T)
+
+
+def ramp_slew(tr, T, lower, upper):
+    """Time from the first crossing of lower to the first crossing of upper, both as shares of the final value."""
+    return slew_from(lambda level: _first_crossing(tr, T, level), lower, upper)
+
+
+def _first_crossing(tr, T, level):
     if tr.failure:
         return Delay(math.nan, f"transfer: {tr.failure}")
     if not (math.isfinite(T) and T >= 0):
         return Delay(math.nan, f"ramp time {T!r} s is not a finite value of zero or more")
     final = tr.moment(0)
+    name = f"{100 * level:g} %"
     if not (math.isfinite(final) and final != 0):
-        return Delay(math.nan, f"final value m0* = {final:.6g}, so the response has no 50 % level")
+        return Delay(math.nan, f"final value m0* = {final:.6g}, so the response has no {name} level")
     sense = math.copysign(1.0, final)
-    half = 0.5 * final
+    target = level * final
 
     # Pad to two modes; a missing mode has no residue
     poles = list(tr.poles) + [-1.0] * (2 - len(tr.poles))
@@ -293,7 +334,7 @@ def ramp_delay(tr, T):
             value = (final * t + r1 * math.expm1(p1 * t) / p1 + r2 * math.expm1(p2 * t) / p2) / T
         else:
             value = final + w1 * math.exp(p1 * (t - T)) + w2 * math.exp(p2 * (t - T))
-        return sense * (value - half)
+        return sense * (value - target)
 
     # Take a direct term at or past the level as a crossing at once
     if T == 0 and excess(0.0) >= 0:
@@ -333,10 +374,10 @@ def ramp_delay(tr, T):
         if crossing is None:
             return Delay(math.nan, f"root solve did not converge in {ROOT_ITERATIONS} iterations "
                                    f"between {start:.6g} and {end:.6g} s")
-        return Delay(crossing - 0.5 * T)
+        return Delay(crossing)
     last = knots[-1]
-    return Delay(math.nan, f"no 50 % crossing within {DELAY_TIME_CONSTANTS} slow time constants "
-                           f"({last:.9g} s): last value {sense * excess(last) + half:.6g} of final {final:.6g}")
+    return Delay(math.nan, f"no {name} crossing within {DELAY_TIME_CONSTANTS} slow time constants "
+                           f"({last:.9g} s): last value {sense * excess(last) + target:.6g} of final {final:.6g}")
 
 
 def elmore(m):

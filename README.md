@@ -46,7 +46,11 @@ The Liberty tables come from playing the model into lumped loads with a linear r
 
 "Zero" is against `ORDER_TOLERANCE` in `onpole/wire/s2p.py`. A positive or complex pole, or a negative branch, is a failed result that carries its values.
 
-For a linear ramp at the driving point, onpole finds each load's 50 % delay by a root solve on the two-pole ramp response, for both forms, and looks the paper's delay up in a table over T/tau1, Elmore/tau1 and tau2/tau1. A load outside the table gets the root solve, and the command counts it. The [2/2] delay is the product's figure. The paper's [1/2] form puts the net's poles on a load next to the driver, as the design review found. For a coupled net, each victim load also gets the paper's closed-form peak noise for a 1 V aggressor ramp, with the victim's driving pin held to ground through a resistor. Each relation is derived in `doc/s2p.rst`, which also lists where the paper's printed equations differ.
+For a linear ramp at the driving point, onpole finds each load's 50 % delay by a root solve on the two-pole ramp response, for both forms, and looks the paper's delay up in a table over T/tau1, Elmore/tau1 and tau2/tau1. A load outside the table gets the root solve, and the command counts it. The paper's [1/2] form puts the net's poles on a load next to the driver, as the design review found, so the product uses the [2/2] form or PRIMA. Each relation is derived in `doc/s2p.rst`, which also lists where the paper's printed equations differ.
+
+Two poles do not hold on every net. The two driving-point poles mix every branch of a star, while a load needs its own branch's modes. onpole therefore also reduces each net by PRIMA (block Arnoldi on the net's G and C matrices, six states, `onpole/wire/prima.py`) and decides net by net. The net keeps S2P only where every load's [2/2] ramp delay and slew agree with the PRIMA model's within 1.5 %, or within 0.6 ps for short delays. Otherwise the product's delay is PRIMA's. The m3* that the [2/2] form predicts is printed beside the path-traced m3* and decides nothing.
+
+For a coupled net, each victim load gets two noise figures for a 1 V aggressor ramp, with the victim's driving pin held to ground through a resistor. The product's figure is the peak of a two-port PRIMA model whose second port is the victim's driving pin. The paper's closed-form peak of the two-pole model and its m1*/T bound are printed beside it.
 
 Coupling capacitors to quiet nets are grounded for the delays. The noise calculation couples the aggressor and the victim tree and grounds any other coupling.
 
@@ -72,7 +76,8 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 | command | what it does |
 |---|---|
 | `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/` and writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| `make test` | runs `make lib`, then pytest, then `signoff run signoff/onpole.toml` whole |
+| `make study` | runs the wire study on the validation nets and judges the wire gate |
+| `make test` | runs `make lib`, then pytest, then `make study`, then `signoff run signoff/onpole.toml` whole |
 
 `make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
 
@@ -83,6 +88,7 @@ The `onpole` command behind them has three subcommands.
 | `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build`, `--debug` |
 | `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
 | `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
+| `onpole study [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
 
 An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
 
@@ -105,15 +111,27 @@ The driving pin is the net's output pin in `*CONN` (or an input port), and the l
 |---|---|
 | `net`, `class`, `load` | the net, its class and the load pin |
 | `order`, `poles` | the net's order and poles in 1/s, slow pole first |
+| `model`, `product_s` | the chosen model (`s2p` or `prima`) and its delay in s |
+| `prima_s`, `two_two_slew_s`, `prima_slew_s` | the PRIMA delay, and the [2/2] and PRIMA slews by the kit header's slew thresholds, in s |
+| `choice_worst` | the load and figure that lie furthest from agreement, with the difference and its share of the allowed difference |
 | `s2p_table_s`, `s2p_root_s` | the paper's [1/2] delay from the table and from the root solve, in s |
 | `two_two_s` | the [2/2] delay in s |
 | `elmore_s`, `elmore07_s` | Elmore and 0.7 Elmore in s |
 | `m3_traced_s3`, `m3_two_two_s3` | the path-traced m3* and the m3* that the [2/2] form predicts |
 | `in_table` | whether the table gave `s2p_table_s` |
-| `aggressor`, `noise_closed_form_v`, `noise_time_s`, `noise_bound_v` | on victim loads: the aggressor with the largest closed-form peak, that peak in V and its time, and the m1*/T bound |
+| `aggressor`, `noise_prima_v`, `noise_prima_time_s` | on victim loads: the aggressor with the largest PRIMA peak, that peak in V and its time |
+| `noise_closed_form_v`, `noise_time_s`, `noise_bound_v` | on victim loads: the paper's closed-form peak and its time, and the m1*/T bound |
 | `failure` | null, or the failed fit, transfer or delay with its values |
 
 The command exits with status 1 when any load has a failure, after printing every load.
+
+### The wire study and the wire gate
+
+`onpole study` sets the wire models beside ngspice on the linear RC network of each validation net (`tests/cases/nets/validation_*.spef`), with an ideal ramp at the driving pin and no receiver pins. It measures every load's 50 % delay at ramps of 20 and 200 ps, and the peak at every victim load of a coupled pair, each net the victim of the other, with holders of 300 ohm and 3 kohm. The ngspice results are cached as small JSON files under `build/truth/wire/`, keyed by the network, the ramp, the thresholds and the deck, so a second study runs no ngspice.
+
+The study prints, for each net class, text histograms of the relative error of the product's delay, the paper's S2P, Elmore and 0.7 Elmore, and of PRIMA and the closed form for noise, and the worst case of each model by net and load. It writes `build/study/CLASS.png` and `build/study/records.json`, and it counts the nets that the model choice sent to PRIMA.
+
+With `--gate` the study judges the wire gate. A load misses when the product's delay differs from ngspice by more than the larger of 5 % and 2 ps, and a victim load misses when the PRIMA peak differs by more than the larger of 5 % of the peak and 5 mV. A miss is charged to the net's class. The gate passes only when every class that misses stands in `signoff/pending` as `project:wire:miss:CLASS`, with a reason that names the failing net, load and error, and when every listed class still misses. A failed model or a missing ngspice result fails the gate. `make test` runs `make study`, which judges the gate on the defaults.
 
 ### Run times
 
