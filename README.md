@@ -135,14 +135,15 @@ With `--gate` the study judges the wire gate. A load misses when the product's d
 
 ### Run times
 
-These figures come from `.ci/run` on a clean clone, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine.
+These figures come from `.ci/run` on a clean clone of the commit that added the wire study, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. Other work shared the machine during that run. The study's figure comes from `onpole study --gate` run again alone in the same clone, pinned the same way, after its truth cache was removed.
 
 | step | wall time on 2 cores |
 |---|---|
-| characterisation of inv_1, nand3_2 and a21oi_1 (50 ngspice runs) | 299 s |
-| playback of 2,592 waveforms into the Liberty grid | 30 s, 11.5 ms a waveform |
-| pytest | 152 s |
-| whole CI run, with installs and signoff | 9.3 min |
+| characterisation of inv_1, nand3_2 and a21oi_1 (50 ngspice runs) | 248 s |
+| playback of 2,592 waveforms into the Liberty grid | 21 s, 8.2 ms a waveform |
+| pytest (778 tests) | 197 s |
+| wire study and gate, 420 records with their ngspice runs | 24 s |
+| whole CI run, with installs and signoff | 10.4 min |
 
 ## Sign-off
 
