@@ -11,7 +11,7 @@ LIB := build/lib/$(CORNER)/onpole_sky130_fd_sc_hd__$(CORNER).lib
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: lib study test
+.PHONY: lib study stages test
 
 # Main job: CSM models and Liberty of the first cells at one corner
 lib: $(VENV)/.installed
@@ -22,11 +22,16 @@ lib: $(VENV)/.installed
 study: $(VENV)/.installed
 	$(ONPOLE) study --gate $(if $(WORKERS),--workers $(WORKERS))
 
+# Stage calculation against ngspice on the CI sample of the development stages
+stages: $(VENV)/.installed
+	$(ONPOLE) stage --cases tests/cases/stages/development.json --sample --truth $(if $(WORKERS),--workers $(WORKERS))
+
 # Tests: pytest, the wire gate, then signoff whole; pytest's exit 5 (nothing collected) fails too
 test: lib
 	$(PYTHON) -m pytest tests; status=$$?; \
 	if [ $$status -ne 0 ]; then echo "pytest failed with exit status $$status"; exit 1; fi
 	$(MAKE) study
+	$(MAKE) stages
 	signoff run signoff/onpole.toml
 
 $(VENV)/.installed: pyproject.toml

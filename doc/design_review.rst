@@ -38,9 +38,10 @@ model into lumped loads and the Liberty writer, and CI runs ``signoff run`` on t
 written Liberty. It also holds the wire model (S2P with its delay table and the paper's
 closed-form noise, PRIMA, and the choice between them), the SPEF reader and writer, the
 generated test nets and their classes, the ``onpole wire`` and ``onpole study``
-commands, the wire gate and two of the three deliberate faults. The stage calculation,
-SDF, the comparison with OpenSTA, the stage, noise and path gates, timed paths, XSPICE
-playback, two-stage cells and the other two corners are not built yet. You run the tests
+commands, the wire gate, two of the three deliberate faults, and the stage calculation
+with its transistor-level truth (``onpole stage``). SDF, the comparison with OpenSTA,
+the stage, noise and path gates, timed paths, XSPICE playback, two-stage cells and the
+other two corners are not built yet. You run the tests
 with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
 
 Findings of the design review
@@ -126,8 +127,8 @@ Findings of the design review
      - Pin capacitance is the charge over swing at the pin for each edge, in a transient
        with the output switching into 5 fF (``pin_charge`` in
        onpole/csm/characterise.py). The largest value over the side states is written as
-       the pin's rise or fall capacitance. Receiver loads in the stage calculation are not
-       built yet. Listed as ``project:stage:receiver_charge_over_swing``.
+       the pin's rise or fall capacitance. The stage calculation loads each receiver with
+       that capacitance for the arriving edge (``receiver_caps`` in onpole/stage.py).
      - tests/test_characterise.py::test_pin_capacitance_matches_the_ac_charge compares
        the charge over swing of inv_1 pin A, rising edge, with the AC tables C11 and C12
        integrated along the DC transfer curve, within 3 %. In the test run these gave
@@ -215,9 +216,11 @@ Findings of the design review
      - The three deliberate faults replay the truth runs on the clean and the faulted
        copy (3 x 2 x 10 min), and one truth point per claim needs about 300 runs, not 150.
      - serious
-     - Not built yet. Listed as ``project:truth:stored_results``. Truth results are
-       written to build/truth, and the gate commands read them and recompute only onpole's
-       side. The validation set keeps a fixed size of about 300 stages (row 32).
+     - The wire study and ``onpole stage --truth`` write their ngspice results to
+       build/truth as small JSON files and read them back on the next run. The stage,
+       noise and path gates that will read them are not built yet
+       (``project:truth:stored_results``). The validation set keeps a fixed size of about
+       300 stages (row 32). The two wire faults run a pytest file that needs no truth.
      - ``signoff run`` with the [[fault]] entries, once they exist.
    * - 13
      - The stage error budget of 2 + 1.5 + 1.5 % equals the 5 % bound and leaves nothing
@@ -269,19 +272,23 @@ Findings of the design review
      - The two-branch load of a short net can hold a femtosecond branch. On 30 um of met1
        a 2.5 fs branch made one buf_8 stage take 44,766 solver evaluations and 9.5 s.
      - serious
-     - Not built yet. Listed as ``project:wire:fast_branch_merge``. A branch faster than
-       a stated fraction of the integration step is merged into the driver node's
-       capacitance, which leaves the exact pi load.
-     - Short-net stage tests, to be added with the part.
+     - A branch whose time constant is below 0.1 of the stage's reference step is merged
+       into the driving point's capacitance (``MERGE_SHARE`` in onpole/stage.py).
+     - tests/test_stage.py::test_fast_branch_merge_on_a_31_um_met1_net and
+       ``test_merge_limit``.
    * - 17
      - Scalar integration makes the calculator barely faster than the simulator it
        replaces, at 0.25 to 0.6 s a stage in SciPy against 1.2 to 2.8 s for ngspice.
      - serious
      - Liberty playback already steps all points of a cell together in NumPy, with an
        implicit trapezoidal step and analytic table derivatives (``play_batch``). The stage
-       integrator is not built yet. Listed as ``project:stage:batched_integration``. It
-       will step stages in NumPy batches with a fixed implicit step.
-     - Benchmark of the cost per stage, to be added with the part.
+       integrator (``integrate`` in onpole/stage.py) steps many stages together in NumPy
+       with a TR-BDF2 step and Newton iterations on the driver's states. It is not yet as
+       cheap as the fix asks: ``tools/benchmark_stage.py`` measured 390 ms a stage on the
+       42 development stages in one batch, against 3.18 s for each ngspice run
+       (``project:budget:stage_cost``).
+     - ``.venv/bin/python tools/benchmark_stage.py``, and
+       tests/test_stage.py::test_a_batch_gives_each_stage_its_own_result.
    * - 18
      - The [2/2] transfer fails on stars with very different branches. On a star of 1 mm
        met1, 60 um li1 and 200 um li1 with a 20 ps ramp, the 200 um load is 15.7 % late
@@ -484,19 +491,23 @@ Findings of the design review
        169 ps gives a delay of 69 ps and one at 171 ps gives 1 ps, a 68 ps miss from
        waveforms 2 ps apart.
      - serious
-     - Not built yet. Listed as ``project:stage:delay_from_input_instant``. The delay runs
-       from one input instant, fixed by the input waveform alone, to the main output
-       edge. The input instant is the 50 % crossing of the input's main transition. For a
+     - ``measure`` in onpole/waveform.py, which onpole's stage and the truth both use.
+       The delay runs from one input instant, fixed by the input waveform alone, to the
+       main output edge. The input instant is the 50 % crossing of the input's main transition. For a
        generated waveform that is the ramp that carries the edge. For a user's waveform
        it is the first 50 % crossing in the direction that leads to the output's final
        level, unless the user gives the instant. The main output edge is the first 50 %
        output crossing after that instant in the direction of the final level, after
        which the output reaches the far slew threshold before it crosses 50 % again. The
        delay is always computed and gated with its own bound. Glitch bumps before and
-       after the edge are separate results, judged against the noise bound. This
-       replaces the rules of rows 7, 20 and 24.
-     - Stage tests with this input and with the glitch inputs of rows 7, 20 and 24,
-       against ngspice, to be added with the part.
+       after the edge are separate results, to be judged against the noise bound by the
+       stage gate (``project:gates:validation``). This replaces the rules of rows 7, 20
+       and 24. A stage whose output edge comes before the input instant has no main edge
+       under this rule and fails its measurement (``project:stage:negative_delay``).
+     - tests/test_waveform.py::test_dip_just_after_the_edge (69 and 71 ps),
+       ``test_glitch_after_the_edge_that_the_driver_filters`` (100 ps) and
+       ``test_glitch_before_the_edge``, each in both edge directions. ``make stages`` runs
+       glitch inputs against ngspice.
    * - 30
      - The 0.5 V margin of the current tables is too small for a held victim at ff. Two
        1 mm met1 lines with 69 fF of coupling and a buf_8 aggressor driven by a 20 ps

@@ -7,10 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-from onpole import cells, kit, liberty, ngspice
+from onpole import cells, kit, liberty, ngspice, stage, truth, waveform
 from onpole.csm import build, model
 from onpole.csm.characterise import CharacterisationError
-from onpole.wire import metrics, spef, study, table
+from onpole.wire import classes, metrics, spef, study, table
 
 FIRST_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1"]
 PENDING = Path("signoff/pending")
@@ -24,8 +24,10 @@ class PendingError(Exception):
 ERRORS = (
     kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError,
     model.ModelError, liberty.LibertyError, PendingError, spef.SpefError, spef.WireError, table.TableError, study.StudyError,
-    OSError,
+    stage.StageError, truth.StageTruthError, waveform.WaveformError, OSError,
 )
+
+TAIL_POINTS = 12
 
 TIME_SUFFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 
@@ -209,6 +211,181 @@ def study_command(args):
     return study.run(args)
 
 
+def _cell_model(models, build_folder, corner, cell):
+    if cell not in models:
+        path = build.model_path(build_folder, corner, cell)
+        if not path.is_file():
+            raise model.ModelError(f"{path}: model file not found; run onpole characterise --corner {corner} "
+                                   f"--cells {cell} first")
+        models[cell] = model.load(path)
+    return models[cell]
+
+
+def _state(text):
+    """Side inputs from 'A=1,B=0'."""
+    state = {}
+    for item in filter(None, (text or "").split(",")):
+        pin, _, value = item.partition("=")
+        if value not in ("0", "1") or not pin:
+            raise stage.StageError(f"--state {text!r}: give side inputs as PIN=0 or PIN=1, separated by commas")
+        state[pin.strip()] = int(value)
+    return state
+
+
+def _arc(cell_model, pin, state):
+    """The model's arc of a pin in the given side state, or its first state when none is given."""
+    arcs = [arc for arc in cell_model.arcs if arc.pin == pin]
+    if not arcs:
+        raise stage.StageError(f"{cell_model.cell} has no arc from pin {pin}")
+    for arc in arcs:
+        if not state or arc.state == state:
+            return arc
+    known = "; ".join(",".join(f"{k}={v}" for k, v in arc.state.items()) for arc in arcs)
+    raise stage.StageError(f"{cell_model.cell} pin {pin} has no arc in side state {state}; its states are {known}")
+
+
+def _waveform(description, rises, vdd, thresholds):
+    """The input waveform of a stage description: a Liberty ramp, a ramp with a tail or with a glitch."""
+    kind, slew = description.get("waveform", "ramp"), description["slew_s"]
+    if kind == "ramp":
+        return waveform.ramp(rises, slew, vdd, thresholds)
+    if kind == "tail":
+        return waveform.ramp_with_tail(rises, slew, vdd, thresholds, 0.0, description["tail_share"],
+                                       description["tail_time_constant_s"], TAIL_POINTS)
+    if kind == "glitch":
+        before = description["where"] == "before"
+        start = description["width_s"] + description["gap_s"] if before else 0.0
+        return waveform.ramp_with_glitch(rises, slew, vdd, thresholds, start, description["where"],
+                                         description["depth"], description["width_s"], description["gap_s"])
+    raise stage.StageError(f"stage {description.get('name')}: unknown waveform kind {kind!r}")
+
+
+def descriptions(args):
+    """Stage descriptions from the case set, or the one that the options give."""
+    if args.cases:
+        path = Path(args.cases)
+        try:
+            stages = json.loads(path.read_text())["stages"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise stage.StageError(f"{path}: not a stage set ({error})") from None
+        chosen = [d for d in stages if (not args.sample or d.get("sample")) and (not args.name or d["name"] in args.name)]
+        if not chosen:
+            raise stage.StageError(f"{path}: no stage matches the options")
+        return chosen
+    if not (args.spef and args.net and args.cell and args.pin):
+        raise stage.StageError("give SPEF, --net, --cell and --pin, or --cases FILE")
+    if (args.ramp is None) == (args.pwl is None):
+        raise stage.StageError("give one of --ramp TIME and --pwl FILE")
+    edges = [args.edge] if args.edge else ["rise", "fall"]
+    return [{"name": f"{args.net} {edge}", "spef": args.spef, "net": args.net, "cell": args.cell, "pin": args.pin,
+             "edge": edge, "state": _state(args.state), "ramp": args.ramp, "pwl": args.pwl,
+             "waveform": "ramp" if args.ramp else "user"} for edge in edges]
+
+
+def stage_of(description, args, models, designs, thresholds):
+    """A Stage and its truth case from a description."""
+    path = description["spef"]
+    designs.setdefault(path, spef.read(path))
+    net = designs[path].net(description["net"])
+    driver = net.driver()
+    if driver.cell != description["cell"]:
+        raise stage.StageError(f"net {net.name} is driven by {driver.cell or 'no cell'} ({driver.name}), "
+                               f"not {description['cell']}")
+    cell_model = _cell_model(models, args.build, args.corner, description["cell"])
+    arc = _arc(cell_model, description["pin"], description.get("state"))
+    rises = description["edge"] == "rise"
+    vdd = float(cell_model.vdd)
+    if description.get("pwl"):
+        shape = waveform.read_pwl(description["pwl"])
+        rises = bool(shape.volts[-1] > shape.volts[0])
+    elif "ramp" in description:
+        shape = waveform.ramp(rises, parse_time(description["ramp"], 1e-12), vdd, thresholds)
+    else:
+        shape = _waveform(description, rises, vdd, thresholds)
+
+    # Give each receiver its pin capacitance for the arriving edge
+    output_rises = rises if arc.sense == "positive_unate" else not rises
+    for load in net.loads():
+        if load.kind == "I" and load.cell:
+            _cell_model(models, args.build, args.corner, load.cell)
+    receivers = stage.receiver_caps(net, models, output_rises)
+    item = stage.Stage(cell_model, arc, shape, net, receivers, args.corner, thresholds)
+    case = truth.Case(description["cell"], description["pin"], dict(arc.state), args.corner, shape, net,
+                      truth.receivers_of(net))
+    return item, case, ("rise" if rises else "fall")
+
+
+def stage_command(args):
+    thresholds = kit.read_liberty_header(kit.liberty_path(args.corner)).thresholds
+    chosen = descriptions(args)
+    models, designs = {}, {}
+    built = [stage_of(d, args, models, designs, thresholds) for d in chosen]
+    started = time.perf_counter()
+    results = stage.integrate([item for item, _, _ in built])
+    seconds = time.perf_counter() - started
+    truths = [None] * len(built)
+    if args.truth:
+        with ngspice.executor(args.workers, base=Path(args.build) / "run" / "stage") as pool:
+            truths = truth.stage_truths([case for _, case, _ in built], pool, build=args.build)
+
+    # Collect one row a receiver
+    rows = []
+    for description, (item, _, edge), result, measured in zip(chosen, built, results, truths):
+        for load in item.net.loads():
+            receiver = result.receivers.get(load.name) if result.receivers else None
+            mine = receiver.measured if receiver is not None else None
+            failure = result.failure or (mine.failure if mine is not None else "no receiver result")
+            row = {
+                "stage": description["name"], "net": item.net.name, "class": classes.classify(item.net),
+                "cell": item.cell_model.cell, "pin": item.arc.pin, "waveform": description.get("waveform", "user"),
+                "load": load.name, "input_edge": edge, "order": result.order, "model": result.model,
+                "delay_s": None if failure else float(mine.delay), "slew_s": None if failure else float(mine.slew),
+                "failure": failure,
+            }
+            if measured is not None:
+                theirs = measured["receivers"][load.name]
+                row["truth_delay_s"], row["truth_slew_s"] = theirs["delay_s"], theirs["slew_s"]
+                if theirs["failure"]:
+                    row["failure"] = "; ".join(filter(None, (row["failure"], f"truth: {theirs['failure']}")))
+                for key in ("delay", "slew"):
+                    mine_value, truth_value = row[f"{key}_s"], row[f"truth_{key}_s"]
+                    row[f"{key}_error_s"] = None if None in (mine_value, truth_value) else mine_value - truth_value
+            rows.append(row)
+    failed = sum(bool(row["failure"]) for row in rows)
+
+    if args.json:
+        print(json.dumps(rows, indent=1))
+        return 1 if failed else 0
+    for row in rows:
+        line = (f"{row['stage']:<14} {row['load']:<24} {row['input_edge']:<4} order {row['order']} "
+                f"{row['model'] or '-':<5} delay {_time(row['delay_s'], 1e-12):>8} ps  slew {_time(row['slew_s'], 1e-12):>8} ps")
+        if "truth_delay_s" in row:
+            line += (f"  ngspice {_time(row['truth_delay_s'], 1e-12):>8} ps, {_time(row['truth_slew_s'], 1e-12):>8} ps"
+                     f"  error {_time(row['delay_error_s'], 1e-12):>7} ps, {_time(row['slew_error_s'], 1e-12):>7} ps")
+        print(line + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
+    print(f"{len(built)} stages, {len(rows)} receivers, {failed} failed; integration {1e3 * seconds / max(len(built), 1):.1f} ms a stage")
+    if args.truth:
+        _print_worst(rows)
+    return 1 if failed else 0
+
+
+def _print_worst(rows):
+    """The worst delay and slew error against ngspice per net class."""
+    for key in ("delay", "slew"):
+        worst = {}
+        for row in rows:
+            error = row.get(f"{key}_error_s")
+            if error is None:
+                continue
+            share = abs(error) / max(0.05 * abs(row[f"truth_{key}_s"]), 2e-12)
+            if row["class"] not in worst or share > worst[row["class"]][0]:
+                worst[row["class"]] = (share, row)
+        for net_class, (share, row) in sorted(worst.items(), key=lambda item: str(item[0])):
+            print(f"worst {key} error, class {net_class}: {1e12 * row[f'{key}_error_s']:+.3g} ps against "
+                  f"{1e12 * row[f'truth_{key}_s']:.4g} ps ({share:.2f} of the larger of 5 % and 2 ps) at {row['load']} "
+                  f"of {row['net']}, {row['cell']} {row['pin']} {row['input_edge']}, {row['waveform']}")
+
+
 def first_line(error):
     lines = str(error).strip().splitlines()
     return lines[0] if lines else type(error).__name__
@@ -253,6 +430,23 @@ def main(argv=None):
     study_parser.add_argument("--pending", default=str(PENDING))
     study_parser.add_argument("--workers", type=int, default=None)
     study_parser.set_defaults(run=study_command)
+
+    stage_parser = commands.add_parser("stage", parents=[base], help="the CSM driver into its net's reduced load")
+    stage_parser.add_argument("spef", nargs="?")
+    stage_parser.add_argument("--net")
+    stage_parser.add_argument("--cell")
+    stage_parser.add_argument("--pin")
+    stage_parser.add_argument("--state", help="driver side inputs, such as B=1,C=1 (default: the first state that passes the edge)")
+    stage_parser.add_argument("--edge", choices=("rise", "fall"), help="the input's edge (default: both)")
+    stage_parser.add_argument("--ramp", help="the input ramp's table slew, such as 50ps, by the header's slew thresholds")
+    stage_parser.add_argument("--pwl", help="a piecewise-linear input waveform file (time in s, volts)")
+    stage_parser.add_argument("--cases", help="a stage set such as tests/cases/stages/development.json")
+    stage_parser.add_argument("--sample", action="store_true", help="with --cases, only the stages marked as the CI sample")
+    stage_parser.add_argument("--name", nargs="+", help="with --cases, only these stages")
+    stage_parser.add_argument("--truth", action="store_true", help="run ngspice on the transistor netlists too")
+    stage_parser.add_argument("--workers", type=int, default=None)
+    stage_parser.add_argument("--json", action="store_true")
+    stage_parser.set_defaults(run=stage_command)
 
     args = parser.parse_args(argv)
     try:

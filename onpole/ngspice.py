@@ -1,11 +1,14 @@
 """ngspice runner and raw reader"""
 
 import contextlib
+import json
 import multiprocessing
 import os
+import re
 import shutil
 import string
 import subprocess
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -253,3 +256,37 @@ def _header_int(path, header, key):
     if value < 0:
         raise RawError(f"{path}: {key!r} is negative")
     return value
+
+
+# Results of many runs
+
+def version(log):
+    """The ngspice version that a run's log names, or None."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        found = re.match(r"\*\* (ngspice-\S+)", line.strip())
+        if found:
+            return found.group(1)
+    return None
+
+
+def write_json(path, data):
+    """Write a small result file through a temporary file, so that a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, suffix=".part", delete=False) as handle:
+        json.dump(data, handle, indent=1)
+    os.replace(handle.name, path)
+
+
+def in_order(futures, describe, error):
+    """The futures' results in order; the first failure cancels the rest and raises error naming its item."""
+    results = []
+    for number, future in enumerate(futures):
+        try:
+            results.append(future.result())
+        except Exception as cause:
+            for waiting in futures[number + 1:]:
+                waiting.cancel()
+            raise error(f"{describe(number)}: {cause}") from cause
+    return results
+

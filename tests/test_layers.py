@@ -14,6 +14,8 @@ LAYERS = [
     ("onpole.csm",),
     ("onpole.liberty",),
     ("onpole.wire",),
+    ("onpole.waveform",),
+    ("onpole.stage", "onpole.truth"),
     ("onpole.cli",),
 ]
 

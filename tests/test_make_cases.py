@@ -1,6 +1,7 @@
 """Test net generator tests"""
 
 import importlib.util
+import json
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ from onpole.wire import spef
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "nets"
+STAGES = ROOT / "tests" / "cases" / "stages"
 TOOL = ROOT / "tools" / "make_cases.py"
 SPEC = importlib.util.spec_from_file_location("make_cases", TOOL)
 make_cases = importlib.util.module_from_spec(SPEC)
@@ -31,18 +33,39 @@ def generator(*words, env=None):
 
 
 def test_committed_files_are_the_generator_output(tmp_path):
-    done = generator("--out", str(tmp_path))
+    done = generator("--out", str(tmp_path / "nets"), "--stages-out", str(tmp_path / "stages"))
     assert done.returncode == 0
     assert "validation_tree: 12 nets (tree 12)" in done.stdout
     assert "review: 6 nets (star 3, tree 1, resistive 1, long 1)" in done.stdout
+    assert "development stages: 42" in done.stdout
 
     # Compare every file byte for byte
-    written = sorted(path.name for path in tmp_path.iterdir())
-    committed = sorted(path.name for path in CASES.iterdir())
-    assert written == committed
-    for name in written:
-        print(f"compare {name}")
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} differs from the generator's output"
+    for folder, committed_folder in ((tmp_path / "nets", CASES), (tmp_path / "stages", STAGES)):
+        written = sorted(path.name for path in folder.iterdir())
+        committed = sorted(path.name for path in committed_folder.iterdir())
+        assert written == committed
+        for name in written:
+            print(f"compare {name}")
+            assert (folder / name).read_bytes() == (committed_folder / name).read_bytes(), \
+                f"{name} differs from the generator's output"
+
+
+def test_stage_set_covers_every_class_cell_pin_and_waveform():
+    stages = json.loads((STAGES / "development.json").read_text())["stages"]
+    drivers = {}
+    for path in CASES.glob("development_*.spef"):
+        drivers.update({net.name: net.driver().cell for net in spef.read(path).nets})
+    combinations = {(stage["class"], stage["cell"], stage["pin"]) for stage in stages}
+    print(f"{len(stages)} stages, {len(combinations)} class, cell and pin combinations")
+    assert len(combinations) == len(stages) == 6 * 7
+    assert {stage["waveform"] for stage in stages} == {"ramp", "tail", "glitch"}
+    for stage in stages:
+        assert drivers[stage["net"]] == stage["cell"], stage["name"]
+    sample = [stage for stage in stages if stage["sample"]]
+    print("sample: " + ", ".join(f"{s['name']} {s['class']} {s['cell']} {s['waveform']}" for s in sample))
+    assert sorted(stage["class"] for stage in sample) == sorted(make_cases.classes.CLASSES)
+    assert {stage["waveform"] for stage in sample} == {"ramp", "tail", "glitch"}
+    assert {stage["cell"] for stage in sample} == set(make_cases.CELLS)
 
 
 # The platform's RC file

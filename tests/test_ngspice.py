@@ -1,5 +1,6 @@
 """ngspice runner and raw reader tests"""
 
+import json
 import os
 
 import numpy as np
@@ -246,3 +247,33 @@ def test_executor_folders(tmp_path):
         assert "set num_threads=1" in settings
     assert len(set(folders.values())) == len(folders)
     assert {os.path.basename(folder) for folder in folders.values()} <= {"worker0", "worker1"}
+
+
+# Results of many runs
+
+def test_results_in_order_and_the_first_failure_named():
+    from concurrent.futures import Future
+
+    def done(value=None, error=None):
+        future = Future()
+        future.set_exception(error) if error else future.set_result(value)
+        return future
+
+    futures = [done(1), done(2)]
+    assert ngspice.in_order(futures, lambda number: f"item {number}", RuntimeError) == [1, 2]
+    futures = [done(1), done(error=ValueError("no crossing")), done(error=KeyError("later"))]
+    with pytest.raises(RuntimeError, match="item 1: no crossing"):
+        ngspice.in_order(futures, lambda number: f"item {number}", RuntimeError)
+
+
+def test_version_and_result_file(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\n** ngspice-45 : Circuit level simulation program\n")
+    assert ngspice.version(log) == "ngspice-45"
+    log.write_text("no version here\n")
+    assert ngspice.version(log) is None
+    path = tmp_path / "cache" / "result.json"
+    ngspice.write_json(path, {"delay_s": 1.5e-11})
+    print(path.read_text())
+    assert json.loads(path.read_text()) == {"delay_s": 1.5e-11}
+    assert not list(path.parent.glob("*.part"))

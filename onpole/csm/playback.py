@@ -106,8 +106,12 @@ class Batch:
     def start(self, member, input_high, vdd):
         return np.array([rest_voltage(self.arcs[member], vdd if input_high else 0.0)])
 
-    def rate(self, member, v_in, x, slope, load, jacobian=True):
-        """dV_out/dt and its derivative by V_out: (C22 + C_L) dV_out/dt = -I_out - C21 dV_in/dt."""
+    def rate(self, member, v_in, x, slope, load, jacobian=True, drawn=None):
+        """dV_out/dt and its derivative by V_out: (C22 + C_L) dV_out/dt = -I_out - C21 dV_in/dt.
+
+        With drawn, a current in amperes that the load draws from the output node beside C_L, it is
+        subtracted on the right, and the states' rates per ampere drawn are returned as a third value.
+        """
         v_out = x[:, 0]
         current, current_v = self.current.evaluate(v_in, v_out, member)
         capacitance, capacitance_v = self.output.evaluate(v_in, v_out, member)
@@ -116,8 +120,12 @@ class Batch:
         c_v = capacitance_v[..., 0]
         m, m_v = capacitance[..., 1], capacitance_v[..., 1]
         numerator = -(i + m * slope)
+        if drawn is not None:
+            numerator = numerator - drawn
         f = numerator / c
         f_v = -(i_v + m_v * slope) / c - numerator * c_v / (c * c)
+        if drawn is not None:
+            return f[:, None], f_v[:, None, None], -1.0 / c[:, None]
         return f[:, None], f_v[:, None, None]
 
 
@@ -162,11 +170,11 @@ class NodeBatch:
     def start(self, member, input_high, vdd):
         return _rest_point(self.arcs[member], input_high, self.states)
 
-    def rate(self, member, v_in, x, slope, load, jacobian=True):
+    def rate(self, member, v_in, x, slope, load, jacobian=True, drawn=None):
         """Rates of (V_node, V_out) from C [dV_node, dV_out]/dt = -(I + C_input dV_in/dt).
 
         The Jacobian leaves out the voltage derivatives of the capacitances, which only
-        slows Newton's convergence a little.
+        slows Newton's convergence a little. drawn is as for Batch.rate.
         """
         points = np.column_stack([v_in, x[:, 0], x[:, 1]])
         if jacobian:
@@ -181,14 +189,19 @@ class NodeBatch:
         m10, m11 = c[:, 1, 1], c[:, 1, 2] + load
         b0 = -(current[:, 1] + c[:, 0, 0] * slope)
         b1 = -(current[:, 0] + c[:, 1, 0] * slope)
+        if drawn is not None:
+            b1 = b1 - drawn
         det = m00 * m11 - m01 * m10
         f = np.column_stack([(m11 * b0 - m01 * b1) / det, (m00 * b1 - m10 * b0) / det])
+        per_ampere = None if drawn is None else np.column_stack([m01 / det, -m00 / det])
         if not jacobian:
-            return f, None
+            return (f, None) if drawn is None else (f, None, per_ampere)
         db = -np.stack(
             [np.column_stack([current_node[:, 1], current_out[:, 1]]),
              np.column_stack([current_node[:, 0], current_out[:, 0]])], axis=1)
         inverse = np.stack([np.column_stack([m11, -m01]), np.column_stack([-m10, m00])], axis=1) / det[:, None, None]
+        if drawn is not None:
+            return f, inverse @ db, per_ampere
         return f, inverse @ db
 
 
@@ -215,8 +228,11 @@ class LocalBatch:
     def start(self, member, input_high, vdd):
         return _rest_point(self.arcs[member], input_high, self.states)
 
-    def rate(self, member, v_in, x, slope, load, jacobian=True):
-        """Rates of the states, and the Jacobian without the capacitances' voltage derivatives."""
+    def rate(self, member, v_in, x, slope, load, jacobian=True, drawn=None):
+        """Rates of the states, and the Jacobian without the capacitances' voltage derivatives.
+
+        drawn is as for Batch.rate.
+        """
         size = len(v_in)
         values = {"in": v_in}
         values.update({name: x[:, k] for k, name in enumerate(self.names)})
@@ -242,10 +258,20 @@ class LocalBatch:
                 if jacobian:
                     derivative[:, s, j] = -slopes[:, state_axes.index(axis)]
         matrix[:, -1, -1] += load
-        f = np.linalg.solve(matrix, b[:, :, None])[:, :, 0]
+        if drawn is None:
+            f = np.linalg.solve(matrix, b[:, :, None])[:, :, 0]
+        else:
+            # Solve for the rates and for the rates per ampere drawn at once
+            b[:, -1] -= drawn
+            right = np.zeros((size, self.states, 2))
+            right[:, :, 0] = b
+            right[:, -1, 1] = -1.0
+            solved = np.linalg.solve(matrix, right)
+            f, per_ampere = solved[:, :, 0], solved[:, :, 1]
         if not jacobian:
-            return f, None
-        return f, np.linalg.solve(matrix, derivative)
+            return (f, None) if drawn is None else (f, None, per_ampere)
+        jacobian_matrix = np.linalg.solve(matrix, derivative)
+        return (f, jacobian_matrix) if drawn is None else (f, jacobian_matrix, per_ampere)
 
 
 def batch_for(arcs):

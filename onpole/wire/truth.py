@@ -3,9 +3,6 @@
 import hashlib
 import json
 import math
-import os
-import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -237,7 +234,7 @@ def _measure(network, ramp, lower, upper, folder, net):
             raise TruthError(f"net {name}: held load {load} has its largest value at the {end} of the "
                              f"{time[-1]:.6g} s run, last value {volts[-1]:.9g} V")
         results[load] = {"peak_v": peak[1], "peak_time_s": peak[0] - start}
-    return results, _version(run.log)
+    return results, ngspice.version(run.log)
 
 
 def measure(network, ramp, lower, upper, folder=None, net=None):
@@ -248,14 +245,6 @@ def measure(network, ramp, lower, upper, folder=None, net=None):
     |v|, and peak_time_s, its time from the start of the ramp.
     """
     return _measure(network, ramp, lower, upper, folder, net)[0]
-
-
-def _version(log):
-    for line in log.read_text(errors="replace").splitlines():
-        found = re.match(r"\*\* (ngspice-\S+)", line.strip())
-        if found:
-            return found.group(1)
-    return None
 
 
 # Cache
@@ -332,11 +321,7 @@ def truth(network, ramp, lower, upper, build="build", key_extra="", net=None):
         "results": results,
     }
 
-    # Write through a temporary file, so that a reader never sees half a file
-    folder.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=folder, suffix=".part", delete=False) as handle:
-        json.dump(stored, handle, indent=1)
-    os.replace(handle.name, path)
+    ngspice.write_json(path, stored)
     return results
 
 
@@ -349,14 +334,10 @@ def truths(jobs, pool, build="build"):
     build = str(Path(build).resolve())
     futures = [pool.submit(truth, job.network, job.ramp, job.lower, job.upper, build, job.key_extra, job.net)
                for job in jobs]
-    results = []
-    for number, (job, future) in enumerate(zip(jobs, futures)):
-        try:
-            results.append(future.result())
-        except Exception as error:
-            for waiting in futures[number + 1:]:
-                waiting.cancel()
-            extra = f", {job.key_extra}" if job.key_extra else ""
-            raise TruthError(f"truth job {number} (net {_name(job.network, job.net)}, ramp {job.ramp:.6g} s{extra}): "
-                             f"{error}") from error
-    return results
+
+    def describe(number):
+        job = jobs[number]
+        extra = f", {job.key_extra}" if job.key_extra else ""
+        return f"truth job {number} (net {_name(job.network, job.net)}, ramp {job.ramp:.6g} s{extra})"
+
+    return ngspice.in_order(futures, describe, TruthError)

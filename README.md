@@ -1,6 +1,6 @@
 # onpole
 
-onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of single-stage cells at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the S2P model, the S2P and Elmore delays and the paper's coupling noise of every load. The stage calculation that joins the two is not built yet.
+onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of single-stage cells at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the reduced model and the delays and coupling noise of every load. `onpole stage` joins the two: it drives a net's reduced load with the driver's CSM and sets each receiver's delay and slew beside ngspice on the transistor netlists.
 
 ## How the model is built
 
@@ -69,6 +69,16 @@ Each net gets exactly one class from `classify` in `onpole/wire/classes.py`, whi
 | long | the largest driver-to-load resistance times the wire capacitance is at least 4 ps |
 | short | every other net |
 
+## How a stage is calculated
+
+A stage is a driver arc (cell, input pin and side state), an input waveform, one SPEF net and its receivers. `onpole/stage.py` reduces the net as `onpole wire` does, with each receiver's charge-over-swing pin capacitance for the arriving edge, and makes the model choice at the stage's own driving-point slew. The load at the driving pin is then a capacitor, the exact pi load, the two S2P branches or the PRIMA state space. A branch much faster than the integration step is merged into the driving pin's capacitance. The driver's CSM and the load's states are integrated together by the trapezoidal step of the Liberty playback, many stages in one NumPy batch. Each receiver's waveform follows from the driving-point waveform through the load's [2/2] transfer, by a recursion that is exact for a piecewise-linear waveform, or from the PRIMA output row.
+
+The input waveform is any piecewise-linear waveform. The generated ones are the Liberty ramp, a ramp with a resistive tail and a ramp carrying a glitch before or after its edge (`onpole/waveform.py`). The delay runs from one input instant, fixed by the input waveform alone, to the main output edge. The input instant is the 50 % crossing of the ramp that carries the edge, or for your own waveform its first 50 % crossing toward the final level. The main output edge is the first 50 % crossing after that instant, toward the final level, after which the output reaches the far slew threshold before it crosses 50 % again. Every other 50 % crossing and each glitch bump is reported separately. The same measurement serves onpole and the truth.
+
+The truth (`onpole/truth.py`) is ngspice on the kit netlists: the driver with its side inputs held, the same piecewise-linear source, the whole RC net, and each receiver with its side inputs held to pass the edge and its output into 5 fF, at a maximum step of 1 ps. Its results are cached as small JSON files under `build/truth/stage/`.
+
+`tests/cases/stages/development.json` holds the development stages that `tools/make_cases.py` writes from its own seeds. There are 42, one for each net class with each driver cell and input pin, with the three waveform kinds in turn. `make stages`, which `make test` runs, sets the CI sample of six stages beside ngspice. The sample covers every class, cell and waveform kind.
+
 ## Commands
 
 You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and `PDK_ROOT` set to the folder that holds sky130A. The first command creates the virtual environment `.venv` in the clone.
@@ -77,7 +87,8 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 |---|---|
 | `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/` and writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | `make study` | runs the wire study on the validation nets and judges the wire gate |
-| `make test` | runs `make lib`, then pytest, then `make study`, then `signoff run signoff/onpole.toml` whole |
+| `make stages` | runs the CI sample of the development stages with `--truth` |
+| `make test` | runs `make lib`, then pytest, `make study` and `make stages`, then `signoff run signoff/onpole.toml` whole |
 
 `make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
 
@@ -89,6 +100,7 @@ The `onpole` command behind them has three subcommands.
 | `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
 | `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
 | `onpole study [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
+| `onpole stage SPEF --net NAME --cell CELL --pin PIN` | `--state`, `--edge`, `--ramp` or `--pwl`, `--truth`, `--json`, `--workers`, `--corner`, `--build`, `--debug`, or `--cases FILE` with `--sample` and `--name` |
 
 An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
 
@@ -124,6 +136,22 @@ The driving pin is the net's output pin in `*CONN` (or an input port), and the l
 | `failure` | null, or the failed fit, transfer or delay with its values |
 
 The command exits with status 1 when any load has a failure, after printing every load.
+
+### The stage command
+
+`onpole stage tests/cases/nets/development_long.spef --net long_1000 --cell sky130_fd_sc_hd__inv_1 --pin A --ramp 50ps --truth` prints one line a receiver with onpole's delay and slew, the model used, and the ngspice figures and errors.
+
+| option | meaning |
+|---|---|
+| `--net NAME`, `--cell CELL`, `--pin PIN` | the net, and the driver's cell and input pin; the net's driving pin in `*CONN` must be an output of a CELL |
+| `--state A=1,B=0` | the driver's side inputs; by default the first state that passes the edge |
+| `--edge rise` or `fall` | the input's edge; both if you leave it out |
+| `--ramp TIME` | a Liberty ramp whose table slew by the header's slew thresholds is TIME |
+| `--pwl FILE` | your own waveform, two columns of time in s and volts |
+| `--truth` | runs ngspice on the transistor netlists too |
+| `--cases FILE` | the stages of a stage set, with `--sample` for its CI sample or `--name` for some of them |
+
+With `--json` each receiver is one object with the keys `net`, `load`, `input_edge`, `order`, `model`, `delay_s` and `slew_s`, and with `--truth` also `truth_delay_s`, `truth_slew_s`, `delay_error_s` and `slew_error_s`. The objects also carry `stage`, `class`, `cell`, `pin`, `waveform` and `failure`. `tools/benchmark_stage.py` integrates a stage set in one batch and prints its cost per stage against the ngspice run's.
 
 ### The wire study and the wire gate
 
@@ -180,10 +208,14 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `tools/make_cases.py` | generator of the test nets in `tests/cases/nets` |
 | `tools/make_delay_table.py` | generator of `onpole/wire/delay_table.npz` from the root solve |
 | `tools/benchmark_wire.py` | cost of an S2P delay against an Elmore delay on the same nets |
+| `onpole/waveform.py` | input waveforms and the delay, slew and bump measurement |
+| `onpole/stage.py` | the stage calculation |
+| `onpole/truth.py` | the transistor-level stage deck and its cached results |
+| `tools/benchmark_stage.py` | cost of a stage against its ngspice run |
 | `tests/faults/` | deliberate-bug patches that signoff's faults check plants in a copy of the project |
 | `doc/s2p.rst` | derivation of every relation of the wire model |
 | `tools/benchmark_playback.py` | playback cost per waveform |
 | `tools/review_cases.py` | exact waveform figures of the design review's rows 22 and 27, in closed form |
 | `doc/design_review.rst` | the project's design-review table |
 
-The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, then `wire`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
+The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, then `wire`, then `waveform`, then `stage` and `truth`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
