@@ -163,15 +163,16 @@ With `--gate` the study judges the wire gate. A load misses when the product's d
 
 ### Run times
 
-These figures come from `.ci/run` on a clean clone of the commit that added the wire study, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. Other work shared the machine during that run. The study's figure comes from `onpole study --gate` run again alone in the same clone, pinned the same way, after its truth cache was removed.
+These figures come from `.ci/run` on a clean clone of the commit that added the stage calculation, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The study's and the stages' figures come from running those commands again alone in the same clone, pinned the same way, after their truth caches were removed.
 
 | step | wall time on 2 cores |
 |---|---|
-| characterisation of inv_1, nand3_2 and a21oi_1 (50 ngspice runs) | 248 s |
-| playback of 2,592 waveforms into the Liberty grid | 21 s, 8.2 ms a waveform |
-| pytest (778 tests) | 197 s |
-| wire study and gate, 420 records with their ngspice runs | 24 s |
-| whole CI run, with installs and signoff | 10.4 min |
+| characterisation of inv_1, nand3_2 and a21oi_1 (50 ngspice runs) | 244 s |
+| playback of 2,592 waveforms into the Liberty grid | 25 s, 9.5 ms a waveform |
+| pytest (929 tests) | 173 s |
+| wire study and gate, 420 records with their ngspice runs (`make study`) | 24 s |
+| six development stages with their ngspice runs (`make stages`) | 12 s |
+| whole CI run, with installs and signoff | 9.4 min |
 
 ## Sign-off
 
