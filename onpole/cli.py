@@ -136,16 +136,11 @@ def receiver_capacitance(nets, corner, build_folder, edge):
             if not load.cell:
                 raise spef.WireError(f"net {net.name}: load {load.name} has no cell (*D) in *CONN; "
                                      f"give --no-pin-cap to take the SPEF's capacitance alone")
-            if load.cell not in models:
-                path = build.model_path(build_folder, corner, load.cell)
-                if not path.is_file():
-                    raise model.ModelError(f"{path}: model file not found; run onpole characterise "
-                                           f"--corner {corner} --cells {load.cell} first")
-                models[load.cell] = model.load(path).meta["pins"]
+            pins = _cell_model(models, build_folder, corner, load.cell).meta["pins"]
             pin = load.name.rsplit(":", 1)[-1]
-            if pin not in models[load.cell]:
+            if pin not in pins:
                 raise spef.WireError(f"net {net.name}: load {load.name}: {load.cell} has no input pin {pin}")
-            capacitance[load.name] = models[load.cell][pin][f"{edge}_capacitance"]
+            capacitance[load.name] = pins[pin][f"{edge}_capacitance"]
     return capacitance
 
 

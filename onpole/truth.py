@@ -581,11 +581,7 @@ def key(case):
     network = plan.network
     inputs = {
         **plan.inputs,
-        "nodes": list(network.nodes),
-        "parent": np.asarray(network.parent).tolist(),
-        "resistance": np.asarray(network.resistance, dtype=float).tolist(),
-        "ground_cap": np.asarray(network.ground_cap, dtype=float).tolist(),
-        "couplings": [[int(first), int(second), float(farads)] for first, second, farads in network.couplings],
+        **wire_truth.elements(network),
         "template": ngspice.template(TEMPLATE).template,
         "deck": plan.text,
         "source": Path(__file__).read_text(),

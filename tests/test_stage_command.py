@@ -1,41 +1,16 @@
 """The onpole stage command"""
 
-import contextlib
-import io
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from onpole import cli
+from in_process import onpole
 from onpole.wire import spef
 
 ROOT = Path(__file__).resolve().parent.parent
 SHORT = "tests/cases/nets/development_short.spef"
 INVERTER = "sky130_fd_sc_hd__inv_1"
-
-
-@dataclass
-class Done:
-    returncode: int
-    stdout: str
-    stderr: str
-
-
-@pytest.fixture(autouse=True)
-def _in_root(monkeypatch):
-    monkeypatch.chdir(ROOT)
-
-
-def onpole(*words):
-    print("onpole " + " ".join(words))
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = cli.main(list(words))
-    print(out.getvalue()[-2000:])
-    print(err.getvalue())
-    return Done(code, out.getvalue(), err.getvalue())
 
 
 def inverter_net():

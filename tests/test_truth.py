@@ -301,19 +301,6 @@ def test_level_never_reached(run_folder):
 
 # Cache
 
-@pytest.fixture
-def counted_runs(monkeypatch):
-    runs = []
-    real = ngspice.run
-
-    def counting(*arguments, **keywords):
-        runs.append(arguments[1])
-        return real(*arguments, **keywords)
-
-    monkeypatch.setattr(ngspice, "run", counting)
-    return runs
-
-
 @pytest.mark.ngspice
 def test_cache(run_folder, tmp_path, counted_runs):
     network = kilohm()

@@ -186,19 +186,6 @@ def test_missing_netlist_fails(thresholds, tmp_path, monkeypatch):
 
 # Runs
 
-@pytest.fixture
-def counted_runs(monkeypatch):
-    runs = []
-    real = ngspice.run
-
-    def counting(*arguments, **keywords):
-        runs.append(arguments[1])
-        return real(*arguments, **keywords)
-
-    monkeypatch.setattr(ngspice, "run", counting)
-    return runs
-
-
 @pytest.fixture(scope="module")
 def short_build(run_folder, thresholds, tmp_path_factory):
     """The short net's truth, run once into a build folder of this module's own."""

@@ -1,43 +1,19 @@
 """The onpole wire command"""
 
-import contextlib
-import io
 import json
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from in_process import onpole
 from onpole import cli
 from onpole.csm import build, model
 from onpole.wire import metrics, s2p, spef
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "tests" / "cases" / "nets"
-
-
-@dataclass
-class Done:
-    returncode: int
-    stdout: str
-    stderr: str
-
-
-@pytest.fixture(autouse=True)
-def _in_root(monkeypatch):
-    monkeypatch.chdir(ROOT)
-
-
-def onpole(*words):
-    """Run the command in this process, which saves the start-up of a new interpreter each time."""
-    print("onpole " + " ".join(words))
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = cli.main(list(words))
-    print(err.getvalue())
-    return Done(code, out.getvalue(), err.getvalue())
 
 
 def rows_of(*words):

@@ -249,6 +249,17 @@ def measure(network, ramp, lower, upper, folder=None, net=None):
 
 # Cache
 
+def elements(network):
+    """The network's nodes and elements as plain values, for a cache key."""
+    return {
+        "nodes": list(network.nodes),
+        "parent": np.asarray(network.parent).tolist(),
+        "resistance": np.asarray(network.resistance, dtype=float).tolist(),
+        "ground_cap": np.asarray(network.ground_cap, dtype=float).tolist(),
+        "couplings": [[int(first), int(second), float(farads)] for first, second, farads in network.couplings],
+    }
+
+
 def key(network, ramp, lower, upper, key_extra=""):
     """The sha256 of everything a truth result depends on.
 
@@ -257,11 +268,7 @@ def key(network, ramp, lower, upper, key_extra=""):
     """
     text, _ = deck(network, ramp)
     inputs = {
-        "nodes": list(network.nodes),
-        "parent": np.asarray(network.parent).tolist(),
-        "resistance": np.asarray(network.resistance, dtype=float).tolist(),
-        "ground_cap": np.asarray(network.ground_cap, dtype=float).tolist(),
-        "couplings": [[int(first), int(second), float(farads)] for first, second, farads in network.couplings],
+        **elements(network),
         "driving": int(network.driving),
         "loads": {name: int(node) for name, node in network.loads.items()},
         "held_loads": {name: int(node) for name, node in network.held_loads.items()},
