@@ -37,9 +37,10 @@ of the single-stage cells inv_1, nand3_2 and a21oi_1 at tt_025C_1v80, playback o
 model into lumped loads and the Liberty writer, and CI runs ``signoff run`` on the
 written Liberty. It also holds the wire model (S2P with its delay table and the paper's
 closed-form noise, PRIMA, and the choice between them), the SPEF reader and writer, the
-generated test nets and their classes, the ``onpole wire`` and ``onpole study``
+generated test nets and their classes, the ``onpole wire`` and ``onpole study wire``
 commands, the wire gate, two of the three deliberate faults, and the stage calculation
-with its transistor-level truth (``onpole stage``). SDF, the comparison with OpenSTA,
+with its transistor-level truth (``onpole stage``) and the stage error budget study
+(``onpole study budget``). SDF, the comparison with OpenSTA,
 the stage, noise and path gates, timed paths, XSPICE playback, two-stage cells and the
 other two corners are not built yet. You run the tests
 with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
@@ -98,7 +99,7 @@ Findings of the design review
      - severe
      - The product's noise figure comes from a two-port PRIMA reduction with three block
        moments (``reduce`` in onpole/wire/prima.py), and the closed form stays as the
-       paper's column. The wire study on the validation nets (``onpole study``, run by
+       paper's column. The wire study on the validation nets (``onpole study wire``, run by
        ``make test``) found the closed form up to 105 % high against ngspice, and PRIMA
        within 0.19 %, on the coupled pairs at 20 and 200 ps with holders of 300 ohm and
        3 kohm. The victim driver's CSM holder is not built yet
@@ -226,10 +227,12 @@ Findings of the design review
      - The stage error budget of 2 + 1.5 + 1.5 % equals the 5 % bound and leaves nothing
        for the integrator and the truth's own measurement.
      - serious
-     - Not built yet. Listed as ``project:stage:error_budget``. The budget is 1.5 % for
-       the driver, 1.5 % for the load, 1 % for the receiver and 1 % for integration and
-       measurement, with a truth step of at most 1 ps.
-     - Stage gate, to be added with the part.
+     - The budget is 1.5 % for the driver, 1.5 % for the load, 1 % for the receiver and
+       1 % for integration and measurement, with a truth step of at most 1 ps. ``onpole
+       study budget`` measures each share on the development stages (the chapter Stage
+       error budget). The receiver share exceeds its line and is listed as
+       ``project:budget:receiver_share``.
+     - ``tests/test_budget.py``, ``make budget`` in CI, and the stage gate once it exists.
    * - 14
      - The paper's residue matching, with m0* and m1* and no direct term, fails away from
        the far end. A load with a true delay of 0.04 ps got 26 to 32 ps, and met1 branches
@@ -245,7 +248,7 @@ Findings of the design review
        ``project:wire:two_two_pade``.
      - tests/test_s2p.py::test_direct_term_on_near_load and
        ``test_forms_match_their_moments``. In the wire study on the validation trees
-       (``onpole study``) the paper's S2P reached -37.4 % against ngspice and the
+       (``onpole study wire``) the paper's S2P reached -37.4 % against ngspice and the
        product -2.02 %.
    * - 15
      - The fix of row 10 was too coarse, and the plan's capacitance model was wrong. On
@@ -477,7 +480,7 @@ Findings of the design review
        slew, at the given driving-point ramp, with the six-state PRIMA model of the same
        net. It keeps S2P only where every load agrees within 1.5 %, or 0.6 ps near the
        2 ps floor. Otherwise the product's delay is PRIMA's. The m3* values are reported
-       columns and decide nothing. ``onpole study`` counts the nets sent to PRIMA per net
+       columns and decide nothing. ``onpole study wire`` counts the nets sent to PRIMA per net
        class. This replaces the checks of rows 18 and 22. The stage calculation will use
        the same choice at the stage's own driving-point slew (``project:stage``).
      - tests/test_model_choice.py::test_review_nets_at_a_10_ps_ramp finds PRIMA on this

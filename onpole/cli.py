@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from onpole import cells, kit, liberty, ngspice, stage, truth, waveform
+from onpole import budget, cells, kit, liberty, ngspice, stage, truth, waveform
 from onpole.csm import build, model
 from onpole.csm.characterise import CharacterisationError
 from onpole.wire import classes, metrics, spef, study, table
@@ -24,7 +24,7 @@ class PendingError(Exception):
 ERRORS = (
     kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError,
     model.ModelError, liberty.LibertyError, PendingError, spef.SpefError, spef.WireError, table.TableError, study.StudyError,
-    stage.StageError, truth.StageTruthError, waveform.WaveformError, OSError,
+    stage.StageError, truth.StageTruthError, waveform.WaveformError, budget.BudgetError, budget.nldm.NldmError, OSError,
 )
 
 TAIL_POINTS = 12
@@ -204,6 +204,33 @@ def study_command(args):
     args.ramps = None if args.ramps is None else [parse_time(text, 1e-12) for text in args.ramps]
     args.paths = args.spef or None
     return study.run(args)
+
+
+def own_liberty(build_folder, corner):
+    return Path(build_folder) / "lib" / corner / f"{liberty.library_name(corner)}.lib"
+
+
+def budget_command(args):
+    thresholds = kit.read_liberty_header(kit.liberty_path(args.corner)).thresholds
+    own = own_liberty(args.build, args.corner)
+    if not own.is_file():
+        raise budget.BudgetError(f"{own}: onpole's Liberty not found; run onpole liberty --corner {args.corner} first")
+    chosen = descriptions(args)
+    models, designs = {}, {}
+    built = [stage_of(d, args, models, designs, thresholds) for d in chosen]
+    print(f"error budget: {len(built)} stages from {args.cases}, four ngspice runs a stage")
+    with ngspice.executor(args.workers, base=Path(args.build) / "run" / "budget") as pool:
+        def run_truth(cases):
+            return truth.stage_truths(cases, pool, build=args.build)
+
+        records = budget.collect(built, chosen, run_truth, kit.liberty_path(args.corner), own, thresholds)
+    for line in budget.report(records):
+        print(line)
+    folder = Path(args.build) / "study" / "budget"
+    written = budget.plot(records, folder)
+    path = budget.write_records(records, folder / "records.json")
+    print(f"wrote {', '.join(str(p) for p in written)} and {path}")
+    return 1 if any(record.failure for record in records) else 0
 
 
 def _cell_model(models, build_folder, corner, cell):
@@ -416,8 +443,9 @@ def main(argv=None):
     wire.add_argument("--json", action="store_true", help="print one JSON list of objects")
     wire.set_defaults(run=wire_command)
 
-    study_parser = commands.add_parser(
-        "study", parents=[base], help="the wire models against ngspice on linear RC nets, and the wire gate")
+    studies = commands.add_parser("study", help="studies against ngspice").add_subparsers(dest="study", required=True)
+    study_parser = studies.add_parser(
+        "wire", parents=[base], help="the wire models against ngspice on linear RC nets, and the wire gate")
     study_parser.add_argument("spef", nargs="*", help="SPEF files (default: the validation nets)")
     study_parser.add_argument("--ramps", nargs="+", help="ramp times such as 20ps (default: 20ps 200ps)")
     study_parser.add_argument("--holders", nargs="+", type=float, help="victim holders in ohms (default: 300 3000)")
@@ -425,6 +453,14 @@ def main(argv=None):
     study_parser.add_argument("--pending", default=str(PENDING))
     study_parser.add_argument("--workers", type=int, default=None)
     study_parser.set_defaults(run=study_command)
+
+    budget_parser = studies.add_parser(
+        "budget", parents=[base], help="each stage's error split into driver, load, receiver and integration shares")
+    budget_parser.add_argument("--cases", default=budget.CASES, help="a stage set (default: the development stages)")
+    budget_parser.add_argument("--sample", action="store_true", help="only the stages marked as the CI sample")
+    budget_parser.add_argument("--name", nargs="+", help="only these stages")
+    budget_parser.add_argument("--workers", type=int, default=None)
+    budget_parser.set_defaults(run=budget_command)
 
     stage_parser = commands.add_parser("stage", parents=[base], help="the CSM driver into its net's reduced load")
     stage_parser.add_argument("spef", nargs="?")

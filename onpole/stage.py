@@ -66,7 +66,8 @@ class Stage:
     """A driver arc, its input waveform, its net and the receivers' pin capacitances by load name.
 
     batch, when given, is a playback batch whose arcs hold arc; otherwise one is made from the cell model.
-    thresholds, when given, replace those of the corner's kit Liberty header.
+    thresholds, when given, replace those of the corner's kit Liberty header. model, when given, is the load model
+    ("s2p" or "prima") that the second pass takes in place of the model choice's, which is still made and reported.
     """
 
     cell_model: object
@@ -77,6 +78,7 @@ class Stage:
     corner: str
     thresholds: kit.Thresholds | None = None
     batch: object = None
+    model: str | None = None
 
 
 @dataclass
@@ -719,7 +721,7 @@ def _measure(plan, times, volts, slopes=None):
     return waveform.measure(times, volts, plan.instant, plan.vdd, plan.thresholds, plan.output_rises, slopes)
 
 
-def _grouped(plans, loads, max_steps, coarse=1.0):
+def _grouped(plans, loads, max_steps, voltage_step):
     """Run every plan that has a load, one batch of items for each playback batch."""
     traces = [None] * len(plans)
     groups = {}
@@ -729,7 +731,7 @@ def _grouped(plans, loads, max_steps, coarse=1.0):
     for numbers in groups.values():
         items = [_Item(plans[k].member, plans[k].vdd, plans[k].times, plans[k].volts, loads[k], _far(plans[k]),
                        plans[k].output_rises, plans[k].start, plans[k].final) for k in numbers]
-        for k, trace in zip(numbers, _run(plans[numbers[0]].batch, items, max_steps, VOLTAGE_STEP * coarse)):
+        for k, trace in zip(numbers, _run(plans[numbers[0]].batch, items, max_steps, voltage_step)):
             traces[k] = trace
     return traces
 
@@ -755,12 +757,12 @@ def _ramp_of(plan, trace):
     return (far_times[0] - near_times[-1]) / (upper - lower), None
 
 
-def _reference_step(plan, trace):
+def _reference_step(plan, trace, voltage_step):
     steepest = np.max(np.abs(np.diff(plan.volts) / np.diff(plan.times)))
-    return VOLTAGE_STEP / max(trace.fastest, steepest)
+    return voltage_step / max(trace.fastest, steepest)
 
 
-def integrate(stages, max_steps=MAX_STEPS):
+def integrate(stages, max_steps=MAX_STEPS, voltage_step=VOLTAGE_STEP):
     """Integrate each stage's driver into its net's reduced load, and measure the waveform at every receiver.
 
     A first pass integrates every driver into its net's total capacitance as a lumped load. The driving point's
@@ -769,12 +771,13 @@ def integrate(stages, max_steps=MAX_STEPS):
     the chosen load, and each receiver's waveform is the driving point's passed through its transfer by recursive
     convolution. Stages that share a playback batch step together in NumPy, each with its own TR-BDF2 steps and
     Newton iterations on the driver's states; the branch states are eliminated from each stage of a step exactly.
-    max_steps limits each pass. A failure is a value that the result carries with its last values.
+    max_steps limits each pass and voltage_step sets the step. A failure is a value that the result carries with
+    its last values.
     """
     rests = {}
     plans = [_plan(stage, rests) for stage in stages]
     totals = [lumped(float(plan.reduced.traced.y[1])) for plan in plans]
-    first = _grouped(plans, totals, max_steps, COARSE)
+    first = _grouped(plans, totals, max_steps, COARSE * voltage_step)
 
     # Choose each net's model at its own driving-point slew
     loads = [None] * len(plans)
@@ -793,15 +796,16 @@ def integrate(stages, max_steps=MAX_STEPS):
             if choices[number].failure:
                 failure = f"model choice: {choices[number].failure}"
         if failure is None:
+            model = stages[number].model or choices[number].model
             try:
-                loads[number] = load_model(plan.reduced, choices[number].model, _reference_step(plan, trace))
+                loads[number] = load_model(plan.reduced, model, _reference_step(plan, trace, voltage_step))
             except StageError as error:
                 failure = f"load model: {error}"
         if failure is not None:
             model = None if choices[number] is None else choices[number].model
             results[number] = StageResult(trace.times, trace.volts, trace.slopes, None, {}, plan.reduced.point.order,
                                           model, None, choices[number], ramps[number], trace.steps, failure)
-    second = _grouped(plans, loads, max_steps)
+    second = _grouped(plans, loads, max_steps, voltage_step)
 
     # Measure the driving point and every receiver
     for number, (plan, trace) in enumerate(zip(plans, second)):

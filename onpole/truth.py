@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from onpole import cells, kit, ngspice, waveform
-from onpole.wire import moments, spef
+from onpole import cells, kit, ngspice, stage, waveform
+from onpole.wire import metrics, moments, spef
 from onpole.wire import truth as wire_truth
 
 TEMPLATE = "stage"
@@ -40,6 +40,11 @@ SQUARE_RESISTANCE = {"nfet": 23e3, "pfet": 79e3}
 GATE_CAPACITANCE = 8.2e-15
 
 CACHE = Path("truth") / "stage"
+LOADS = ("net", "reduced", "lumped")
+
+# The reduced load's transfer states are nodes of TRANSFER_FARADS each, so that their conductances come out near
+# 10 mS for poles near 1e10 /s, where ngspice's default tolerances are at home.
+TRANSFER_FARADS = 1e-12
 MEASURED_KEYS = {"delay_s", "slew_s", "bumps", "crossings", "failure"}
 
 
@@ -55,6 +60,12 @@ class Case:
     waveform.input_instant of it. state holds the driver's side inputs as 0 or 1, or is None for the first state
     that passes the edge. receivers maps each load of the net, as the SPEF names it, to its cell. receiver_states
     gives a load's side inputs; a load left out gets the first state in which its pin's edge reaches an output.
+
+    The error budget swaps one part at a time. pin_caps, when given, replaces each receiver by a capacitor of that
+    many farads at its load. load is "net" for the SPEF's RC network, "reduced" for the reduced model of the net
+    with the pin capacitors folded in (S2P or PRIMA as model says, realised as branches at the driving point and one
+    transfer circuit a load), or "lumped" for the net's whole capacitance and the pin capacitors as one capacitor at
+    the driving point, where every load then reads the driving point. The last two need pin_caps.
     """
 
     cell: str
@@ -65,6 +76,9 @@ class Case:
     net: spef.Net
     receivers: dict
     receiver_states: dict = field(default_factory=dict)
+    pin_caps: dict | None = None
+    load: str = "net"
+    model: str | None = None
 
 
 def receivers_of(net):
@@ -377,6 +391,7 @@ def _stop(case, network, receivers, circuit, state, output, rises, extension):
     extension."""
     capacitance = float(np.sum(network.ground_cap)) + 2 * sum(farads for _, _, farads in network.couplings)
     capacitance += GATE_CAPACITANCE * sum(receiver.gate_area for receiver in receivers)
+    capacitance += sum((case.pin_caps or {}).values())
     values = _levels(circuit, cells.stages(circuit), {**state, case.pin: int(rises)})
     resistance = _drive_resistance(circuit, subcircuit(case.cell)[1], values, output)
     time_constant = wire_truth.slowest_bound(network) + resistance * capacitance
@@ -400,7 +415,15 @@ def _plan(case, extension=0):
         raise StageTruthError(f"net {case.net.name}: input waveform: {error}") from None
     circuit, state, output, output_rises = _driver(case, rises)
     network = moments.network(case.net)
-    receivers = _receivers(case, list(network.loads))
+    if case.load not in LOADS:
+        raise StageTruthError(f"net {case.net.name}: no load kind {case.load!r}; the kinds are {', '.join(LOADS)}")
+    if case.pin_caps is None:
+        if case.load != "net":
+            raise StageTruthError(f"net {case.net.name}: a {case.load} load needs the receivers' pin capacitances")
+        receivers = _receivers(case, list(network.loads))
+    else:
+        _check_pin_caps(case, list(network.loads))
+        receivers = []
 
     # Name the nodes
     spice = {node: f"n{number}" for number, node in enumerate(network.nodes)}
@@ -434,13 +457,22 @@ def _plan(case, extension=0):
         lines += [f"Cr{number}_{port.lower()} r{number}_{port.lower()} 0 {RECEIVER_LOAD!r}"
                   for port in receiver.circuit.outputs]
 
+    # Write the load, and the pin capacitors in the receivers' place
+    if case.load == "net":
+        elements = _elements(network, spice, case.net.name)
+        at = {load: spice[load] for load in network.loads}
+        lines += [f"Cpin{number} {at[load]} 0 {float(farads)!r}"
+                  for number, (load, farads) in enumerate(sorted((case.pin_caps or {}).items()))]
+    else:
+        elements, at = _reduced_elements(case, network, driving)
+
     # Save the driver input, the driving point and each receiver input
     saved = {INPUT: "input", network.nodes[network.driving]: driving}
-    saved.update({receiver.load: spice[receiver.load] for receiver in receivers})
+    saved.update({load: at[load] for load in network.loads})
     labels = {"input": "driver input", driving: "driving point"}
-    for receiver in receivers:
-        node = spice[receiver.load]
-        labels[node] = f"{labels[node]}, {receiver.load}" if node in labels else receiver.load
+    for load in network.loads:
+        node = at[load]
+        labels[node] = f"{labels[node]}, {load}" if node in labels else load
 
     stop = _stop(case, network, receivers, circuit, state, output, rises, extension)
     text = ngspice.render(
@@ -448,7 +480,7 @@ def _plan(case, extension=0):
         edge="rising" if rises else "falling", corner=corner.name, models="\n".join(kit.model_lines(corner.process)),
         netlist=str(circuit.path), temperature=f"{corner.temperature:g}", vdd=f"{vdd:.6g}", in_node="input",
         pwl="\n".join(f"+ {t!r} {v!r}" for t, v in zip(times.tolist(), volts.tolist())),
-        driver="\n".join(driver), elements="\n".join(_elements(network, spice, case.net.name)),
+        driver="\n".join(driver), elements="\n".join(elements),
         receivers="\n".join(lines) or "* none",
         saved="\n".join(f"* {node}: {label}" for node, label in labels.items()),
         max_step=repr(MAX_STEP), stop=repr(stop), raw=f"{TEMPLATE}.raw",
@@ -458,9 +490,69 @@ def _plan(case, extension=0):
         "net": case.net.name, "cell": case.cell, "pin": case.pin, "state": state, "corner": corner.name,
         "times": times.tolist(), "volts": volts.tolist(), "instant": instant,
         "receivers": {r.load: {"cell": r.cell, "pin": r.pin, "state": r.state} for r in receivers},
+        "pin_caps": case.pin_caps, "load": case.load, "model": case.model,
     }
     return _Plan(text=text, nodes=nodes, vdd=vdd, thresholds=header.thresholds, instant=instant, rises=rises,
                  output_rises=output_rises, stop=stop, network=network, saved=saved, inputs=inputs)
+
+
+def _check_pin_caps(case, loads):
+    name = case.net.name
+    if not isinstance(case.pin_caps, dict) or set(case.pin_caps) != set(loads):
+        given = sorted(case.pin_caps) if isinstance(case.pin_caps, dict) else case.pin_caps
+        raise StageTruthError(f"net {name}: pin capacitances must name each load of the net {sorted(loads)}, "
+                              f"not {given}")
+    for load, farads in case.pin_caps.items():
+        if not (isinstance(farads, (int, float)) and math.isfinite(farads) and farads > 0):
+            raise StageTruthError(f"net {name}: load {load}: pin capacitance {farads!r} is not a positive number")
+
+
+def _reduced_elements(case, network, driving):
+    """The reduced or lumped load's lines and the node that carries each load's voltage.
+
+    A reduced load is the model's near capacitor and series-RC branches at the driving point, unmerged. Each load's
+    transfer H(s) = direct + sum k_i/(s - p_i) is a behavioural source over one state a pole, where
+    C dx/dt = C k_i v(dp) + C p_i x, so that x_i is that pole's part of the load's voltage.
+    """
+    name = case.net.name
+    reduced = metrics.reduce(case.net, case.pin_caps)
+    if case.load == "lumped":
+        total = float(reduced.traced.y[1])
+        return [f"Clumped {driving} 0 {total!r}"], {load: driving for load in network.loads}
+    if reduced.point.failure:
+        raise StageTruthError(f"net {name}: the S2P fit failed: {reduced.point.failure}")
+    if case.model not in ("s2p", "prima"):
+        raise StageTruthError(f"net {name}: a reduced load needs the model s2p or prima, not {case.model!r}")
+    try:
+        load = stage.load_model(reduced, case.model, 0.0)
+    except stage.StageError as error:
+        raise StageTruthError(f"net {name}: {case.model} load: {error}") from None
+    if any(not (math.isfinite(pole) and pole < 0) for pole in load.poles):
+        raise StageTruthError(f"net {name}: the {case.model} model has a pole that is not negative and real: "
+                              f"{list(load.poles)}")
+
+    # Write the driving-point load
+    lines = [f"* {case.model} load of order {len(load.poles)}, driving point {driving}",
+             f"Cnear {driving} 0 {load.near!r}"]
+    for number, (ohms, farads) in enumerate(load.branches):
+        lines.append(f"Rbranch{number} {driving} b{number} {ohms!r}")
+        lines.append(f"Cbranch{number} b{number} 0 {farads!r}")
+
+    # Write one transfer circuit a load
+    at = {}
+    for row, load_name in enumerate(network.loads):
+        direct, residues = load.transfers[load_name]
+        terms = [f"({direct!r})*v({driving})"]
+        lines.append(f"* {load_name}: direct {direct:.6g}, residues {', '.join(f'{k:.6g}' for k in residues)}")
+        for column, (residue, pole) in enumerate(zip(residues, load.poles)):
+            state = f"t{row}_{column}"
+            lines.append(f"Gt{row}_{column} 0 {state} {driving} 0 {residue * TRANSFER_FARADS!r}")
+            lines.append(f"Ct{row}_{column} {state} 0 {TRANSFER_FARADS!r}")
+            lines.append(f"Rt{row}_{column} {state} 0 {1.0 / (-pole * TRANSFER_FARADS)!r}")
+            terms.append(f"v({state})")
+        lines.append(f"Bload{row} l{row} 0 V = {' + '.join(terms)}")
+        at[load_name] = f"l{row}"
+    return lines, at
 
 
 def _drive_resistance(circuit, sizes, values, output):

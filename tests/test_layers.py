@@ -12,10 +12,12 @@ LAYERS = [
     ("onpole.kit", "onpole.ngspice"),
     ("onpole.cells",),
     ("onpole.csm",),
-    ("onpole.liberty",),
+    ("onpole.liberty", "onpole.nldm"),
     ("onpole.wire",),
     ("onpole.waveform",),
-    ("onpole.stage", "onpole.truth"),
+    ("onpole.stage",),
+    ("onpole.truth",),
+    ("onpole.budget",),
     ("onpole.cli",),
 ]
 

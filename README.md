@@ -88,18 +88,20 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 | `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/` and writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | `make study` | runs the wire study on the validation nets and judges the wire gate |
 | `make stages` | runs the CI sample of the development stages with `--truth` |
-| `make test` | runs `make lib`, then pytest, `make study` and `make stages`, then `signoff run signoff/onpole.toml` whole |
+| `make budget` | runs the error budget study on the CI sample of the development stages |
+| `make test` | runs `make lib`, then pytest, `make study`, `make stages` and `make budget`, then `signoff run signoff/onpole.toml` whole |
 
 `make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
 
-The `onpole` command behind them has three subcommands.
+The `onpole` command behind them has these subcommands.
 
 | subcommand | options |
 |---|---|
 | `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build`, `--debug` |
 | `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
 | `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
-| `onpole study [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
+| `onpole study wire [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
+| `onpole study budget` | `--cases`, `--sample`, `--name`, `--workers`, `--corner`, `--build`, `--debug` |
 | `onpole stage SPEF --net NAME --cell CELL --pin PIN` | `--state`, `--edge`, `--ramp` or `--pwl`, `--truth`, `--json`, `--workers`, `--corner`, `--build`, `--debug`, or `--cases FILE` with `--sample` and `--name` |
 
 An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
@@ -155,11 +157,15 @@ With `--json` each receiver is one object with the keys `net`, `load`, `input_ed
 
 ### The wire study and the wire gate
 
-`onpole study` sets the wire models beside ngspice on the linear RC network of each validation net (`tests/cases/nets/validation_*.spef`), with an ideal ramp at the driving pin and no receiver pins. It measures every load's 50 % delay at ramps of 20 and 200 ps, and the peak at every victim load of a coupled pair, each net the victim of the other, with holders of 300 ohm and 3 kohm. The ngspice results are cached as small JSON files under `build/truth/wire/`, keyed by the network, the ramp, the thresholds and the deck, so a second study runs no ngspice.
+`onpole study wire` sets the wire models beside ngspice on the linear RC network of each validation net (`tests/cases/nets/validation_*.spef`), with an ideal ramp at the driving pin and no receiver pins. It measures every load's 50 % delay at ramps of 20 and 200 ps, and the peak at every victim load of a coupled pair, each net the victim of the other, with holders of 300 ohm and 3 kohm. The ngspice results are cached as small JSON files under `build/truth/wire/`, keyed by the network, the ramp, the thresholds and the deck, so a second study runs no ngspice.
 
 The study prints, for each net class, text histograms of the relative error of the product's delay, the paper's S2P, Elmore and 0.7 Elmore, and of PRIMA and the closed form for noise, and the worst case of each model by net and load. It writes `build/study/CLASS.png` and `build/study/records.json`, and it counts the nets that the model choice sent to PRIMA.
 
 With `--gate` the study judges the wire gate. A load misses when the product's delay differs from ngspice by more than the larger of 5 % and 2 ps, and a victim load misses when the PRIMA peak differs by more than the larger of 5 % of the peak and 5 mV. A miss is charged to the net's class. The gate passes only when every class that misses stands in `signoff/pending` as `project:wire:miss:CLASS`, with a reason that names the failing net, load and error, and when every listed class still misses. A failed model or a missing ngspice result fails the gate. `make test` runs `make study`, which judges the gate on the defaults.
+
+### The error budget study
+
+`onpole study budget` splits each development stage's error into the shares of the driver model, the reduced load, the receiver capacitance and the integration, by swapping one part at a time in ngspice, and splits today's kit table plus Elmore the same way. `doc/stage.rst` describes the runs, the options and the results on the development set. On those stages the receiver share is the one that exceeds its budget line, and it stands in `signoff/pending`.
 
 ### Run times
 
@@ -188,7 +194,7 @@ signoff's faults check plants each patch of `tests/faults` in a copy of the proj
 |---|---|
 | NumPy | tables, the vectorised integrator and the raw-file reader (the ngspice binary format is a short text header and a NumPy record array) |
 | SciPy | bicubic and tricubic spline interpolation, root finding |
-| liberty-parser | reads the header and the cell table ranges of the kit's Liberty files, and the written Liberty in the tests |
+| liberty-parser | reads the header, the cell table ranges and the delay tables of the kit's Liberty files and onpole's own, and the written Liberty in the tests |
 | SymPy | the minimal sum-of-products form of each cell's logic function |
 | pytest | the tests |
 
@@ -211,7 +217,10 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `tools/benchmark_wire.py` | cost of an S2P delay against an Elmore delay on the same nets |
 | `onpole/waveform.py` | input waveforms and the delay, slew and bump measurement |
 | `onpole/stage.py` | the stage calculation |
-| `onpole/truth.py` | the transistor-level stage deck and its cached results |
+| `onpole/truth.py` | the transistor-level stage deck, with its pin-capacitor, reduced and lumped variants, and its cached results |
+| `onpole/nldm.py` | the delay and transition tables of a Liberty arc and their lookup |
+| `onpole/budget.py` | the stage error budget study |
+| `doc/stage.rst` | the stage error budget, its runs and its results on the development set |
 | `tools/benchmark_stage.py` | cost of a stage against its ngspice run |
 | `tests/faults/` | deliberate-bug patches that signoff's faults check plants in a copy of the project |
 | `doc/s2p.rst` | derivation of every relation of the wire model |
@@ -219,4 +228,4 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `tools/review_cases.py` | exact waveform figures of the design review's rows 22 and 27, in closed form |
 | `doc/design_review.rst` | the project's design-review table |
 
-The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, then `wire`, then `waveform`, then `stage` and `truth`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
+The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty` and `nldm`, then `wire`, then `waveform`, then `stage`, then `truth`, then `budget`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
