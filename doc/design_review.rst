@@ -33,15 +33,16 @@ yet. Where a later row changes an earlier fix, the later row stands, and the ear
 points to it.
 
 Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation
-of the single-stage cells inv_1, nand3_2 and a21oi_1 at tt_025C_1v80, playback of the
-model into lumped loads and the Liberty writer, and CI runs ``signoff run`` on the
+of inv_1, nand2_1, nand3_2, a21oi_1 and the two-stage buffers clkbuf_4 and buf_8 at
+tt_025C_1v80, playback of the model into lumped loads, the Liberty writer and a Yosys
+mapping test, and CI runs ``signoff run`` on the
 written Liberty. It also holds the wire model (S2P with its delay table and the paper's
 closed-form noise, PRIMA, and the choice between them), the SPEF reader and writer, the
 generated test nets and their classes, the ``onpole wire`` and ``onpole study wire``
-commands, the wire gate, two of the three deliberate faults, and the stage calculation
+commands, the wire gate, the three deliberate faults, and the stage calculation
 with its transistor-level truth (``onpole stage``) and the stage error budget study
 (``onpole study budget``). SDF, the comparison with OpenSTA,
-the stage, noise and path gates, timed paths, XSPICE playback, two-stage cells and the
+the stage, noise and path gates, timed paths, XSPICE playback, mux2i_1, xnor2_1 and the
 other two corners are not built yet. You run the tests
 with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
 
@@ -85,8 +86,12 @@ Findings of the design review
        pole fit is a failed result that carries a1, a2 and the pole values
        (``driving_point`` in onpole/wire/s2p.py). The [[fault]] entries
        poles_from_m0_to_m3 and residue_from_driving_point run tests/test_reference_nets.py,
-       which fails on the pole and moment values. The transposed current table is not
-       built yet and is listed as ``project:fault:current_table_transposed``.
+       which fails on the pole and moment values. The [[fault]] entry
+       current_table_transposed replays the stored models with ``onpole liberty``, which
+       fails on the stalled points and their last voltages (inv_1 stops at 0.3644 V). No
+       affected arc completes its playback, so signoff's arcs check, which the architecture
+       names as the catcher, never sees a wrong delay. That part is listed as
+       ``project:fault:current_table_transposed``.
      - tests/test_playback.py::test_step_limit_fails_the_point and
        test_output_that_settles_short_fails (a playback that stalls short of its
        thresholds is a failed item with its last voltage), and
@@ -139,13 +144,15 @@ Findings of the design review
      - Yosys cannot map a design onto the six named cells, because ABC finds no inverter
        and no two-input NAND.
      - serious
-     - inv_1, nand3_2 and a21oi_1 are characterised and written. nand2_1 and the mapping
-       of a small design are not built yet. Listed as
-       ``project:cell:sky130_fd_sc_hd__nand2_1`` and ``project:liberty:mapping_cells``. A
-       cell that mapping needs and that misses is left out and listed as a miss.
-     - The three cells pass the liberty check of ``signoff run``, where Yosys reads the
-       file, and its logic and arcs checks (figures in row 19). A Yosys mapping test is to
-       be added.
+     - inv_1 and nand2_1 are characterised and written beside the named cells, as
+       [[cell]] entries of signoff/onpole.toml. ``onpole/mapping.py`` maps a 4-bit
+       comparator onto every written Liberty with ``abc -liberty`` and proves the netlist
+       equivalent to its source in Yosys. A library without an inverter or a two-input
+       NAND is a failed mapping with that reason. A cell that mapping needs and that
+       misses is left out and listed as a miss.
+     - tests/test_mapping.py, including a library of inv_1 alone, which must fail. The
+       cells pass the liberty check of ``signoff run``, where Yosys reads the file, and
+       its logic and arcs checks.
    * - 7
      - A glitch input crosses 50 % three times. A first-crossing delay jumps from 43.5 ps
        to 115.8 ps when a one-pole stand-in changes by 4 %.
@@ -261,8 +268,12 @@ Findings of the design review
        it to 0.7 ps. ``C21 = dQ_out/dV_in`` comes from
        the output current with the input port driven (``capacitance`` in
        onpole/csm/characterise.py), and playback uses it as the Miller term
-       (``Batch.rate`` in onpole/csm/playback.py). Two-stage cells are not built yet, and
-       characterisation stops on a cell with more than one stage. Listed as
+       (``Batch.rate`` in onpole/csm/playback.py). The two-stage buffers clkbuf_4 and
+       buf_8 are one coupled system: the first stage's output is a modelled node with the
+       one-node tables, whose capacitance matrix holds the second stage's feedback term,
+       and playback solves the 2 x 2 matrix at every step (``NodeBatch.rate``).
+       Characterisation refuses an arc that switches an internal stage output that is not
+       modelled. mux2i_1 and xnor2_1 are not built yet and are listed as
        ``project:driver:two_stage_cells``.
      - The grid and the C21 term rest on the planning measurement in onpole architecture,
        section Current-source model. signoff's arcs check judges the written cells against
@@ -270,7 +281,8 @@ Findings of the design review
        buf_8. tests/test_playback.py::test_miller_cell_matches_closed_form plays a cell
        whose C21 and C12 differ against a closed form with C21 as the Miller term, and
        tests/test_characterise.py::test_miller_term_is_dq_out_by_dv_in finds C21 unlike
-       C12 on inv_1.
+       C12 on inv_1. tests/test_two_stage.py solves the buffers' two rates by hand at two
+       points and compares their tables off the grid with fresh ngspice points.
    * - 16
      - The two-branch load of a short net can hold a femtosecond branch. On 30 um of met1
        a 2.5 fs branch made one buf_8 stage take 44,766 solver evaluations and 9.5 s.

@@ -12,7 +12,8 @@ from onpole.csm import build, model
 from onpole.csm.characterise import CharacterisationError
 from onpole.wire import classes, metrics, spef, study, table
 
-FIRST_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1"]
+CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1",
+         "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_8"]
 PENDING = Path("signoff/pending")
 
 
@@ -421,7 +422,7 @@ def main(argv=None):
     base.add_argument("--build", default="build")
     base.add_argument("--debug", action="store_true", help="show the traceback of an error")
     common = argparse.ArgumentParser(add_help=False, parents=[base])
-    common.add_argument("--cells", nargs="+", default=FIRST_CELLS)
+    common.add_argument("--cells", nargs="+", default=CELLS)
 
     characterise = commands.add_parser("characterise", parents=[common], help="build CSM models of cells with ngspice")
     characterise.add_argument("--workers", type=int, default=None)

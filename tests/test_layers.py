@@ -12,7 +12,7 @@ LAYERS = [
     ("onpole.kit", "onpole.ngspice"),
     ("onpole.cells",),
     ("onpole.csm",),
-    ("onpole.liberty", "onpole.nldm"),
+    ("onpole.liberty", "onpole.nldm", "onpole.mapping"),
     ("onpole.wire",),
     ("onpole.waveform",),
     ("onpole.stage",),

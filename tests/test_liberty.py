@@ -261,7 +261,7 @@ def kit_indexes(cell):
     return [np.array([float(v) for v in table.group(k).split(",")]) for k in (1, 2)]
 
 
-@pytest.mark.parametrize("cell", cli.FIRST_CELLS)
+@pytest.mark.parametrize("cell", cli.CELLS)
 def test_grid_spans_the_kit_range(header, cell):
     kit_slews, kit_loads = kit_indexes(cell)
     slews, loads = liberty.grid(header, cell)

@@ -58,6 +58,24 @@ def _sweeps(pin, state, nodes, variables, voltages, inputs):
     return jobs
 
 
+def _check_stage_outputs(cell, setup, arcs, nodes, voltages):
+    """Refuse an arc that switches an internal stage's output without modelling it as a node.
+
+    Such a node would be taken as quasi-static, and the stage that it drives would then follow the input at once.
+    """
+    subcircuit = setup.subcircuit
+    inputs = subcircuit.inputs
+    internal = [output for output, _, _ in cells.stages(subcircuit) if output not in subcircuit.outputs]
+    for (pin, state, _), modelled in zip(arcs, nodes):
+        low, high = (tuple(level if p == pin else state[p] for p in inputs) for level in (0, 1))
+        switching = [n for n in internal if abs(voltages[low][n] - voltages[high][n]) > 0.5 * setup.vdd]
+        missing = [n for n in switching if n not in modelled]
+        if missing:
+            raise ch.CharacterisationError(
+                f"{cell}: arc {pin} with {ch._state_text(state)} switches the internal stage output "
+                f"{', '.join(missing)}, which is not a modelled node")
+
+
 def model_path(build, corner, cell):
     return Path(build) / "models" / corner / f"{cell}.npz"
 
@@ -77,6 +95,7 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         inputs = subcircuit.inputs
         arcs = cells.arcs_from_truth(inputs, truth)
         nodes = [cells.modelled_nodes(subcircuit, pin, state) for pin, state, _ in arcs]
+        _check_stage_outputs(cell, setups[cell], arcs, nodes, voltages)
         variables = [cells.local_variables(subcircuit, pin, n) for (pin, _, _), n in zip(arcs, nodes)]
         plans[cell] = dict(truth=truth, voltages=voltages, arcs=arcs, nodes=nodes, variables=variables,
                            runs=[record])

@@ -56,11 +56,7 @@ def setup(cell, corner_name):
     header = kit.read_liberty_header(kit.liberty_path(corner_name))
     kit.check_corner(header, corner)
     subcircuit = cells.read_subcircuit(kit.netlist_path(), cell)
-    stages = cells.stages(subcircuit)
-    if len(stages) != 1:
-        raise CharacterisationError(
-            f"{cell}: {len(stages)} channel-connected stages; only single-stage cells are built"
-        )
+    cells.stages(subcircuit)
     return Setup(cell, corner, header, subcircuit, tuple(kit.model_lines(corner.process)))
 
 

@@ -1,6 +1,6 @@
 # onpole
 
-onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of single-stage cells at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the reduced model and the delays and coupling noise of every load. `onpole stage` joins the two: it drives a net's reduced load with the driver's CSM and sets each receiver's delay and slew beside ngspice on the transistor netlists.
+onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of inv_1, nand2_1, nand3_2, a21oi_1 and the two-stage buffers clkbuf_4 and buf_8 at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the reduced model and the delays and coupling noise of every load. `onpole stage` joins the two: it drives a net's reduced load with the driver's CSM and sets each receiver's delay and slew beside ngspice on the transistor netlists.
 
 ## How the model is built
 
@@ -14,7 +14,7 @@ For every timing arc and side-input state of a cell, onpole runs ngspice on the 
 | logic function and rest voltages | every input state | DC operating points at ngspice's default gmin, as in the transient runs that judge the model |
 | leakage | every input state | DC operating points at gmin 1e-15 S |
 
-Leakage is measured at a gmin of 1e-15 S, where every state of the three cells converges. At ngspice's default of 1e-12 S the conductance that ngspice puts across each junction carries more current than the devices leak. signoff's arcs check of the tt_025C_1v80 Liberty shows it: inv_1 with A low draws 3.46 pW at the default gmin and 0.225 pW at 1e-15 S. A test sets the supply power of inv_1 in both states beside the sum of each transistor's supply current in a second, flat deck.
+Leakage is measured at a gmin of 1e-15 S, where every state of the written cells converges. At ngspice's default of 1e-12 S the conductance that ngspice puts across each junction carries more current than the devices leak. signoff's arcs check of the tt_025C_1v80 Liberty shows it: inv_1 with A low draws 3.46 pW at the default gmin and 0.225 pW at 1e-15 S. A test sets the supply power of inv_1 in both states beside the sum of each transistor's supply current in a second, flat deck.
 
 The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in.
 
@@ -26,6 +26,8 @@ A quasi-static model lumps every internal node into the output, which fails wher
 | one | currents into the output and the node on a 41^3 grid over (V_in, V_node, V_out), the 3 x 3 capacitance matrix on a 21^3 grid | two states |
 | two or more | node-local tables: for each state, its current on a 41^3 grid and its capacitances on a 21^3 grid, over the three voltages on its own transistors, with the other nodes held | one state a node, and the output |
 
+A two-stage cell such as buf_8 or clkbuf_4 is one coupled system of two stages. The first stage's output (a_27_47# in both netlists) is a modelled node, because the input's transistors reach it, and onpole refuses an arc that switches an internal stage output that is not modelled. The one-node tables above serve directly. The node's current comes from the first stage over (V_A, V_node), and its row of the capacitance matrix holds the second stage's gate charge, so it carries the feedback term dQ_node/dV_out from the output. The output's current comes from the second stage over (V_node, V_out). The two rates come from solving the 2 x 2 capacitance matrix at every step.
+
 The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge depend only on the terminals of the transistors on it. A cell whose node sees more than three modelled voltages is refused.
 
 The Liberty tables come from playing the model into lumped loads with a linear ramp by the kit header's slew thresholds. The grid is 12 x 12 and geometric. Its slew axis spans index_1 of the cell's cell_rise and cell_fall tables in the kit's Liberty of the same corner, and its load axis spans their index_2 up to at least the output's max_capacitance. These ranges are read when the Liberty is written, so a new cell or corner needs no code change.
@@ -33,6 +35,10 @@ The Liberty tables come from playing the model into lumped loads with a linear r
 ### Which cells are written
 
 `onpole liberty` writes every cell whose playback completed, less the cells that `signoff/pending` lists as not present at that corner (`onpole:liberty:CELL/CORNER/present`). A cell with a failed playback point is left out, and the command fails until that cell is listed with the error it prints. onpole does not compare the written tables with ngspice itself. That is the work of signoff's liberty and arcs checks. A cell that fails signoff's arcs check is left out by listing it with the error that `build/signoff/onpole/report.json` gives. A listed cell is not played or judged again, so you remove its row when you have improved its model, and the next signoff run judges it.
+
+### Mapping a design onto the written Liberty
+
+`tests/test_mapping.py` maps the 4-bit magnitude comparator `tests/cases/designs/comparator4.v` onto every Liberty under `build/lib/` with Yosys and `abc -liberty` (`onpole/mapping.py`). A mapping passes only when the netlist uses cells of that library alone and Yosys proves it equivalent to the source with equiv_make, equiv_simple, equiv_induct and `equiv_status -assert`, after reading each cell's function from the same Liberty. A library without an inverter or a two-input NAND is a failed mapping with that reason, since ABC cannot map onto it.
 
 ## How the wire model works
 
@@ -85,7 +91,7 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the first cells at tt_025C_1v80 into `build/models/` and writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| `make lib` | characterises the cells at tt_025C_1v80 into `build/models/` and writes `build/lib/tt_025C_1v80/onpole_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | `make study` | runs the wire study on the validation nets and judges the wire gate |
 | `make stages` | runs the CI sample of the development stages with `--truth` |
 | `make budget` | runs the error budget study on the CI sample of the development stages |
@@ -186,6 +192,8 @@ These figures come from `.ci/run` on a clean clone of the commit that added the 
 
 signoff's faults check plants each patch of `tests/faults` in a copy of the project and runs the command that its `[[fault]]` entry names. Both wire faults (the Padé fit from y0 to y3, and load residues from the driving-point moments) must make `tests/test_reference_nets.py` fail on a pole or moment value against the dense solve of the same net.
 
+The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Every such arc then stalls in playback, with the output resting near a threshold voltage (inv_1's falling output stops at 0.3644 V, short of the 20 % slew threshold at 0.36 V). `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so its `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty, but no affected arc completes its playback, so no wrong delay reaches the arcs check. That part stays in `signoff/pending`.
+
 `signoff/pending` lists every cell, corner, fault and figure of the specification that is not built or not met, one row each with its reason. CI prints it. Rows whose key starts with `onpole:` are signoff items; rows starting with `project:` are the project's own parts that are not built yet.
 
 ## Dependencies
@@ -210,6 +218,8 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `onpole/cells.py` | subcircuit reader, channel-connected stages, logic function, modelled stack nodes |
 | `onpole/csm/` | characterisation, model files and interpolation, playback |
 | `onpole/liberty.py` | the table grid and the Liberty writer |
+| `onpole/mapping.py` | Yosys mapping of a design onto a written Liberty, with its equivalence proof |
+| `tests/cases/designs/` | the comparator that the mapping test maps |
 | `onpole/cli.py` | the `onpole` command |
 | `onpole/wire/` | SPEF reader and writer, net classes, path-traced moments, the S2P fit, the delay table and the per-load figures |
 | `tools/make_cases.py` | generator of the test nets in `tests/cases/nets` |
@@ -228,4 +238,4 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `tools/review_cases.py` | exact waveform figures of the design review's rows 22 and 27, in closed form |
 | `doc/design_review.rst` | the project's design-review table |
 
-The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty` and `nldm`, then `wire`, then `waveform`, then `stage`, then `truth`, then `budget`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
+The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, `nldm` and `mapping`, then `wire`, then `waveform`, then `stage`, then `truth`, then `budget`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
