@@ -33,8 +33,8 @@ yet. Where a later row changes an earlier fix, the later row stands, and the ear
 points to it.
 
 Today onpole holds kit access, the ngspice runner, the cell reader, CSM characterisation
-of inv_1, nand2_1, nand3_2, a21oi_1 and the two-stage buffers clkbuf_4 and buf_8 at
-tt_025C_1v80, playback of the model into lumped loads, the Liberty writer and a Yosys
+of inv_1, nand2_1, nand3_2, a21oi_1 and the two-stage cells mux2i_1, xnor2_1, clkbuf_4
+and buf_8 at tt_025C_1v80, playback of the model into lumped loads, the Liberty writer and a Yosys
 mapping test, and CI runs ``signoff run`` on the
 written Liberty. It also holds the wire model (S2P with its delay table and the paper's
 closed-form noise, PRIMA, and the choice between them), the SPEF reader and writer, the
@@ -42,7 +42,7 @@ generated test nets and their classes, the ``onpole wire`` and ``onpole study wi
 commands, the wire gate, the three deliberate faults, and the stage calculation
 with its transistor-level truth (``onpole stage``) and the stage error budget study
 (``onpole study budget``). SDF, the comparison with OpenSTA,
-the stage, noise and path gates, timed paths, XSPICE playback, mux2i_1, xnor2_1 and the
+the stage, noise and path gates, timed paths, XSPICE playback and the
 other two corners are not built yet. You run the tests
 with ``.venv/bin/pytest`` and the sign-off with ``signoff run signoff/onpole.toml``.
 
@@ -116,8 +116,8 @@ Findings of the design review
        conductance of 0.73 of its slope at 0.4 V, and its peak comes out 10.7 to 12.4 %
        above the linear prediction.
      - severe
-     - The current tables already reach 0.5 V beyond each rail (``voltage_axis`` in
-       onpole/csm/characterise.py). A playback state that leaves the grid is a failed
+     - The current tables reach 0.6 V beyond each rail (``voltage_axis`` in
+       onpole/csm/characterise.py), because xnor2_1's own output overshoots to 2.32 V. A playback state that leaves the grid is a failed
        item with its value. Integrating the victim driver's CSM current with its input
        held is not built yet. Listed as ``project:noise:held_victim_csm``. Row 30 widens
        the victim's holding-state tables to 1.0 V beyond each rail.
@@ -175,16 +175,20 @@ Findings of the design review
        output stage takes 13 s, so six 181^3 tables take about 120 min on 2 cores.
      - severe
      - 2D current tables use 61 x 61 points (``dc_current``), and tables with modelled
-       internal nodes 41^3 points (``dc_current_node`` and ``dc_local``), all in
-       onpole/csm/characterise.py. Row 21 sets which nodes are modelled.
+       internal nodes 45^3 points (``dc_current_node`` and ``dc_local``), all in
+       onpole/csm/characterise.py. The architecture's 41 points became 45 when the
+       tables were widened to 0.6 V beyond each rail for xnor2_1's overshoot, because
+       41 points then missed the slice test's bound (0.056 %). Row 21 sets which nodes
+       are modelled.
      - tests/test_model.py::test_smooth_function_within_limits (a 61 x 61 table off the
        grid and in the last interval), test_cubic_value_and_slope and
        test_tricubic_value_and_slopes (the 3D table off the grid and in the last
        interval). tests/test_node_tables.py::test_node_table_matches_a_finer_slice
-       compares the 41^3 node current table of nand3_2 pin C (node a_277_47#) with a
+       compares the 45^3 node current table of nand3_2 pin C (node a_277_47#) with a
        181 x 181 ngspice slice halfway between two node-axis points, against a bound of
-       0.05 % of the slice's largest current. In the run that wrote the test the worst
-       differences were 0.008 % for I_out and 0.002 % for I_node.
+       0.05 % of the slice's largest current. On the 45-point grid with the 0.6 V margin
+       the worst differences were 0.047 % for I_out, at 2.38 V on the output beyond the
+       rail, and 0.002 % for I_node.
    * - 10
      - Capacitance tables on the current grid cost hours and memory. An AC point costs
        about 5 ms, and 400 kept plots held 300 MB, which at 181^2 points would be 22 GB a
@@ -262,19 +266,19 @@ Findings of the design review
        nand3_2 constant capacitances missed by 5.7 ps, a Miller term from C12 by 24.6 ps,
        and an 11-point grid passed only by the 2 ps floor.
      - severe
-     - Capacitance tables use 29 points a voltage axis, and 21 points an axis where a node
-       is modelled. In a development comparison on the table grid, 11 points left the
-       nand3_2 B arc 3.9 ps off in transition at 1.5 ns into 0.5 fF, and 21 points brought
-       it to 0.7 ps. ``C21 = dQ_out/dV_in`` comes from
+     - Capacitance tables use 29 points a voltage axis, and 23 points an axis where a node
+       is modelled, so that each lies on the 45-point node current grid. In a development
+       comparison on the table grid, 11 points left the nand3_2 B arc 3.9 ps off in
+       transition at 1.5 ns into 0.5 fF, and 21 points brought it to 0.7 ps. ``C21 = dQ_out/dV_in`` comes from
        the output current with the input port driven (``capacitance`` in
        onpole/csm/characterise.py), and playback uses it as the Miller term
-       (``Batch.rate`` in onpole/csm/playback.py). The two-stage buffers clkbuf_4 and
-       buf_8 are one coupled system: the first stage's output is a modelled node with the
+       (``Batch.rate`` in onpole/csm/playback.py). The two-stage cells are one
+       coupled system: the first stage's output is a modelled node with the
        one-node tables, whose capacitance matrix holds the second stage's feedback term,
        and playback solves the 2 x 2 matrix at every step (``NodeBatch.rate``).
        Characterisation refuses an arc that switches an internal stage output that is not
-       modelled. mux2i_1 and xnor2_1 are not built yet and are listed as
-       ``project:driver:two_stage_cells``.
+       modelled. mux2i_1 and xnor2_1 are built the same way, with the output stage's
+       current over (V_in, V_node, V_out) where the arc moves the first stage's output.
      - The grid and the C21 term rest on the planning measurement in onpole architecture,
        section Current-source model. signoff's arcs check judges the written cells against
        ngspice. tests/test_cells.py::test_buf_8_has_two_stages finds the two stages of
@@ -364,21 +368,24 @@ Findings of the design review
        about 19 min an arc.
      - serious
      - The nodes to model are chosen from the netlist by a fixed rule. Every internal node
-       is modelled that the side inputs do not tie to a rail and that the output or a
-       switching transistor reaches through transistors held on (``modelled_nodes`` in
-       onpole/cells.py). An arc with one such node keeps the 41^3 current and 21^3
+       is modelled that the side inputs do not tie to a rail, that the output or a
+       switching transistor reaches through transistors held on, and that drives gates or
+       joins the output through transistors not held off (``modelled_nodes`` in
+       onpole/cells.py). An internal stage output that the arc leaves at a rail counts as
+       a side input. Where node-local tables cannot hold an arc that moves a stage output,
+       the arc models that output alone (``arc_nodes``). An arc with one such node keeps the 45^3 current and 23^3
        capacitance tables over (V_in, V_node, V_out) (``NodeBatch`` in
        onpole/csm/playback.py). An arc with two or more has node-local tables
-       (``LocalBatch``). Each state, a node or the output, has its current on a 41^3 grid
-       and its capacitances on a 21^3 grid over the three modelled voltages on its own
+       (``LocalBatch``). Each state, a node or the output, has its current on a 45^3 grid
+       and its capacitances on a 23^3 grid over the three modelled voltages on its own
        transistors, with the other nodes held (``local_variables`` in onpole/cells.py,
        ``dc_local`` and ``capacitance_local`` in onpole/csm/characterise.py). This loses
        nothing against one table over every modelled voltage, because a node's current
        and charge depend only on its own transistors' terminals. The two nand3_2 nodes
        therefore need no 4D table. A node whose current depends on more than three
        modelled voltages is refused with NetlistError. The budget of an arc with one node
-       is one 41^3 DC set (41 nested DC sweeps) and one 21^3 AC set with three drives
-       (27,783 AC points). An arc with n nodes takes n + 1 such DC sets and n + 1 such AC
+       is one 45^3 DC set (45 nested DC sweeps) and one 23^3 AC set with three drives
+       (36,501 AC points). An arc with n nodes takes n + 1 such DC sets and n + 1 such AC
        sets. In development comparisons on the table grid, the earlier single-node and
        quasi-static models missed. With one node, nand3_2 arc C left the table grid at a
        10 ps input into the smallest loads and missed by 4.4 ps at 1.5 ns into 0.5 fF.

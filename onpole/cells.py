@@ -255,15 +255,70 @@ def modelled_nodes(subcircuit, pin, state):
         if start not in subcircuit.ports:
             reached.add(start)
         reached |= _reach(subcircuit, start, pin, state)[0]
-    return tuple(sorted(n for n in reached if not _held_at_rail(subcircuit, n, pin, state)))
+    gates = {device.gate for device in subcircuit.devices}
+    return tuple(sorted(n for n in reached if not _held_at_rail(subcircuit, n, pin, state)
+                        and (n in gates or _joins_output(subcircuit, n, pin, state))))
+
+
+def _joins_output(subcircuit, node, pin, state):
+    """Whether a path of transistors that the side inputs do not hold off joins node to an output.
+
+    A stack node that no such path joins to an output, such as one of a first stage behind a held gate, lumps its
+    charge into that stage's output and never into the cell's.
+    """
+    outputs = set(subcircuit.outputs)
+    rails = set(POWER_NETS + GROUND_NETS)
+    seen = {node}
+    frontier = [node]
+    while frontier:
+        current = frontier.pop()
+        for device in subcircuit.devices:
+            if current not in (device.drain, device.source):
+                continue
+            if device.gate != pin and device.gate in state and not _conducts(device, pin, state):
+                continue
+            other = device.source if current == device.drain else device.drain
+            if other in outputs:
+                return True
+            if other not in rails and other not in subcircuit.ports and other not in seen:
+                seen.add(other)
+                frontier.append(other)
+    return False
+
+
+def arc_nodes(subcircuit, pin, state, held=None):
+    """The modelled nodes of an arc and each state's variables, or None for one node or none.
+
+    held gives the level, 0 or 1, of each internal stage output that the arc leaves at a rail, so that the
+    transistors it drives count as on or off like those of a side input. Where node-local tables cannot hold an
+    arc that moves an internal stage output, because some node would see more than three modelled voltages, the
+    arc models only that output, as one coupled system over (V_in, V_node, V_out), and leaves the stack nodes
+    quasi-static, as every internal stack node starts (the architecture, Current-source model).
+    """
+    nodes = modelled_nodes(subcircuit, pin, {**state, **(held or {})})
+    if len(nodes) <= 1:
+        return nodes, None
+    outputs = {output for output, _, _ in stages(subcircuit)} - set(subcircuit.outputs)
+    moving = tuple(node for node in nodes if node in outputs)
+    try:
+        return nodes, local_variables(subcircuit, pin, nodes)
+    except NetlistError:
+        if not moving:
+            raise
+    if len(moving) > 1:
+        raise NetlistError(f"{subcircuit.name}: arc {pin} moves {len(moving)} internal stage outputs "
+                           f"{list(moving)}; one is modelled")
+    return moving, None
 
 
 def local_variables(subcircuit, pin, nodes):
     """For each state (the nodes, then the output), the voltages its current depends on.
 
     A node's current and charge come from the transistors with a channel terminal on
-    it, so they depend only on those transistors' terminals. Each list is in the order
-    input, nodes, output, and holds "in", node names and "out".
+    it, so they depend only on those transistors' terminals. A node that drives gates
+    also holds the gate charge of those transistors, which depends on their channel
+    terminals. Each list is in the order input, nodes, output, and holds "in", node
+    names and "out".
     """
     output = subcircuit.outputs[0]
     names = {pin: "in", output: "out"}
@@ -275,6 +330,8 @@ def local_variables(subcircuit, pin, nodes):
         for device in subcircuit.devices:
             if target in (device.drain, device.source):
                 seen |= {names[t] for t in (device.gate, device.drain, device.source) if t in names}
+            elif device.gate == target:
+                seen |= {names[t] for t in (device.drain, device.source) if t in names}
         variables = [v for v in order if v in seen]
         # Pad to three axes; the table is then constant along the added one.
         for name in order:

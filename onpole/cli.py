@@ -13,7 +13,7 @@ from onpole.csm.characterise import CharacterisationError
 from onpole.wire import classes, metrics, spef, study, table
 
 CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__a21oi_1",
-         "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_8"]
+         "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_8"]
 PENDING = Path("signoff/pending")
 
 

@@ -141,7 +141,7 @@ def test_leakage_is_the_sum_over_devices(run_folder, bits):
 def test_node_current_table_follows_its_axes(run_folder):
     setup = ch.setup(NAND3, CORNER)
     state = {"A": 1, "B": 1}
-    print(f"characterising {NAND3} C with node a_277_47# forced (41^3 DC points)")
+    print(f"characterising {NAND3} C with node a_277_47# forced ({ch.NODE_CURRENT_POINTS}^3 DC points)")
     axis, current, _ = ch.dc_current_node(setup, "C", state, "a_277_47#")
     i, k, j = 20, 9, 33
     pins = {"A": setup.vdd, "B": setup.vdd, "C": axis[i], "Y": axis[j]}
@@ -162,7 +162,7 @@ def test_node_local_table_follows_its_axes(run_folder):
     nodes = ("a_277_47#", "a_27_47#")
     variables = ["a_277_47#", "a_27_47#", "out"]
     held = {"a_277_47#": 0.4, "a_27_47#": 0.9}
-    print(f"characterising {NAND3} C: current at a_27_47# over {variables} (41^3 DC points)")
+    print(f"characterising {NAND3} C: current at a_27_47# over {variables} ({ch.NODE_CURRENT_POINTS}^3 DC points)")
     axis, table, _ = ch.dc_local(setup, "C", state, nodes, "a_27_47#", variables, held)
     i, j, k = 12, 25, 37
     pins = {"A": setup.vdd, "B": setup.vdd, "C": 0.7, "Y": axis[k]}

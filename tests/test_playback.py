@@ -11,6 +11,9 @@ from onpole.csm.model import Arc
 VDD = 1.8
 CURRENT_AXIS = np.linspace(-0.5, VDD + 0.5, 61)
 CAPACITANCE_AXIS = np.linspace(-0.5, VDD + 0.5, 29)
+
+# Node tables need their capacitance points on the current grid
+NODE_CAPACITANCE_AXIS = np.linspace(-0.5, VDD + 0.5, 31)
 THRESHOLDS = kit.Thresholds(
     input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
     slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.2, slew_upper_fall=0.8, slew_derate=1.0,
@@ -312,20 +315,20 @@ def node_arc(miller=MILLER):
     axis3 = np.meshgrid(CURRENT_AXIS, CURRENT_AXIS, CURRENT_AXIS, indexing="ij")
     v_in, v_node, v_out = axis3
     current = np.stack([CONDUCTANCE * (v_out - (VDD - v_in)), 10 * CONDUCTANCE * (v_node - 0.3)], axis=-1)
-    m = len(CAPACITANCE_AXIS)
+    m = len(NODE_CAPACITANCE_AXIS)
     capacitance = np.zeros((m, m, m, 3, 3))
     capacitance[..., 1, 1] = 1e-15
     capacitance[..., 2, 2] = OUTPUT_CAPACITANCE
     capacitance[..., 2, 0] = miller
     rest = {"0": [0.3, VDD], "1": [0.3, 0.0]}
-    return Arc("A", {}, "negative_unate", CURRENT_AXIS, CAPACITANCE_AXIS,
+    return Arc("A", {}, "negative_unate", CURRENT_AXIS, NODE_CAPACITANCE_AXIS,
                {"current": current, "capacitance": capacitance}, node="n1", rest=rest)
 
 
 def local_arc(miller=MILLER):
     """The linear cell with two modelled nodes in node-local tables, clamped at 0.3 and 1.2 V."""
     grid = np.meshgrid(CURRENT_AXIS, CURRENT_AXIS, CURRENT_AXIS, indexing="ij")
-    m = len(CAPACITANCE_AXIS)
+    m = len(NODE_CAPACITANCE_AXIS)
     variables = [["in", "n1", "out"], ["n1", "n2", "out"], ["in", "n1", "out"]]
     capacitance = [np.zeros((m, m, m, 3)) for _ in range(3)]
     capacitance[0][..., 1] = 1e-15
@@ -339,7 +342,7 @@ def local_arc(miller=MILLER):
     }
     tables.update({f"capacitance_{s}": capacitance[s] for s in range(3)})
     rest = {"0": [0.3, 1.2, VDD], "1": [0.3, 1.2, 0.0]}
-    return Arc("A", {}, "negative_unate", CURRENT_AXIS, CAPACITANCE_AXIS, tables,
+    return Arc("A", {}, "negative_unate", CURRENT_AXIS, NODE_CAPACITANCE_AXIS, tables,
                node=("n1", "n2"), rest=rest, variables=variables)
 
 

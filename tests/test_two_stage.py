@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from onpole import cells, kit, ngspice
+import node_table_check
+
+from onpole import cells, kit
 from onpole.csm import build, model, playback
 from onpole.csm import characterise as ch
 
@@ -131,40 +133,18 @@ def test_unmodelled_stage_output_is_refused():
 @pytest.mark.parametrize("cell", BUFFERS)
 def test_table_off_the_grid_matches_ngspice(run_folder, cell):
     arc = buffer_model(cell).arcs[0]
-    axis = arc.current_axis
-    table = playback.batch_for([arc]).table
 
-    # Take points off the grid in every axis, one of them in the last interval of each
-    shares = [(0.37, 0.61, 0.29), (0.71, 0.43, 0.55)]
-    cells_at = [(24, 18, 30), (len(axis) - 2, len(axis) - 2, len(axis) - 2)]
-    points = np.array([[axis[c] + s * (axis[c + 1] - axis[c]) for c, s in zip(where, share)]
-                       for where, share in zip(cells_at, shares)])
+    node_table_check.check_corners(arc)
+    node_table_check.compare(cell, arc)
 
-    # Check that each current's corners differ along the voltages it depends on: the output current on the node
-    # and output voltages, the node current on the input and node voltages (the second stage draws no DC gate
-    # current, so the node current is flat along the output voltage)
-    for where in cells_at:
-        cube = arc.tables["current"][where[0]:where[0] + 2, where[1]:where[1] + 2, where[2]:where[2] + 2]
-        assert np.unique(cube[0, :, :, 0]).size == 4 and np.unique(cube[:, :, 0, 1]).size == 4, cube
 
-    # Run the same points in ngspice
-    setup = ch.setup(cell, CORNER)
-    name = f"{cell.split('__')[1]}_off_grid"
-    raw = f"{name}.raw"
-    steps = []
-    for v_in, v_node, v_out in points:
-        steps += [f"alter Vin dc = {v_in:.9g}", f"alter Vnode dc = {v_node:.9g}", f"alter Vout dc = {v_out:.9g}",
-                  "op", f"write {raw} i(Vout) i(Vnode)", "destroy"]
-    values = ch._frame(setup, pin="A", state="no side inputs", inputs="", in_node="a", node=NODE,
-                       steps="\n".join(["set appendwrite"] + steps))
-    plots = ngspice.run(ngspice.render("csm_dc3", **values), name).plots
-    assert len(plots) == len(points)
-
-    found = table.value(points)[:, :2]
-    scale = np.max(np.abs(arc.tables["current"]), axis=(0, 1, 2))
-    for point, plot, value in zip(points, plots, found):
-        fresh = [-plot["i(vout)"][0].real, -plot["i(vnode)"][0].real]
-        for label, mine, theirs, largest in zip(("I_out", "I_node"), value, fresh, scale):
-            print(f"{cell} at {np.round(point, 4).tolist()} V: {label} table {mine * 1e6:.4f} uA, ngspice "
-                  f"{theirs * 1e6:.4f} uA, {100 * abs(mine - theirs) / largest:.4f} % of {largest * 1e6:.1f} uA")
-            assert abs(mine - theirs) <= 0.002 * largest
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (1e-6, True)])
+def test_capacitance_grid_must_lie_on_the_current_grid(shift, fails):
+    arc = buffer_model(BUFFERS[1]).arcs[0]
+    arc.capacitance_axis = arc.capacitance_axis + shift
+    if fails:
+        with pytest.raises(ValueError, match="capacitance grid point lies off the current grid"):
+            playback.batch_for([arc])
+    else:
+        playback.batch_for([arc])
+    print(f"capacitance axis moved by {shift:g} V: {'refused' if fails else 'played'}")

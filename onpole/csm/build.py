@@ -58,6 +58,21 @@ def _sweeps(pin, state, nodes, variables, voltages, inputs):
     return jobs
 
 
+def _held_outputs(setup, pin, state, voltages):
+    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points."""
+    subcircuit = setup.subcircuit
+    inputs = subcircuit.inputs
+    low, high = (voltages[tuple(level if p == pin else state[p] for p in inputs)] for level in (0, 1))
+    held = {}
+    for output, _, _ in cells.stages(subcircuit):
+        if output in subcircuit.outputs:
+            continue
+        for level, rail in ((0, 0.0), (1, setup.vdd)):
+            if max(abs(low[output] - rail), abs(high[output] - rail)) < 0.1 * setup.vdd:
+                held[output] = level
+    return held
+
+
 def _check_stage_outputs(cell, setup, arcs, nodes, voltages):
     """Refuse an arc that switches an internal stage's output without modelling it as a node.
 
@@ -94,9 +109,11 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         subcircuit = setups[cell].subcircuit
         inputs = subcircuit.inputs
         arcs = cells.arcs_from_truth(inputs, truth)
-        nodes = [cells.modelled_nodes(subcircuit, pin, state) for pin, state, _ in arcs]
+        chosen = [cells.arc_nodes(subcircuit, pin, state, _held_outputs(setups[cell], pin, state, voltages))
+                  for pin, state, _ in arcs]
+        nodes = [node for node, _ in chosen]
+        variables = [names for _, names in chosen]
         _check_stage_outputs(cell, setups[cell], arcs, nodes, voltages)
-        variables = [cells.local_variables(subcircuit, pin, n) for (pin, _, _), n in zip(arcs, nodes)]
         plans[cell] = dict(truth=truth, voltages=voltages, arcs=arcs, nodes=nodes, variables=variables,
                            runs=[record])
         progress(f"{cell}: {len(arcs)} arcs, function {cells.liberty_function(inputs, truth)}")

@@ -11,9 +11,14 @@ from onpole import cells, kit, ngspice
 
 CURRENT_POINTS = 61
 CAPACITANCE_POINTS = 29
-NODE_CURRENT_POINTS = 41
-NODE_CAPACITANCE_POINTS = 21
-RAIL_MARGIN = 0.5
+NODE_CURRENT_POINTS = 45
+# Every node capacitance point lies on the node current grid, which playback's merged table needs
+NODE_CAPACITANCE_POINTS = 23
+# The tables reach RAIL_MARGIN beyond each rail. The architecture's 0.5 V is too little, since xnor2_1's output
+# overshoots to 2.32 V through the Miller capacitance when B rises in 17 ps with A low into 0.5 fF, and its model
+# passes 2.35 V there. The node tables then need 45 points an axis rather than 41, because the junctions beyond
+# the rail conduct: with 41 points the 181-point slice test missed its bound of 0.05 % (0.056 %).
+RAIL_MARGIN = 0.6
 AC_FREQUENCY = 1e6
 
 # Leakage is measured at this gmin: at ngspice's default of 1e-12 S the conductance

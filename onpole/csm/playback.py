@@ -137,6 +137,8 @@ def _merged(arc, current, capacitance):
     measured capacitance. One evaluation then serves both.
     """
     axis = arc.current_axis
+    if any(np.min(np.abs(axis - point)) > 1e-9 for point in arc.capacitance_axis):
+        raise ValueError(f"arc {arc.pin}: a capacitance grid point lies off the current grid")
     coarse = Table3D([arc.capacitance_axis] * 3, capacitance)
     grid = np.stack(np.meshgrid(axis, axis, axis, indexing="ij"), axis=-1).reshape(-1, 3)
     layers = coarse.value(grid).reshape(len(axis), len(axis), len(axis), -1)

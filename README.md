@@ -1,6 +1,6 @@
 # onpole
 
-onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of inv_1, nand2_1, nand3_2, a21oi_1 and the two-stage buffers clkbuf_4 and buf_8 at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the reduced model and the delays and coupling noise of every load. `onpole stage` joins the two: it drives a net's reduced load with the driver's CSM and sets each receiver's delay and slew beside ngspice on the transistor netlists.
+onpole is a delay calculator for sky130 paths. It models each driving cell by a current-source model (CSM) built from its own ngspice runs on the kit's transistor netlists, and it reduces each RC net to a stable two-pole (S2P) model. Today it builds the CSM of inv_1, nand2_1, nand3_2, a21oi_1 and the two-stage cells mux2i_1, xnor2_1, clkbuf_4 and buf_8 at tt_025C_1v80 and writes it out as Liberty, which the machine's `signoff` command judges against fresh ngspice runs. `onpole wire` reads a SPEF and prints the reduced model and the delays and coupling noise of every load. `onpole stage` joins the two: it drives a net's reduced load with the driver's CSM and sets each receiver's delay and slew beside ngspice on the transistor netlists.
 
 ## How the model is built
 
@@ -8,7 +8,7 @@ For every timing arc and side-input state of a cell, onpole runs ngspice on the 
 
 | quantity | grid | from |
 |---|---|---|
-| DC output current I_out(V_in, V_out) | 61 x 61, 0.5 V beyond each rail | nested DC sweep |
+| DC output current I_out(V_in, V_out) | 61 x 61, 0.6 V beyond each rail | nested DC sweep |
 | capacitance matrix C11, C12, C21, C22 | 29 x 29 | AC at 1 MHz at each bias point, each port driven in turn with the other AC-shorted |
 | pin capacitance per edge | one value | charge over swing with the output switching into 5 fF, the largest over the pin's side states |
 | logic function and rest voltages | every input state | DC operating points at ngspice's default gmin, as in the transient runs that judge the model |
@@ -18,15 +18,17 @@ Leakage is measured at a gmin of 1e-15 S, where every state of the written cells
 
 The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in.
 
-A quasi-static model lumps every internal node into the output, which fails where a stack node hangs on the output through a transistor that turns off during the edge. onpole therefore models each internal node that the side inputs do not tie to a rail, and that the output or a switching transistor reaches through transistors held on (see `modelled_nodes` in `onpole/cells.py`). Each such node becomes a state of its own.
+A quasi-static model lumps every internal node into the output, which fails where a stack node hangs on the output through a transistor that turns off during the edge. onpole therefore models each internal node that the side inputs do not tie to a rail, that the output or a switching transistor reaches through transistors held on, and that either drives gates or joins the output through transistors that the side inputs do not hold off (see `modelled_nodes` in `onpole/cells.py`). An internal stage output that an arc leaves at a rail counts as a side input, so the transistors it drives are on or off. Each modelled node becomes a state of its own.
 
 | modelled nodes | tables | playback |
 |---|---|---|
 | none | the 2D tables above | one state, the output |
-| one | currents into the output and the node on a 41^3 grid over (V_in, V_node, V_out), the 3 x 3 capacitance matrix on a 21^3 grid | two states |
-| two or more | node-local tables: for each state, its current on a 41^3 grid and its capacitances on a 21^3 grid, over the three voltages on its own transistors, with the other nodes held | one state a node, and the output |
+| one | currents into the output and the node on a 45^3 grid over (V_in, V_node, V_out), the 3 x 3 capacitance matrix on a 23^3 grid whose points lie on the current grid | two states |
+| two or more | node-local tables: for each state, its current on a 45^3 grid and its capacitances on a 23^3 grid, over the three voltages on its own transistors, with the other nodes held | one state a node, and the output |
 
-A two-stage cell such as buf_8 or clkbuf_4 is one coupled system of two stages. The first stage's output (a_27_47# in both netlists) is a modelled node, because the input's transistors reach it, and onpole refuses an arc that switches an internal stage output that is not modelled. The one-node tables above serve directly. The node's current comes from the first stage over (V_A, V_node), and its row of the capacitance matrix holds the second stage's gate charge, so it carries the feedback term dQ_node/dV_out from the output. The output's current comes from the second stage over (V_node, V_out). The two rates come from solving the 2 x 2 capacitance matrix at every step.
+A two-stage cell is one coupled system of two stages. Where an arc moves the first stage's output (a_27_47# of buf_8 and clkbuf_4, a_47_47# of xnor2_1 with the other input high, a_283_205# of mux2i_1's select inverter), that output is a modelled node, and onpole refuses an arc that moves an internal stage output that is not modelled. Its row of the capacitance matrix holds the second stage's gate charge, so it carries the feedback term dQ_node/dV_out from the output, and the two rates come from solving the capacitance matrix at every step. A stage output's charge depends on the channel voltages of the transistors it drives, so node-local tables serve it only where every state then still sees three modelled voltages at most, as on mux2i_1's S with A0 low and A1 high. Elsewhere the arc models the stage output alone with the one-node tables over (V_in, V_node, V_out) and leaves the stack nodes quasi-static, as the architecture starts every stack node.
+
+Each side state of a pin is an arc of its own. Where a pin has several, the Liberty holds one timing group for each, with `when`, `sdf_cond` and the timing_sense of that state. xnor2_1's A is negative_unate with B low and positive_unate with B high, and mux2i_1's S is an arc only with A0 and A1 different.
 
 The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge depend only on the terminals of the transistors on it. A cell whose node sees more than three modelled voltages is refused.
 
