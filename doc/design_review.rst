@@ -88,9 +88,10 @@ Findings of the design review
        poles_from_m0_to_m3 and residue_from_driving_point run tests/test_reference_nets.py,
        which fails on the pole and moment values. The [[fault]] entry
        current_table_transposed replays the stored models with ``onpole liberty``, which
-       fails on the stalled points and their last voltages (inv_1 stops at 0.3644 V). No
-       affected arc completes its playback, so signoff's arcs check, which the architecture
-       names as the catcher, never sees a wrong delay. That part is listed as
+       fails on the stalled points and their last voltages (inv_1 stalls at 129 of its
+       288 points and stops at 0.3730 V). Every affected cell has stalled points and is
+       left out, so signoff's arcs check, which the architecture names as the catcher,
+       never sees a wrong delay. That part is listed as
        ``project:fault:current_table_transposed``.
      - tests/test_playback.py::test_step_limit_fails_the_point and
        test_output_that_settles_short_fails (a playback that stalls short of its

@@ -140,7 +140,8 @@ Results on the development set
 ------------------------------
 
 These figures come from ``onpole study budget`` on all 42 development stages (110 loads),
-run on this machine on the commit that added the study. Each cell gives the worst and the
+run on this machine with the models of the commit that added mux2i_1 and xnor2_1. Each
+cell gives the worst and the
 median share of the 50 % delay in %, over the larger of the truth's delay and 40 ps. Every
 net of these stages kept S2P.
 
@@ -156,46 +157,46 @@ net of these stages kept S2P.
      - onpole against ngspice
    * - coupled
      - 7
-     - +0.49 / -0.02
+     - +0.49 / -0.017
      - -0.002 / 0.000
-     - -0.019 / 0.000
+     - -0.022 / -0.002
      - +0.001 / +0.001
-     - +0.47 / -0.01
+     - +0.46 / -0.011
    * - star
      - 28
      - +1.2 / +0.53
      - +0.013 / 0.000
-     - +0.022 / -0.004
+     - -0.020 / -0.004
      - +0.002 / +0.001
      - +1.2 / +0.53
    * - tree
      - 40
      - +1.9 / -0.12
      - 0.000 / 0.000
-     - -0.020 / -0.004
+     - -0.015 / -0.008
      - +0.002 / +0.001
      - +1.9 / -0.12
    * - resistive
      - 14
      - +1.6 / +0.16
      - +0.001 / 0.000
-     - -0.044 / -0.005
+     - -0.045 / -0.008
      - +0.003 / +0.002
-     - +1.6 / +0.16
+     - +1.6 / +0.19
    * - long
      - 9
      - +0.93 / +0.53
      - -0.001 / 0.000
-     - +0.044 / +0.002
+     - -0.039 / -0.005
      - +0.001 / 0.000
-     - +0.89 / +0.52
+     - +0.89 / +0.51
    * - short
      - 12
      - +7.0 / +5.2
      - 0.000 / 0.000
-     - +0.27 / -0.071
+     - -0.33 / -0.020
      - -0.001 / 0.000
-     - +6.8 / +5.1
+     - +6.6 / +5.2
 
 .. list-table:: today's split, worst / median in %
    :header-rows: 1
@@ -208,7 +209,7 @@ net of these stages kept S2P.
      - kit table plus Elmore against ngspice
    * - coupled
      - +26 / -5.6
-     - -5.4 / -0.6
+     - -5.4 / -0.59
      - +26 / -4.9
      - +8.9 / +5.2
      - +29 / +1.2
@@ -220,7 +221,7 @@ net of these stages kept S2P.
      - +29 / +7.2
    * - tree
      - +28 / -5.1
-     - -2.7 / +0.01
+     - -2.7 / -0.009
      - +28 / -4.4
      - +4.8 / +3.6
      - +29 / -0.82
@@ -232,13 +233,13 @@ net of these stages kept S2P.
      - +67 / +38
    * - long
      - +9.1 / +2.6
-     - -8.3 / -0.3
+     - -8.3 / -0.30
      - +9.1 / +3.8
      - +7.3 / +4.9
      - +15 / +7.3
    * - short
      - +26 / +15
-     - -6.5 / -0.33
+     - -6.5 / -0.29
      - +26 / +15
      - +7.1 / +5.5
      - +30 / +21
@@ -258,8 +259,8 @@ The largest share of each kind, with its stage:
      - +0.013 %, +0.10 ps of 761 ps
      - stage_3010, star_1005 load4:A, nand3_2 C rise, tail
    * - driver
-     - +0.27 %, +0.16 ps of 59.2 ps
-     - stage_3036, short_1005 load2:B1, nand3_2 A rise, ramp
+     - -0.33 %, -0.23 ps of 69.3 ps
+     - stage_3040, short_1002 load2:A2, a21oi_1 A2 rise, tail
    * - integration
      - +0.003 %, +0.006 ps of 207 ps
      - stage_3023, resistive_1000 load1:A2, nand3_2 B rise, glitch
@@ -278,7 +279,7 @@ Shares over their lines
 
 The receiver share exceeds its line of 1 % in four classes: short (+7.0 %), tree (+1.9 %),
 resistive (+1.6 %) and star (+1.2 %). The driver, load and integration shares stay far
-inside theirs. onpole's whole error on the short class, up to +6.8 %, is almost all
+inside theirs. onpole's whole error on the short class, up to +6.6 %, is almost all
 receiver share. The two development misses of the stage calculation (short_1002 and
 short_1005) are therefore receiver-model misses, not driver misses.
 
@@ -293,7 +294,7 @@ bound of the larger of 5 % and 2 ps until the receiver model changes. A receiver
 splits its capacitance at the delay threshold, as Liberty's receiver_capacitance1 and
 receiver_capacitance2 do, is the usual step. The architecture charges every stage miss that
 the wire study does not reproduce to the driver arc, so such a miss would remove a driver
-arc whose own share is under 0.3 %. The budget line is not changed, and the share stands in
+arc whose own share is under 0.4 %. The budget line is not changed, and the share stands in
 ``signoff/pending`` as ``project:budget:receiver_share``.
 
 Reading today's split

@@ -1,11 +1,10 @@
 """Cell netlist and logic tests"""
 
 import itertools
-import re
 
 import pytest
 
-from onpole import cells, kit
+from onpole import cells, kit, mapping
 
 PREFIX = "sky130_fd_sc_hd__"
 
@@ -20,48 +19,6 @@ TRUTH = {
 def truth_table(kind):
     inputs, function = TRUTH[kind]
     return inputs, {bits: function(*bits) for bits in itertools.product((0, 1), repeat=len(inputs))}
-
-
-def evaluate(text, values):
-    """Value of a Liberty function with !, &, | and parentheses for pin values of 0 and 1."""
-    tokens = re.findall(r"\w+|\S", text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def factor():
-        token = take()
-        if token == "!":
-            return 1 - factor()
-        if token == "(":
-            value = either()
-            assert take() == ")", f"unbalanced parentheses in {text!r}"
-            return value
-        return values[token]
-
-    def term():
-        value = factor()
-        while peek() == "&":
-            take()
-            value &= factor()
-        return value
-
-    def either():
-        value = term()
-        while peek() == "|":
-            take()
-            value |= term()
-        return value
-
-    value = either()
-    assert position == len(tokens), f"text left over in {text!r}"
-    return value
 
 
 # Kit subcircuits
@@ -145,7 +102,7 @@ def test_liberty_function(kind):
     function = cells.liberty_function(inputs, truth)
     print(f"{kind}: {function}")
     for bits, value in truth.items():
-        assert evaluate(function, dict(zip(inputs, bits))) == value, (function, bits)
+        assert mapping.evaluate(function, dict(zip(inputs, bits))) == value, (function, bits)
 
 
 def test_constant_function_fails():

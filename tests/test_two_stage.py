@@ -1,6 +1,5 @@
 """Two-stage cells: the coupled model by hand, its file and its tables against ngspice"""
 
-import shutil
 from pathlib import Path
 
 import numpy as np

@@ -177,16 +177,33 @@ With `--gate` the study judges the wire gate. A load misses when the product's d
 
 ### Run times
 
-These figures come from `.ci/run` on a clean clone of the commit that added the stage calculation, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The study's and the stages' figures come from running those commands again alone in the same clone, pinned the same way, after their truth caches were removed.
+These figures come from `.ci/run` on a clean clone of the commit that added mux2i_1 and xnor2_1, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The figures of the studies, the stages and signoff come from running those commands again alone in the same clone, pinned the same way, after the truth caches were removed.
 
 | step | wall time on 2 cores |
 |---|---|
-| characterisation of inv_1, nand3_2 and a21oi_1 (50 ngspice runs) | 244 s |
-| playback of 2,592 waveforms into the Liberty grid | 25 s, 9.5 ms a waveform |
-| pytest (929 tests) | 173 s |
-| wire study and gate, 420 records with their ngspice runs (`make study`) | 24 s |
-| six development stages with their ngspice runs (`make stages`) | 12 s |
-| whole CI run, with installs and signoff | 9.4 min |
+| characterisation of the eight cells (126 ngspice runs) | 1138 s |
+| playback of 6,624 waveforms into the Liberty grid | 65 s, 9.7 ms a waveform |
+| pytest (1090 tests) | 199 s |
+| wire study and gate, 420 records with their ngspice runs (`make study`) | 22 s |
+| six development stages with their ngspice runs (`make stages`) | 15 s |
+| error budget of the six stages, with their ngspice runs (`make budget`) | 25 s |
+| `signoff run signoff/onpole.toml`, with its three faults | 200 s |
+| whole CI run, with installs | 29.5 min |
+
+Characterisation is the largest item. The time that ngspice spent on each cell in the same run, summed over its runs on the two workers, shows where it goes:
+
+| cell | ngspice runs | ngspice time |
+|---|---|---|
+| inv_1 | 6 | 5 s |
+| nand2_1 | 10 | 56 s |
+| nand3_2 | 18 | 313 s |
+| a21oi_1 | 26 | 237 s |
+| mux2i_1 | 32 | 922 s |
+| xnor2_1 | 22 | 518 s |
+| clkbuf_4 | 6 | 64 s |
+| buf_8 | 6 | 101 s |
+
+The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three drives for each state of an arc with modelled nodes. The architecture asks 6 min a corner for the eight cells on 2 cores, and the measured 19 min stands in `signoff/pending`.
 
 ## Sign-off
 
@@ -194,7 +211,7 @@ These figures come from `.ci/run` on a clean clone of the commit that added the 
 
 signoff's faults check plants each patch of `tests/faults` in a copy of the project and runs the command that its `[[fault]]` entry names. Both wire faults (the Padé fit from y0 to y3, and load residues from the driving-point moments) must make `tests/test_reference_nets.py` fail on a pole or moment value against the dense solve of the same net.
 
-The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Every such arc then stalls in playback, with the output resting near a threshold voltage (inv_1's falling output stops at 0.3644 V, short of the 20 % slew threshold at 0.36 V). `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so its `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty, but no affected arc completes its playback, so no wrong delay reaches the arcs check. That part stays in `signoff/pending`.
+The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Such an arc then stalls at many of its playback points, with the output resting near a threshold voltage. inv_1, for example, stalls at 129 of its 288 points, and its falling output stops at 0.3730 V at a 10 ps input into 4.26 fF, short of the 20 % slew threshold at 0.36 V. `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so the `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty. That cannot happen while every affected cell has a stalled point and is left out whole, so that part stays in `signoff/pending`.
 
 `signoff/pending` lists every cell, corner, fault and figure of the specification that is not built or not met, one row each with its reason. CI prints it. Rows whose key starts with `onpole:` are signoff items; rows starting with `project:` are the project's own parts that are not built yet.
 
