@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from onpole import nldm, stage, truth, waveform
+from onpole.histogram import counts, draw
 from onpole.wire import classes, metrics, s2p
 
 CASES = "tests/cases/stages/development.json"
@@ -353,18 +354,8 @@ def report(records):
 
 
 def histogram(records, kind, name):
-    counts = [0] * (len(BINS) + 1)
-    for record in records:
-        value = record.relative(kind, name)
-        if value is not None:
-            counts[int(np.searchsorted(BINS, 100.0 * value, side="right"))] += 1
-    return counts
-
-
-def bin_labels():
-    labels = [f"below {BINS[0]:g}"]
-    labels += [f"{low:g} to {high:g}" for low, high in zip(BINS, BINS[1:])]
-    return labels + [f"{BINS[-1]:g} and above"]
+    found = [record.relative(kind, name) for record in records]
+    return counts([100.0 * value for value in found if value is not None], BINS)
 
 
 def plot(records, folder):
@@ -374,20 +365,14 @@ def plot(records, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    labels = bin_labels()
-    positions = np.arange(len(labels) + 1) - 0.5
     written = []
     for net_class, group in by_class([r for r in records if not r.failure]).items():
         figure = Figure(figsize=(12, 8))
         for number, (title, names) in enumerate((("onpole's split", SHARES[:-1]), ("today's split", TODAY[:-1])), 1):
-            axes = figure.add_subplot(2, 1, number)
-            for name in names:
-                axes.stairs(histogram(group, "delay", name), positions, label=LABELS[name], linewidth=1.5)
-            axes.set_xticks(np.arange(len(labels)), labels, rotation=45, ha="right")
-            axes.set_xlabel(f"signed share of the larger of the ngspice delay and {SCALE_FLOOR * 1e12:g} ps, in %")
-            axes.set_ylabel("loads")
-            axes.set_title(f"{net_class}: 50 % delay error by part, {title}")
-            axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize="small")
+            series = [(LABELS[name], histogram(group, "delay", name)) for name in names]
+            draw(figure.add_subplot(2, 1, number), series, BINS,
+                 f"signed share of the larger of the ngspice delay and {SCALE_FLOOR * 1e12:g} ps, in %", "loads",
+                 f"{net_class}: 50 % delay error by part, {title}", legend_outside=True)
 
         # Place the axes by hand, since tight_layout costs more than the drawing
         figure.subplots_adjust(left=0.06, right=0.7, top=0.95, bottom=0.14, hspace=0.9)

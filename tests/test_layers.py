@@ -9,7 +9,7 @@ PACKAGE = Path(__file__).resolve().parent.parent / "onpole"
 
 # Each layer imports only from the layers above it in this list, and a package from itself.
 LAYERS = [
-    ("onpole.kit", "onpole.ngspice"),
+    ("onpole.kit", "onpole.ngspice", "onpole.histogram"),
     ("onpole.cells",),
     ("onpole.csm",),
     ("onpole.liberty", "onpole.nldm", "onpole.mapping"),

@@ -58,17 +58,21 @@ def _sweeps(pin, state, nodes, variables, voltages, inputs):
     return jobs
 
 
-def _held_outputs(setup, pin, state, voltages):
-    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points."""
+def _stage_outputs(setup, pin, state, voltages):
+    """Each internal stage output's DC voltage with the arc's input low and high."""
     subcircuit = setup.subcircuit
     inputs = subcircuit.inputs
     low, high = (voltages[tuple(level if p == pin else state[p] for p in inputs)] for level in (0, 1))
+    return {output: (low[output], high[output]) for output, _, _ in cells.stages(subcircuit)
+            if output not in subcircuit.outputs}
+
+
+def _held_outputs(setup, pin, state, voltages):
+    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points."""
     held = {}
-    for output, _, _ in cells.stages(subcircuit):
-        if output in subcircuit.outputs:
-            continue
+    for output, volts in _stage_outputs(setup, pin, state, voltages).items():
         for level, rail in ((0, 0.0), (1, setup.vdd)):
-            if max(abs(low[output] - rail), abs(high[output] - rail)) < 0.1 * setup.vdd:
+            if max(abs(v - rail) for v in volts) < 0.1 * setup.vdd:
                 held[output] = level
     return held
 
@@ -78,13 +82,9 @@ def _check_stage_outputs(cell, setup, arcs, nodes, voltages):
 
     Such a node would be taken as quasi-static, and the stage that it drives would then follow the input at once.
     """
-    subcircuit = setup.subcircuit
-    inputs = subcircuit.inputs
-    internal = [output for output, _, _ in cells.stages(subcircuit) if output not in subcircuit.outputs]
     for (pin, state, _), modelled in zip(arcs, nodes):
-        low, high = (tuple(level if p == pin else state[p] for p in inputs) for level in (0, 1))
-        switching = [n for n in internal if abs(voltages[low][n] - voltages[high][n]) > 0.5 * setup.vdd]
-        missing = [n for n in switching if n not in modelled]
+        outputs = _stage_outputs(setup, pin, state, voltages)
+        missing = [n for n, (low, high) in outputs.items() if abs(low - high) > 0.5 * setup.vdd and n not in modelled]
         if missing:
             raise ch.CharacterisationError(
                 f"{cell}: arc {pin} with {ch._state_text(state)} switches the internal stage output "

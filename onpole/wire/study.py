@@ -9,9 +9,10 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from onpole import kit, ngspice
+from onpole.histogram import counts as histogram_counts
+from onpole.histogram import draw
+from onpole.histogram import labels as histogram_labels
 from onpole.wire import classes, metrics, moments, spef, truth
 from onpole.wire.spef import WireError
 
@@ -271,24 +272,13 @@ def collect(paths, ramps, holders, truth_function, rows_function, executor=None)
 def histogram(records, kind, name):
     """Counts of the signed relative error in % over the bins of EDGES, below the first edge first; and the
     number of records without a figure."""
-    counts = [0] * (len(EDGES) + 1)
-    missing = 0
-    for record in records:
-        if record.kind != kind:
-            continue
-        relative = record.relative(name)
-        if relative is None:
-            missing += 1
-            continue
-        counts[int(np.searchsorted(EDGES, 100.0 * relative, side="right"))] += 1
-    return counts, missing
+    chosen = [record.relative(name) for record in records if record.kind == kind]
+    found = [100.0 * relative for relative in chosen if relative is not None]
+    return histogram_counts(found, EDGES), len(chosen) - len(found)
 
 
 def bin_labels():
-    labels = [f"below {EDGES[0]:g}"]
-    labels += [f"{low:g} to {high:g}" for low, high in zip(EDGES, EDGES[1:])]
-    labels.append(f"{EDGES[-1]:g} and above")
-    return labels
+    return histogram_labels(EDGES)
 
 
 def by_class(records):
@@ -344,22 +334,15 @@ def plot(records, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    labels = bin_labels()
-    positions = np.arange(len(labels) + 1) - 0.5
     written = []
     for net_class, group in by_class(records).items():
         kinds = [kind for kind in MODELS if any(record.kind == kind for record in group)]
         figure = Figure(figsize=(9, 1 + 3.5 * len(kinds)))
         for number, kind in enumerate(kinds, 1):
-            axes = figure.add_subplot(len(kinds), 1, number)
-            for name in MODELS[kind]:
-                counts, _ = histogram(group, kind, name)
-                axes.stairs(counts, positions, label=LABELS[name], linewidth=1.5)
-            axes.set_xticks(np.arange(len(labels)), labels, rotation=45, ha="right")
-            axes.set_xlabel("signed relative error in %")
-            axes.set_ylabel("loads" if kind == "delay" else "victim loads")
-            axes.set_title(f"{net_class}: {'50 % delay' if kind == 'delay' else 'peak noise'} against ngspice")
-            axes.legend(loc="upper right")
+            series = [(LABELS[name], histogram(group, kind, name)[0]) for name in MODELS[kind]]
+            draw(figure.add_subplot(len(kinds), 1, number), series, EDGES, "signed relative error in %",
+                 "loads" if kind == "delay" else "victim loads",
+                 f"{net_class}: {'50 % delay' if kind == 'delay' else 'peak noise'} against ngspice")
 
         # Place the axes by hand, since tight_layout costs more than the drawing
         figure.subplots_adjust(left=0.08, right=0.97, top=1 - 0.35 / (1 + 3.5 * len(kinds)),

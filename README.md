@@ -233,6 +233,7 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 |---|---|
 | `onpole/kit.py` | corner names, the model include list, the Liberty header reader, the table range of a kit cell, LEF area |
 | `onpole/ngspice.py` | deck templates, run folders, the runner and the raw reader |
+| `onpole/histogram.py` | the histogram bins and panels of the studies |
 | `onpole/spice/` | deck templates |
 | `onpole/cells.py` | subcircuit reader, channel-connected stages, logic function, modelled stack nodes |
 | `onpole/csm/` | characterisation, model files and interpolation, playback |
@@ -257,4 +258,4 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `tools/review_cases.py` | exact waveform figures of the design review's rows 22 and 27, in closed form |
 | `doc/design_review.rst` | the project's design-review table |
 
-The modules stand in layers. `kit` and `ngspice` come first, then `cells`, then `csm`, then `liberty`, `nldm` and `mapping`, then `wire`, then `waveform`, then `stage`, then `truth`, then `budget`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
+The modules stand in layers. `kit`, `ngspice` and `histogram` come first, then `cells`, then `csm`, then `liberty`, `nldm` and `mapping`, then `wire`, then `waveform`, then `stage`, then `truth`, then `budget`, and `cli` on top. Each module imports only from the layers before its own, which `tests/test_layers.py` checks.
