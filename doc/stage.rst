@@ -120,6 +120,9 @@ in CI.
      - only the stages marked as the CI sample
    * - ``--name NAME ...``
      - only these stages
+   * - ``--pending FILE``
+     - the pending list, whose ``project:budget:NAME_share`` rows name the budget lines not met
+       (by default ``signoff/pending``)
    * - ``--workers N``
      - ngspice workers, by default one a core
    * - ``--build DIR``
@@ -131,6 +134,12 @@ net, load, cell, pin, edge and waveform, and says which budget lines are exceede
 writes one histogram a net class to ``build/study/budget/CLASS.png`` and every figure to
 ``build/study/budget/records.json``. The ngspice results are cached under
 ``build/truth/stage/`` like those of ``onpole stage --truth``.
+
+The last line is the verdict, ``verdict: within budget`` or ``verdict: over budget`` with
+the shares over their lines. The command exits with status 1 when a share is over its line
+and the pending list has no row for it. A listed share that holds on the chosen stages is
+noted and does not fail, because a sample of the stages cannot show that it holds on all of
+them.
 
 A truth run that fails ends the study with the stage named. A load whose truth or onpole
 measurement fails is printed as ``FAILED`` with the reason, and the command then exits

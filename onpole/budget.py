@@ -340,17 +340,38 @@ def report(records):
     lines.append("")
 
     # Say which budget lines are exceeded
-    exceeded = over_budget(good)
-    if exceeded:
-        for name, record, value in exceeded:
-            lines.append(f"over budget: the {name} share reaches {_percent(value)} against its line of "
-                         f"{100 * BUDGET[name]:g} %, at {record.where()}")
-    else:
-        lines.append("every onpole share lies within its budget line on these stages")
+    for name, record, value in over_budget(good):
+        lines.append(f"over budget: the {name} share reaches {_percent(value)} against its line of "
+                     f"{100 * BUDGET[name]:g} %, at {record.where()}")
     missing = sorted({record.figures.get("own_reason") for record in good if record.figures.get("own_reason")})
     lines += [f"onpole's Liberty gives no table: {reason}" for reason in missing]
     lines += [f"FAILED: {record.where()}: {record.failure}" for record in records if record.failure]
     return lines
+
+
+def verdict(records, listed, pending):
+    """The study's verdict as lines, the last one the verdict itself, and whether it fails.
+
+    listed holds the budget lines that the pending list (the file pending) names as not met. The study fails when a
+    line is exceeded that the list does not name. A named line that holds on these stages is noted, since a sample
+    of the stages cannot show that it holds on all of them.
+    """
+    exceeded = [name for name, _, _ in over_budget([record for record in records if not record.failure])]
+    lines = [f"note: {pending} lists the {name} share as not met, and it lies within its line on these stages"
+             for name in BUDGET if name in listed and name not in exceeded]
+    unlisted = [name for name in exceeded if name not in listed]
+
+    def shares(names):
+        return f"the {' and '.join(names)} share{'s' if len(names) > 1 else ''}"
+
+    if not exceeded:
+        lines.append("verdict: within budget, every onpole share lies within its budget line on these stages")
+    elif unlisted:
+        lines.append(f"verdict: over budget on {shares(unlisted)}, which {pending} does not list")
+    else:
+        keys = ", ".join(f"project:budget:{name}_share" for name in exceeded)
+        lines.append(f"verdict: over budget on {shares(exceeded)}, listed in {pending} as {keys}")
+    return lines, bool(unlisted)
 
 
 def histogram(records, kind, name):

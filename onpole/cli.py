@@ -2,10 +2,13 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 from onpole import budget, cells, kit, liberty, ngspice, stage, truth, waveform
 from onpole.csm import build, model
@@ -30,7 +33,12 @@ ERRORS = (
 
 TAIL_POINTS = 12
 
+# The stage bound, the larger of a share of the truth and a floor
+STAGE_SHARE = 0.05
+STAGE_FLOOR = 2e-12
+
 TIME_SUFFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
+FEMTOSECOND = 1e-15
 
 
 def left_out(corner, pending=PENDING):
@@ -113,17 +121,39 @@ def liberty_command(args):
     return 1 if errors else 0
 
 
-def parse_time(text, unit):
-    """Seconds from '20ps', '0.02ns' or a bare number in the SPEF's time unit."""
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([a-zA-Z]*)\s*", text)
-    suffix = match.group(2).lower() if match else ""
-    if not match or (suffix and suffix not in TIME_SUFFIXES):
-        raise spef.WireError(f"--ramp {text!r}: give a time such as 20ps, 0.02ns or a number in the SPEF's time unit")
+def parse_time(text, option, unit, unit_name, zero):
+    """Seconds from '20ps', '0.02ns' or a bare number in unit, for the option named option.
+
+    unit_name says where a bare number's unit comes from, such as "the SPEF's time unit, 1 PS". zero is True where
+    a time of zero is a step, or else the reason why the option refuses it. A negative time is refused, and so is a
+    positive one under a femtosecond, which is taken for a unit slip.
+    """
+    said = f"{option} {text!r}"
+    match = re.fullmatch(r"\s*([-+0-9.eE]+|[-+]?inf|nan)\s*([a-zA-Z]*)\s*", text, re.IGNORECASE)
+    if not match:
+        raise spef.WireError(f"{said}: give a time such as 20ps or 0.02ns, or a bare number in {unit_name}")
+    number, suffix = match.group(1), match.group(2)
+    if suffix and suffix.lower() not in TIME_SUFFIXES:
+        raise spef.WireError(f"{said}: {suffix!r} is not a time unit; give fs, ps, ns, us, ms or s, or a bare number "
+                             f"in {unit_name}")
     try:
-        value = float(match.group(1))
+        value = float(number)
     except ValueError:
-        raise spef.WireError(f"--ramp {text!r}: {match.group(1)!r} is not a number") from None
-    return value * (TIME_SUFFIXES[suffix] if suffix else unit)
+        raise spef.WireError(f"{said}: {number!r} is not a number") from None
+    seconds = value * (TIME_SUFFIXES[suffix.lower()] if suffix else unit)
+    read = "" if suffix else f"; {number} in {unit_name}, is {seconds:.4g} s"
+
+    # Refuse what is not a ramp time
+    if not math.isfinite(seconds):
+        raise spef.WireError(f"{said}: not a finite time")
+    if seconds < 0:
+        raise spef.WireError(f"{said}: a ramp time cannot be negative{read}")
+    if seconds == 0 and zero is not True:
+        raise spef.WireError(f"{said}: a ramp of zero time is a step, and {zero}; give a time above zero")
+    if 0 < seconds < FEMTOSECOND:
+        advice = "" if suffix else f"; give the unit with the number, such as {number}s if you meant seconds"
+        raise spef.WireError(f"{said}: under a femtosecond, which is likely a unit slip{read}{advice}")
+    return seconds
 
 
 def receiver_capacitance(nets, corner, build_folder, edge):
@@ -164,7 +194,7 @@ def slew_levels(corner, edge):
 def wire_command(args):
     design = spef.read(args.spef)
     unit, unit_name = design.time_unit
-    ramp = parse_time(args.ramp, unit)
+    ramp = parse_time(args.ramp, "--ramp", unit, f"the SPEF's time unit, 1 {unit_name}", zero=True)
     names = [args.net] if args.net else None
     chosen = [design.net(name) for name in names] if names else design.nets
     nets = {net.name: net for net in chosen}
@@ -201,9 +231,27 @@ def wire_command(args):
     return 1 if counts.failed else 0
 
 
+def spef_time_unit(paths):
+    """The time unit that the SPEF files share, as (seconds, name), or an error naming the files that differ."""
+    units = {}
+    for path in paths:
+        units.setdefault(spef.read(path).time_unit, []).append(str(path))
+    if len(units) > 1:
+        found = "; ".join(f"1 {name} in {', '.join(files)}" for (_, name), files in units.items())
+        raise study.StudyError(f"--ramps: a bare number is in the SPEF files' time unit, and theirs differ ({found}); "
+                               f"give each ramp with its unit, such as 20ps")
+    return next(iter(units))
+
+
 def study_command(args):
-    args.ramps = None if args.ramps is None else [parse_time(text, 1e-12) for text in args.ramps]
     args.paths = args.spef or None
+    if args.ramps is not None:
+        paths = args.paths or study.validation_paths()
+        bare = [text for text in args.ramps if not re.search(r"[a-zA-Z]\s*$", text)]
+        unit, unit_name = spef_time_unit(paths) if bare else (1e-12, "PS")
+        why = "the study's ngspice runs need a ramp that takes time"
+        args.ramps = [parse_time(text, "--ramps", unit, f"the SPEF's time unit, 1 {unit_name}", why)
+                      for text in args.ramps]
     return study.run(args)
 
 
@@ -211,8 +259,30 @@ def own_liberty(build_folder, corner):
     return Path(build_folder) / "lib" / corner / f"{liberty.library_name(corner)}.lib"
 
 
+def budget_listed(pending):
+    """The budget lines that the pending list names as project:budget:NAME_share, with their reasons."""
+    pending = Path(pending)
+    if not pending.is_file():
+        raise PendingError(f"{pending}: pending list not found")
+    rows = {}
+    pattern = re.compile(r"^project:budget:(\S+)_share(?:\s+(.*))?$")
+    for number, line in enumerate(pending.read_text().splitlines(), 1):
+        match = pattern.match(line.strip())
+        if not match:
+            continue
+        name, reason = match.group(1), (match.group(2) or "").strip()
+        if name not in budget.BUDGET:
+            raise PendingError(f"{pending}:{number}: project:budget:{name}_share names no budget line; the lines are "
+                               f"{', '.join(budget.BUDGET)}")
+        if not reason:
+            raise PendingError(f"{pending}:{number}: row for the {name} share has no reason")
+        rows[name] = reason
+    return rows
+
+
 def budget_command(args):
     thresholds = kit.read_liberty_header(kit.liberty_path(args.corner)).thresholds
+    listed = budget_listed(args.pending)
     own = own_liberty(args.build, args.corner)
     if not own.is_file():
         raise budget.BudgetError(f"{own}: onpole's Liberty not found; run onpole liberty --corner {args.corner} first")
@@ -231,7 +301,10 @@ def budget_command(args):
     written = budget.plot(records, folder)
     path = budget.write_records(records, folder / "records.json")
     print(f"wrote {', '.join(str(p) for p in written)} and {path}")
-    return 1 if any(record.failure for record in records) else 0
+    lines, over = budget.verdict(records, listed, args.pending)
+    for line in lines:
+        print(line)
+    return 1 if over or any(record.failure for record in records) else 0
 
 
 def _cell_model(models, build_folder, corner, cell):
@@ -244,69 +317,189 @@ def _cell_model(models, build_folder, corner, cell):
     return models[cell]
 
 
+def _header(corner):
+    if corner not in _HEADERS:
+        _HEADERS[corner] = kit.read_liberty_header(kit.liberty_path(corner))
+    return _HEADERS[corner]
+
+
+def _slew_range(corner, cell):
+    """Smallest and largest table slew (s) of the cell's kit tables, the slew axis of the Liberty that onpole plays."""
+    if (corner, cell) not in _SLEW_RANGES:
+        span = kit.table_range(_header(corner), cell)
+        _SLEW_RANGES[corner, cell] = (span.slew_min, span.slew_max)
+    return _SLEW_RANGES[corner, cell]
+
+
+_HEADERS = {}
+_SLEW_RANGES = {}
+
+
 def _state(text):
     """Side inputs from 'A=1,B=0'."""
     state = {}
     for item in filter(None, (text or "").split(",")):
         pin, _, value = item.partition("=")
-        if value not in ("0", "1") or not pin:
+        if value.strip() not in ("0", "1") or not pin.strip():
             raise stage.StageError(f"--state {text!r}: give side inputs as PIN=0 or PIN=1, separated by commas")
         state[pin.strip()] = int(value)
     return state
 
 
-def _arc(cell_model, pin, state):
-    """The model's arc of a pin in the given side state, or its first state when none is given."""
+def _state_text(state):
+    return ",".join(f"{pin}={value}" for pin, value in state.items()) or "no side inputs"
+
+
+def _arc(cell_model, pin, state, source):
+    """The model's arc of a pin in the given side state, or its first state when none is given.
+
+    source names the pin's and the state's origin for an error, by the keys "pin" and "state".
+    """
+    cell = cell_model.cell
+    inputs = list(cell_model.meta.get("inputs") or dict.fromkeys(arc.pin for arc in cell_model.arcs))
     arcs = [arc for arc in cell_model.arcs if arc.pin == pin]
     if not arcs:
-        raise stage.StageError(f"{cell_model.cell} has no arc from pin {pin}")
+        raise stage.StageError(f"{source['pin']}: {cell} has no input pin {pin}; its input pins are "
+                               f"{', '.join(inputs)}")
+    if not state:
+        return arcs[0]
+
+    # Name the side inputs that the pin has
+    sides = [name for name in inputs if name != pin]
+    unknown = [name for name in state if name not in sides]
+    if unknown:
+        known = f"its side inputs are {', '.join(sides)}" if sides else "it has no side inputs"
+        raise stage.StageError(f"{source['state']}: {cell} pin {pin} has no side input {', '.join(unknown)}; {known}")
     for arc in arcs:
-        if not state or arc.state == state:
+        if arc.state == state:
             return arc
-    known = "; ".join(",".join(f"{k}={v}" for k, v in arc.state.items()) for arc in arcs)
-    raise stage.StageError(f"{cell_model.cell} pin {pin} has no arc in side state {state}; its states are {known}")
+    known = " and ".join(_state_text(arc.state) for arc in arcs)
+    raise stage.StageError(f"{source['state']}: {cell} pin {pin} has no arc in side state {_state_text(state)}; "
+                           f"its states are {known}")
 
 
 def _waveform(description, rises, vdd, thresholds):
     """The input waveform of a stage description: a Liberty ramp, a ramp with a tail or with a glitch."""
     kind, slew = description.get("waveform", "ramp"), description["slew_s"]
-    if kind == "ramp":
-        return waveform.ramp(rises, slew, vdd, thresholds)
-    if kind == "tail":
-        return waveform.ramp_with_tail(rises, slew, vdd, thresholds, 0.0, description["tail_share"],
-                                       description["tail_time_constant_s"], TAIL_POINTS)
-    if kind == "glitch":
-        before = description["where"] == "before"
-        start = description["width_s"] + description["gap_s"] if before else 0.0
-        return waveform.ramp_with_glitch(rises, slew, vdd, thresholds, start, description["where"],
-                                         description["depth"], description["width_s"], description["gap_s"])
+    try:
+        if kind == "ramp":
+            return waveform.ramp(rises, slew, vdd, thresholds)
+        if kind == "tail":
+            return waveform.ramp_with_tail(rises, slew, vdd, thresholds, 0.0, description["tail_share"],
+                                           description["tail_time_constant_s"], TAIL_POINTS)
+        if kind == "glitch":
+            before = description["where"] == "before"
+            start = description["width_s"] + description["gap_s"] if before else 0.0
+            return waveform.ramp_with_glitch(rises, slew, vdd, thresholds, start, description["where"],
+                                             description["depth"], description["width_s"], description["gap_s"])
+    except KeyError as error:
+        raise stage.StageError(f"stage {description.get('name')}: a {kind} waveform needs {error}") from None
+    except TypeError as error:
+        raise stage.StageError(f"stage {description.get('name')}: garbled {kind} waveform: {error}") from None
     raise stage.StageError(f"stage {description.get('name')}: unknown waveform kind {kind!r}")
 
 
+def _file_edge(path, shape):
+    """The edge of a PWL file's waveform, from its first and last values."""
+    first, last = float(shape.volts[0]), float(shape.volts[-1])
+    if shape.rises is None:
+        raise stage.StageError(f"{path}: the waveform starts and ends at {first:.4g} V, so it has no edge to time")
+    return "rise" if shape.rises else "fall"
+
+
+def _contradiction(path, shape, asked, option):
+    """An error when the edge asked for is not the PWL file's."""
+    edge = _file_edge(path, shape)
+    if asked not in (None, edge):
+        moves = "rises" if edge == "rise" else "falls"
+        raise stage.StageError(f"{option} {asked} contradicts {path}, whose waveform {moves} from "
+                               f"{shape.volts[0]:.4g} V to {shape.volts[-1]:.4g} V; leave {option} out to take the "
+                               f"file's edge")
+    return edge
+
+
+def _check_rails(path, shape, vdd, arc):
+    """A PWL file's waveform must start and end at a rail and stay on the model's input axis."""
+    for where, value in (("starts", shape.volts[0]), ("ends", shape.volts[-1])):
+        if min(abs(value), abs(value - vdd)) > stage.VOLTAGE_STEP:
+            raise stage.StageError(f"{path}: the waveform {where} at {value:.6g} V, not at a rail of 0 or {vdd:g} V")
+    low = max(arc.current_axis[0], arc.capacitance_axis[0])
+    high = min(arc.current_axis[-1], arc.capacitance_axis[-1])
+    outside = np.flatnonzero((shape.volts < low) | (shape.volts > high))
+    if len(outside):
+        point = int(outside[0])
+        raise stage.StageError(f"{path}: point {point + 1} at {shape.times[point]:.6g} s is at "
+                               f"{shape.volts[point]:.6g} V, outside the model's input range of {low:.4g} to "
+                               f"{high:.4g} V")
+
+
+def _case_set(args):
+    """The chosen stage descriptions of a stage set file, each checked for the keys that it needs."""
+    path = Path(args.cases)
+    if not path.is_file():
+        raise stage.StageError(f"{path}: stage set not found")
+    try:
+        stages = json.loads(path.read_text())["stages"]
+    except OSError as error:
+        raise stage.StageError(f"{path}: stage set cannot be read: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise stage.StageError(f"{path}: not a stage set ({error})") from None
+    if not isinstance(stages, list):
+        raise stage.StageError(f"{path}: not a stage set (stages is not a list)")
+
+    # Check each description
+    for number, description in enumerate(stages, 1):
+        if not isinstance(description, dict):
+            raise stage.StageError(f"{path}: stage {number} is not an object")
+        needed = ("name", "spef", "net", "cell", "pin") + (() if description.get("pwl") else ("edge", "slew_s"))
+        missing = [key for key in needed if key not in description]
+        if missing:
+            raise stage.StageError(f"{path}: stage {number} ({description.get('name', 'no name')}) lacks "
+                                   f"{', '.join(missing)}")
+        where = f"stage {description['name']} of {path}"
+        if description.get("edge", "rise") not in ("rise", "fall"):
+            raise stage.StageError(f"{where}: edge {description['edge']!r} is not rise or fall")
+        state = description.get("state")
+        levels = state.values() if isinstance(state, dict) else [None]
+        if state is not None and not all(value in (0, 1) and not isinstance(value, bool) for value in levels):
+            raise stage.StageError(f"{where}: state {state!r} is not an object of side inputs at 0 or 1")
+        description["source"] = dict.fromkeys(("pin", "state", "input"), where)
+
+    chosen = [d for d in stages if (not args.sample or d.get("sample")) and (not args.name or d["name"] in args.name)]
+    if not chosen:
+        raise stage.StageError(f"{path}: no stage matches the options")
+    return chosen
+
+
 def descriptions(args):
-    """Stage descriptions from the case set, or the one that the options give."""
+    """Stage descriptions from the case set, or those that the options give.
+
+    A ramp gives one stage an edge, both edges unless --edge names one. A PWL file gives one stage, whose edge is
+    the file's.
+    """
     if args.cases:
-        path = Path(args.cases)
-        try:
-            stages = json.loads(path.read_text())["stages"]
-        except (ValueError, KeyError, TypeError) as error:
-            raise stage.StageError(f"{path}: not a stage set ({error})") from None
-        chosen = [d for d in stages if (not args.sample or d.get("sample")) and (not args.name or d["name"] in args.name)]
-        if not chosen:
-            raise stage.StageError(f"{path}: no stage matches the options")
-        return chosen
+        return _case_set(args)
     if not (args.spef and args.net and args.cell and args.pin):
         raise stage.StageError("give SPEF, --net, --cell and --pin, or --cases FILE")
     if (args.ramp is None) == (args.pwl is None):
         raise stage.StageError("give one of --ramp TIME and --pwl FILE")
+    given = {"spef": args.spef, "net": args.net, "cell": args.cell, "pin": args.pin, "state": _state(args.state)}
+    source = {"pin": f"--pin {args.pin}", "state": f"--state {args.state!r}"}
+    if args.pwl:
+        edge = _contradiction(args.pwl, waveform.read_pwl(args.pwl), args.edge, "--edge")
+        return [{**given, "name": f"{args.net} {edge}", "edge": edge, "pwl": args.pwl, "waveform": "user",
+                 "source": {**source, "input": args.pwl}}]
+    header = _header(args.corner)
+    unit_name = f"the Liberty header's time unit, {header.text['time_unit']}"
+    slew = parse_time(args.ramp, "--ramp", header.time_unit, unit_name, "a step is not a Liberty ramp")
     edges = [args.edge] if args.edge else ["rise", "fall"]
-    return [{"name": f"{args.net} {edge}", "spef": args.spef, "net": args.net, "cell": args.cell, "pin": args.pin,
-             "edge": edge, "state": _state(args.state), "ramp": args.ramp, "pwl": args.pwl,
-             "waveform": "ramp" if args.ramp else "user"} for edge in edges]
+    return [{**given, "name": f"{args.net} {edge}", "edge": edge, "slew_s": slew, "waveform": "ramp",
+             "source": {**source, "input": f"--ramp {args.ramp!r}"}} for edge in edges]
 
 
 def stage_of(description, args, models, designs, thresholds):
-    """A Stage and its truth case from a description."""
+    """A Stage, its truth case and its input edge from a description."""
+    source = description.get("source") or dict.fromkeys(("pin", "state", "input"), f"stage {description.get('name')}")
     path = description["spef"]
     designs.setdefault(path, spef.read(path))
     net = designs[path].net(description["net"])
@@ -315,16 +508,23 @@ def stage_of(description, args, models, designs, thresholds):
         raise stage.StageError(f"net {net.name} is driven by {driver.cell or 'no cell'} ({driver.name}), "
                                f"not {description['cell']}")
     cell_model = _cell_model(models, args.build, args.corner, description["cell"])
-    arc = _arc(cell_model, description["pin"], description.get("state"))
-    rises = description["edge"] == "rise"
+    arc = _arc(cell_model, description["pin"], description.get("state"), source)
     vdd = float(cell_model.vdd)
     if description.get("pwl"):
         shape = waveform.read_pwl(description["pwl"])
-        rises = bool(shape.volts[-1] > shape.volts[0])
-    elif "ramp" in description:
-        shape = waveform.ramp(rises, parse_time(description["ramp"], 1e-12), vdd, thresholds)
+        _check_rails(description["pwl"], shape, vdd, arc)
+        rises = _contradiction(description["pwl"], shape, description.get("edge"), f"{source['input']}: edge") == "rise"
     else:
+        rises = description["edge"] == "rise"
         shape = _waveform(description, rises, vdd, thresholds)
+
+    # Check the input against the slews that the model is played at
+    fastest, slowest = _slew_range(args.corner, description["cell"])
+    problem = waveform.slew_range_error(shape, vdd, thresholds, fastest, slowest,
+                                        f"{description['cell']}'s slew range")
+    if problem:
+        raise stage.StageError(f"{source['input']}: {problem} (the slew axis of its kit tables, on which onpole "
+                               f"plays its model)")
 
     # Give each receiver its pin capacitance for the arriving edge
     output_rises = rises if arc.sense == "positive_unate" else not rises
@@ -338,8 +538,77 @@ def stage_of(description, args, models, designs, thresholds):
     return item, case, ("rise" if rises else "fall")
 
 
+def _share(error, truth_value):
+    """An error as a share of the stage bound, the larger of 5 % of the truth and 2 ps."""
+    return abs(error) / max(STAGE_SHARE * abs(truth_value), STAGE_FLOOR)
+
+
+def _stage_rows(description, item, edge, result, measured):
+    """One row a receiver, or one for the driving pin of a net with no receivers."""
+    output_rises = (edge == "rise") == (item.arc.sense == "positive_unate")
+    points = [(load.name, "receivers") for load in item.net.loads()] or [(item.net.driver().name, "driving_point")]
+    rows = []
+    for name, kind in points:
+        if kind == "receivers":
+            receiver = result.receivers.get(name) if result.receivers else None
+            mine = receiver.measured if receiver is not None else None
+        else:
+            mine = result.driving_point
+        failure = result.failure or (mine.failure if mine is not None else f"no result at {name}")
+        row = {
+            "stage": description["name"], "net": item.net.name, "class": classes.classify(item.net),
+            "cell": item.cell_model.cell, "pin": item.arc.pin, "state": dict(item.arc.state),
+            "waveform": description.get("waveform", "user"), "load": name, "input_edge": edge,
+            "output_edge": "rise" if output_rises else "fall", "order": result.order, "model": result.model,
+            "delay_s": None if failure else float(mine.delay), "slew_s": None if failure else float(mine.slew),
+            "failure": failure,
+        }
+        if measured is not None:
+            theirs = measured[kind][name] if kind == "receivers" else measured[kind]
+            row["truth_delay_s"], row["truth_slew_s"] = theirs["delay_s"], theirs["slew_s"]
+            if theirs["failure"]:
+                row["failure"] = "; ".join(filter(None, (row["failure"], f"truth: {theirs['failure']}")))
+            shares = []
+            for key in ("delay", "slew"):
+                mine_value, truth_value = row[f"{key}_s"], row[f"truth_{key}_s"]
+                error = None if None in (mine_value, truth_value) else mine_value - truth_value
+                row[f"{key}_error_s"] = error
+                shares.append(None if error is None else _share(error, truth_value))
+            row["miss"] = None if None in shares else max(shares) > 1
+        rows.append(row)
+    return rows
+
+
+def _print_stage_rows(rows):
+    """The rows as a table with a header row; times in ps."""
+    columns = [("stage", "stage", "<"), ("load", "load", "<"), ("state", "state", "<"), ("input", "input_edge", "<"),
+               ("output", "output_edge", "<"), ("order", "order", ">"), ("model", "model", "<"),
+               ("delay ps", "delay_s", ">"), ("slew ps", "slew_s", ">")]
+    if any("truth_delay_s" in row for row in rows):
+        columns += [("ngspice delay ps", "truth_delay_s", ">"), ("ngspice slew ps", "truth_slew_s", ">"),
+                    ("delay error ps", "delay_error_s", ">"), ("slew error ps", "slew_error_s", ">"),
+                    ("miss", "miss", "<")]
+
+    def text(row, key):
+        value = row.get(key)
+        if key == "state":
+            return _state_text(value).replace("no side inputs", "-")
+        if key == "miss":
+            return {True: "MISS", False: "", None: "-"}[value]
+        if key.endswith("_s"):
+            return _time(value, 1e-12)
+        return "-" if value is None else str(value)
+
+    cells = [[text(row, key) for _, key, _ in columns] for row in rows]
+    widths = [max([len(title)] + [len(line[number]) for line in cells]) for number, (title, _, _) in enumerate(columns)]
+    print("  ".join(f"{title:{align}{width}}" for (title, _, align), width in zip(columns, widths)).rstrip())
+    for row, line in zip(rows, cells):
+        joined = "  ".join(f"{value:{align}{width}}" for value, (_, _, align), width in zip(line, columns, widths))
+        print(joined.rstrip() + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
+
+
 def stage_command(args):
-    thresholds = kit.read_liberty_header(kit.liberty_path(args.corner)).thresholds
+    thresholds = _header(args.corner).thresholds
     chosen = descriptions(args)
     models, designs = {}, {}
     built = [stage_of(d, args, models, designs, thresholds) for d in chosen]
@@ -354,42 +623,21 @@ def stage_command(args):
     # Collect one row a receiver
     rows = []
     for description, (item, _, edge), result, measured in zip(chosen, built, results, truths):
-        for load in item.net.loads():
-            receiver = result.receivers.get(load.name) if result.receivers else None
-            mine = receiver.measured if receiver is not None else None
-            failure = result.failure or (mine.failure if mine is not None else "no receiver result")
-            row = {
-                "stage": description["name"], "net": item.net.name, "class": classes.classify(item.net),
-                "cell": item.cell_model.cell, "pin": item.arc.pin, "waveform": description.get("waveform", "user"),
-                "load": load.name, "input_edge": edge, "order": result.order, "model": result.model,
-                "delay_s": None if failure else float(mine.delay), "slew_s": None if failure else float(mine.slew),
-                "failure": failure,
-            }
-            if measured is not None:
-                theirs = measured["receivers"][load.name]
-                row["truth_delay_s"], row["truth_slew_s"] = theirs["delay_s"], theirs["slew_s"]
-                if theirs["failure"]:
-                    row["failure"] = "; ".join(filter(None, (row["failure"], f"truth: {theirs['failure']}")))
-                for key in ("delay", "slew"):
-                    mine_value, truth_value = row[f"{key}_s"], row[f"truth_{key}_s"]
-                    row[f"{key}_error_s"] = None if None in (mine_value, truth_value) else mine_value - truth_value
-            rows.append(row)
+        rows += _stage_rows(description, item, edge, result, measured)
     failed = sum(bool(row["failure"]) for row in rows)
+    missed = sum(bool(row.get("miss")) for row in rows)
 
     if args.json:
         print(json.dumps(rows, indent=1))
-        return 1 if failed else 0
-    for row in rows:
-        line = (f"{row['stage']:<14} {row['load']:<24} {row['input_edge']:<4} order {row['order']} "
-                f"{row['model'] or '-':<5} delay {_time(row['delay_s'], 1e-12):>8} ps  slew {_time(row['slew_s'], 1e-12):>8} ps")
-        if "truth_delay_s" in row:
-            line += (f"  ngspice {_time(row['truth_delay_s'], 1e-12):>8} ps, {_time(row['truth_slew_s'], 1e-12):>8} ps"
-                     f"  error {_time(row['delay_error_s'], 1e-12):>7} ps, {_time(row['slew_error_s'], 1e-12):>7} ps")
-        print(line + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
-    print(f"{len(built)} stages, {len(rows)} receivers, {failed} failed; integration {1e3 * seconds / max(len(built), 1):.1f} ms a stage")
+        return 1 if failed or missed else 0
+    _print_stage_rows(rows)
+    summary = f"{len(built)} stages, {len(rows)} rows, {failed} failed"
+    if args.truth:
+        summary += f", {missed} past the larger of {100 * STAGE_SHARE:g} % and {STAGE_FLOOR * 1e12:g} ps"
+    print(f"{summary}; integration {1e3 * seconds / max(len(built), 1):.1f} ms a stage")
     if args.truth:
         _print_worst(rows)
-    return 1 if failed else 0
+    return 1 if failed or missed else 0
 
 
 def _print_worst(rows):
@@ -400,7 +648,7 @@ def _print_worst(rows):
             error = row.get(f"{key}_error_s")
             if error is None:
                 continue
-            share = abs(error) / max(0.05 * abs(row[f"truth_{key}_s"]), 2e-12)
+            share = _share(error, row[f"truth_{key}_s"])
             if row["class"] not in worst or share > worst[row["class"]][0]:
                 worst[row["class"]] = (share, row)
         for net_class, (share, row) in sorted(worst.items(), key=lambda item: str(item[0])):
@@ -437,7 +685,9 @@ def main(argv=None):
     wire = commands.add_parser("wire", parents=[base], help="S2P, Elmore and noise metrics of every load of a SPEF")
     wire.add_argument("spef")
     wire.add_argument("--net", help="one net only")
-    wire.add_argument("--ramp", required=True, help="0 to 100 %% ramp time at the driving point: 20ps, or a number in the SPEF's time unit")
+    wire.add_argument("--ramp", required=True,
+                      help="0 to 100 %% ramp time at the driving point, such as 20ps; a bare number is in the SPEF's "
+                           "time unit, and 0 is an ideal step")
     wire.add_argument("--no-pin-cap", action="store_true", help="take the SPEF's capacitance alone, without receiver pins")
     wire.add_argument("--edge", choices=("rise", "fall"), default="rise", help="edge whose pin capacitance the receivers get")
     wire.add_argument("--hold", type=float, help="victim holding resistance in ohms, for coupled nets")
@@ -448,7 +698,9 @@ def main(argv=None):
     study_parser = studies.add_parser(
         "wire", parents=[base], help="the wire models against ngspice on linear RC nets, and the wire gate")
     study_parser.add_argument("spef", nargs="*", help="SPEF files (default: the validation nets)")
-    study_parser.add_argument("--ramps", nargs="+", help="ramp times such as 20ps (default: 20ps 200ps)")
+    study_parser.add_argument("--ramps", nargs="+",
+                              help="ramp times above zero such as 20ps, or bare numbers in the SPEF files' time unit "
+                                   "(default: 20ps 200ps)")
     study_parser.add_argument("--holders", nargs="+", type=float, help="victim holders in ohms (default: 300 3000)")
     study_parser.add_argument("--gate", action="store_true", help="judge the wire gate against signoff/pending")
     study_parser.add_argument("--pending", default=str(PENDING))
@@ -460,6 +712,8 @@ def main(argv=None):
     budget_parser.add_argument("--cases", default=budget.CASES, help="a stage set (default: the development stages)")
     budget_parser.add_argument("--sample", action="store_true", help="only the stages marked as the CI sample")
     budget_parser.add_argument("--name", nargs="+", help="only these stages")
+    budget_parser.add_argument("--pending", default=str(PENDING),
+                               help="the pending list, whose project:budget:NAME_share rows name the lines not met")
     budget_parser.add_argument("--workers", type=int, default=None)
     budget_parser.set_defaults(run=budget_command)
 
@@ -469,9 +723,12 @@ def main(argv=None):
     stage_parser.add_argument("--cell")
     stage_parser.add_argument("--pin")
     stage_parser.add_argument("--state", help="driver side inputs, such as B=1,C=1 (default: the first state that passes the edge)")
-    stage_parser.add_argument("--edge", choices=("rise", "fall"), help="the input's edge (default: both)")
-    stage_parser.add_argument("--ramp", help="the input ramp's table slew, such as 50ps, by the header's slew thresholds")
-    stage_parser.add_argument("--pwl", help="a piecewise-linear input waveform file (time in s, volts)")
+    stage_parser.add_argument("--edge", choices=("rise", "fall"),
+                              help="the input's edge (default: both with --ramp, and the file's with --pwl)")
+    stage_parser.add_argument("--ramp", help="the input ramp's table slew by the header's slew thresholds, such as "
+                                             "50ps; a bare number is in the Liberty header's time unit")
+    stage_parser.add_argument("--pwl", help="a piecewise-linear input waveform file, time in s and volts, whose edge "
+                                            "sets the stage's")
     stage_parser.add_argument("--cases", help="a stage set such as tests/cases/stages/development.json")
     stage_parser.add_argument("--sample", action="store_true", help="with --cases, only the stages marked as the CI sample")
     stage_parser.add_argument("--name", nargs="+", help="with --cases, only these stages")

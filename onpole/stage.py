@@ -142,8 +142,11 @@ def receiver_caps(net, models, output_rises, delimiter=":"):
             raise StageError(f"net {net.name}: load {load.name} is a {load.cell}, which is not characterised")
         pin = load.name.rpartition(delimiter)[2]
         pins = models[load.cell].meta.get("pins", {})
-        if pin not in pins or key not in pins[pin]:
-            raise StageError(f"net {net.name}: load {load.name}: {load.cell} has no {key} for pin {pin}")
+        if pin not in pins:
+            raise StageError(f"net {net.name}: load {load.name}: {load.cell} has no input pin {pin}; its input pins "
+                             f"are {', '.join(pins)}")
+        if key not in pins[pin]:
+            raise StageError(f"net {net.name}: load {load.name}: the model of {load.cell} has no {key} for pin {pin}")
         caps[load.name] = float(pins[pin][key])
     return caps
 

@@ -148,6 +148,73 @@ def _instant_share(thresholds, rises):
     return level if rises else 1.0 - level
 
 
+# Slew range
+
+# A segment on a limit of the slew range by the caller's figures passes despite round-off of this share
+RANGE_TOLERANCE = 1e-9
+
+
+def duration_text(seconds):
+    """A time in the unit that suits it, such as 10 ps, 1.5 ns or 30 s."""
+    for unit, name in ((1e-9, "ps"), (1e-6, "ns"), (1e-3, "us"), (1.0, "ms")):
+        if abs(seconds) < unit:
+            return f"{seconds / unit * 1e3:.4g} {name}"
+    return f"{seconds:.4g} s"
+
+
+def table_slews(waveform, vdd, thresholds):
+    """The table slew of each segment: that of the Liberty ramp with the segment's slope, inf where it is flat."""
+    rising = np.diff(waveform.volts) > 0
+    lower = np.where(rising, thresholds.slew_lower_rise, thresholds.slew_lower_fall)
+    upper = np.where(rising, thresholds.slew_upper_rise, thresholds.slew_upper_fall)
+    swing = np.abs(np.diff(waveform.volts))
+    with np.errstate(divide="ignore"):
+        return (upper - lower) * vdd * np.diff(waveform.times) / (swing * thresholds.slew_derate)
+
+
+def slew_range_error(waveform, vdd, thresholds, fastest, slowest, name):
+    """Why a waveform lies outside a slew range of fastest to slowest (s), or None when it lies inside.
+
+    Each segment counts as the Liberty ramp of its slope (table_slews). The steepest segment must not be faster than
+    fastest. The slowest segment that crosses part of the band between its edge's slew thresholds must not be
+    slower than slowest, so the slow end of a tail beyond the band is not judged. name names the range in the
+    message, such as "sky130_fd_sc_hd__inv_1's slew range".
+    """
+    slews = table_slews(waveform, vdd, thresholds)
+    moving = np.flatnonzero(np.isfinite(slews))
+    if not len(moving):
+        return "it never moves"
+    span = f"{name} of {duration_text(fastest)} to {duration_text(slowest)}"
+
+    def segment(k, which):
+        if len(moving) == 1:
+            return "the ramp"
+        return (f"the {which} segment, points {k + 1} to {k + 2} at {waveform.times[k]:.4g} to "
+                f"{waveform.times[k + 1]:.4g} s,")
+
+    # Judge the steepest segment
+    steepest = int(moving[np.argmin(slews[moving])])
+    if slews[steepest] < fastest * (1 - RANGE_TOLERANCE):
+        return (f"{segment(steepest, 'steepest')} has a table slew of {duration_text(slews[steepest])}, faster "
+                f"than {span}")
+
+    # Judge the slowest segment through the slew band
+    volts = waveform.volts
+    rising = np.diff(volts) > 0
+    lower = vdd * np.where(rising, thresholds.slew_lower_rise, thresholds.slew_lower_fall)
+    upper = vdd * np.where(rising, thresholds.slew_upper_rise, thresholds.slew_upper_fall)
+    top = np.maximum(volts[1:], volts[:-1])
+    bottom = np.minimum(volts[1:], volts[:-1])
+    through = moving[(top[moving] > lower[moving]) & (bottom[moving] < upper[moving])]
+    if not len(through):
+        return f"it never enters the band between its slew thresholds, so it has no slew in {span}"
+    slowest_segment = int(through[np.argmax(slews[through])])
+    if slews[slowest_segment] > slowest * (1 + RANGE_TOLERANCE):
+        return (f"{segment(slowest_segment, 'slowest')} has a table slew of "
+                f"{duration_text(slews[slowest_segment])}, slower than {span}")
+    return None
+
+
 # Generated waveforms
 
 def _build(points, first, instant, kind, rises):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from in_process import onpole
-from onpole import budget, kit, stage, truth, waveform
+from onpole import budget, cli, kit, stage, truth, waveform
 from onpole.budget import BudgetError, Record
 from onpole.csm import build, model
 from onpole.wire import metrics, spef
@@ -145,7 +145,46 @@ def test_report_without_a_line_exceeded():
     made = record(pin_caps_s=100.5 * PS, reduced_s=100.5 * PS, half_step_s=100.5 * PS, onpole_s=100.7 * PS)
     text = "\n".join(budget.report([made]))
     print(text)
-    assert "every onpole share lies within its budget line on these stages" in text
+    assert "over budget" not in text
+    lines, over = budget.verdict([made], {}, "signoff/pending")
+    print("\n".join(lines))
+    assert lines == ["verdict: within budget, every onpole share lies within its budget line on these stages"]
+    assert not over
+
+
+# Verdict
+
+WITHIN = dict(pin_caps_s=100.5 * PS, reduced_s=100.5 * PS, half_step_s=100.5 * PS, onpole_s=100.7 * PS)
+
+
+@pytest.mark.parametrize("receiver_ps, listed, over, last", [
+    (0.99, {}, False, "verdict: within budget"),
+    (1.01, {}, True, "verdict: over budget on the receiver share, which signoff/pending does not list"),
+    (1.01, {"receiver": "not met"}, False,
+     "verdict: over budget on the receiver share, listed in signoff/pending as project:budget:receiver_share"),
+    (1.01, {"driver": "not met"}, True, "verdict: over budget on the receiver share, which signoff/pending"),
+], ids=["within", "over and not listed", "over and listed", "over and another line listed"])
+def test_verdict_just_past_the_receiver_line(receiver_ps, listed, over, last):
+    made = record(pin_caps_s=(100 + receiver_ps) * PS, reduced_s=(100 + receiver_ps) * PS,
+                  half_step_s=(100 + receiver_ps) * PS, onpole_s=(100 + receiver_ps) * PS)
+    lines, failed = budget.verdict([made], listed, "signoff/pending")
+    print("\n".join(lines))
+    assert lines[-1].startswith(last) and failed is over
+
+
+def test_verdict_notes_a_listed_line_that_holds():
+    lines, failed = budget.verdict([record(**WITHIN)], {"receiver": "not met"}, "signoff/pending")
+    print("\n".join(lines))
+    assert lines[0].startswith("note: signoff/pending lists the receiver share as not met, and it lies within")
+    assert lines[-1].startswith("verdict: within budget") and not failed
+
+
+def test_verdict_names_every_unlisted_line():
+    made = record(pin_caps_s=102 * PS, reduced_s=102 * PS, half_step_s=104 * PS, onpole_s=104 * PS)
+    lines, failed = budget.verdict([made], {}, "signoff/pending")
+    print("\n".join(lines))
+    assert lines[-1] == "verdict: over budget on the driver and receiver shares, which signoff/pending does not list"
+    assert failed
 
 
 def test_png_per_class(tmp_path):
@@ -292,3 +331,40 @@ def test_command_fails_on_missing_cases(tmp_path):
 def test_command_fails_without_onpoles_liberty(tmp_path):
     done = onpole("study", "budget", "--build", str(tmp_path))
     assert done.returncode == 1 and "onpole's Liberty not found" in done.stderr
+
+
+@pytest.mark.parametrize("text, expected", [
+    (None, "pending list not found"),
+    ("project:budget:receiver_share\n", "row for the receiver share has no reason"),
+    ("project:budget:nokit_share  not met\n", "project:budget:nokit_share names no budget line"),
+], ids=["missing list", "row without reason", "unknown line"])
+def test_command_fails_on_a_bad_pending_list(tmp_path, text, expected):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    done = onpole("study", "budget", "--pending", str(pending), "--build", str(tmp_path))
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode == 1 and len(lines) == 1
+    assert lines[0].startswith("onpole study: error: ") and expected in lines[0]
+
+
+@pytest.mark.parametrize("receiver_ps, listed, status", [(0.99, False, 0), (1.01, False, 1), (1.01, True, 0)],
+                         ids=["within", "over", "over and listed"])
+def test_command_prints_its_verdict_last(tmp_path, monkeypatch, receiver_ps, listed, status):
+    made = record(pin_caps_s=(100 + receiver_ps) * PS, reduced_s=(100 + receiver_ps) * PS,
+                  half_step_s=(100 + receiver_ps) * PS, onpole_s=(100 + receiver_ps) * PS)
+    own = tmp_path / "lib" / CORNER / "onpole_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    own.parent.mkdir(parents=True)
+    own.write_text("library (made_up) { }\n")
+    pending = tmp_path / "pending"
+    pending.write_text("project:budget:receiver_share  not met on the development stages\n" if listed else "")
+
+    # Stand in for the stages and their ngspice runs
+    monkeypatch.setattr(cli, "stage_of", lambda *arguments: (None, None, "rise"))
+    monkeypatch.setattr(budget, "collect", lambda *arguments: [made])
+    monkeypatch.setattr(budget, "plot", lambda records, folder: [])
+    done = onpole("study", "budget", "--sample", "--pending", str(pending), "--build", str(tmp_path))
+    last = done.stdout.strip().splitlines()[-1]
+    print(f"exit {done.returncode}: {last}")
+    assert done.returncode == status
+    assert last.startswith("verdict: " + ("within budget" if receiver_ps < 1 else "over budget"))

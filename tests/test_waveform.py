@@ -513,3 +513,69 @@ def test_missing_or_short_pwl_fails(tmp_path):
         waveform.read_pwl(short)
     print(error.value)
     assert str(error.value) == f"{short}: needs at least two points, has 1"
+
+
+# Slew range of an input
+
+FASTEST, SLOWEST = 10 * PS, 1500 * PS
+
+
+@EDGES
+@pytest.mark.parametrize("thresholds", [KIT, SKEWED], ids=["kit", "skewed"])
+@pytest.mark.parametrize("slew", [FASTEST, SLOWEST], ids=["fastest", "slowest"])
+def test_ramp_on_each_limit_of_the_slew_range_passes(rises, thresholds, slew):
+    made = waveform.ramp(rises, slew, VDD, thresholds)
+    print(f"table slews {waveform.table_slews(made, VDD, thresholds) / PS} ps")
+    assert waveform.table_slews(made, VDD, thresholds) == pytest.approx([slew], rel=1e-12)
+    assert waveform.slew_range_error(made, VDD, thresholds, FASTEST, SLOWEST, "the range") is None
+
+
+@EDGES
+@pytest.mark.parametrize("slew, expected", [
+    (FASTEST * 0.999, "the ramp has a table slew of 9.99 ps, faster than the range of 10 ps to 1.5 ns"),
+    (SLOWEST * 1.002, "the ramp has a table slew of 1.503 ns, slower than the range of 10 ps to 1.5 ns"),
+], ids=["just faster", "just slower"])
+def test_ramp_just_past_each_limit_fails(rises, slew, expected):
+    made = waveform.ramp(rises, slew, VDD, SKEWED)
+    assert waveform.slew_range_error(made, VDD, SKEWED, FASTEST, SLOWEST, "the range") == expected
+
+
+def test_slow_end_of_a_tail_beyond_the_band_is_not_judged():
+    made = waveform.ramp_with_tail(True, 100 * PS, VDD, KIT, 0.0, 0.85, 200 * PS, 12)
+    slews = waveform.table_slews(made, VDD, KIT)
+    print(f"slowest segment {slews.max() / PS:.4g} ps, beyond the band from {made.volts[1]:.4g} V")
+    assert slews.max() > SLOWEST
+    assert waveform.slew_range_error(made, VDD, KIT, FASTEST, SLOWEST, "the range") is None
+
+
+@pytest.mark.parametrize("times, share", [((10, 2010), 0.79), ((2000, 2010), 0.21)],
+                         ids=["slow segment starts in the band", "slow segment ends in the band"])
+def test_slow_segment_through_the_band_fails(times, share):
+    # A rising input whose slow segment crosses only the edge of the 20 to 80 % band
+    made = waveform.Waveform(np.array([0.0, times[0] * PS, times[1] * PS]), np.array([0.0, share * VDD, VDD]))
+    found = waveform.slew_range_error(made, VDD, KIT, 1 * PS, SLOWEST, "the range")
+    print(found)
+    assert found.startswith("the slowest segment") and "slower than the range" in found
+
+
+@pytest.mark.parametrize("order", ["steeper first", "steeper second"])
+def test_steepest_of_two_segments_is_named(order):
+    steep, gentle = 5 * PS, 50 * PS
+    first, second = (steep, gentle) if order == "steeper first" else (gentle, steep)
+    made = waveform.Waveform(np.array([0.0, first, first + 100 * PS, first + 100 * PS + second]),
+                             np.array([0.0, VDD, VDD, 0.0]))
+    found = waveform.slew_range_error(made, VDD, KIT, FASTEST, SLOWEST, "the range")
+    print(found)
+    points = "points 1 to 2" if order == "steeper first" else "points 3 to 4"
+    assert found.startswith(f"the steepest segment, {points}") and "table slew of 3 ps" in found
+
+
+def test_flat_waveform_has_no_slew():
+    made = waveform.Waveform(np.array([0.0, 10 * PS]), np.array([0.0, 0.0]))
+    assert waveform.slew_range_error(made, VDD, KIT, FASTEST, SLOWEST, "the range") == "it never moves"
+
+
+@pytest.mark.parametrize("seconds, text", [(1e-15, "0.001 ps"), (9.99e-12, "9.99 ps"), (1.5e-9, "1.5 ns"),
+                                           (2e-6, "2 us"), (3e-3, "3 ms"), (30.0, "30 s")])
+def test_duration_text(seconds, text):
+    assert waveform.duration_text(seconds) == text

@@ -124,7 +124,7 @@ def test_larger_peak_is_kept_in_both_orders():
 @pytest.mark.parametrize("words, expected", [
     (("tests/cases/nets/nokit.spef", "--ramp", "20ps"), ["nokit.spef"]),
     (("tests/cases/nets/degenerate.spef", "--ramp", "20qs"), ["--ramp '20qs'"]),
-    (("tests/cases/nets/degenerate.spef", "--ramp=-5ps"), ["must be zero or positive"]),
+    (("tests/cases/nets/degenerate.spef", "--ramp=-5ps"), ["--ramp '-5ps'", "cannot be negative"]),
     (("tests/cases/nets/degenerate.spef", "--ramp", "20ps", "--net", "nokit"), ["no net nokit"]),
     (("tests/cases/nets/development_coupled.spef", "--ramp", "20ps", "--no-pin-cap"), ["--hold OHMS"]),
     (("tests/cases/nets/degenerate.spef", "--ramp", "20ps", "--corner", "ss_100C_1v60"), ["model file not found"]),
@@ -148,9 +148,97 @@ def test_garbled_spef_fails_with_its_line(tmp_path):
 
 
 def test_ramp_text():
-    assert cli.parse_time("20ps", 1e-12) == pytest.approx(20e-12)
-    assert cli.parse_time("0.02ns", 1e-12) == pytest.approx(20e-12)
-    assert cli.parse_time("20", 1e-9) == pytest.approx(20e-9)
-    for text in ("", "ps", "20 p s", "2e"):
-        with pytest.raises(spef.WireError):
-            cli.parse_time(text, 1e-12)
+    unit = "the SPEF's time unit, 1 PS"
+    assert cli.parse_time("20ps", "--ramp", 1e-12, unit, zero=True) == pytest.approx(20e-12)
+    assert cli.parse_time("0.02ns", "--ramp", 1e-12, unit, zero=True) == pytest.approx(20e-12)
+    assert cli.parse_time("20", "--ramp", 1e-9, unit, zero=True) == pytest.approx(20e-9)
+    assert cli.parse_time("0", "--ramp", 1e-12, unit, zero=True) == 0
+    for text in ("", "ps", "20 p s", "2e", "inf", "nan"):
+        with pytest.raises(spef.WireError, match="--ramp"):
+            cli.parse_time(text, "--ramp", 1e-12, unit, zero=True)
+
+
+# One rule for the ramp options of wire, study wire and stage
+
+@pytest.mark.parametrize("ramp, expected", [
+    ("0.9999fs", "--ramp '0.9999fs': under a femtosecond, which is likely a unit slip"),
+    ("200e-12", "--ramp '200e-12': under a femtosecond, which is likely a unit slip; 200e-12 in the SPEF's time unit, "
+                "1 PS, is 2e-22 s; give the unit with the number, such as 200e-12s if you meant seconds"),
+    ("-20", "--ramp '-20': a ramp time cannot be negative; -20 in the SPEF's time unit, 1 PS, is -2e-11 s"),
+    ("-0.001fs", "--ramp '-0.001fs': a ramp time cannot be negative"),
+    ("20pz", "--ramp '20pz': 'pz' is not a time unit; give fs, ps, ns, us, ms or s, or a bare number in the SPEF's "
+             "time unit, 1 PS"),
+    ("nan", "--ramp 'nan': not a finite time"),
+], ids=["just under a femtosecond", "seconds as a bare number", "negative bare number", "just negative",
+        "unknown unit", "not a number"])
+def test_wire_ramp_error_names_the_option_and_the_text(ramp, expected):
+    done = onpole("wire", str(NETS / "degenerate.spef"), "--net", "kilohm_50ff", "--no-pin-cap", f"--ramp={ramp}")
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode == 1 and len(lines) == 1
+    assert lines[0] == f"onpole wire: error: {expected}"
+
+
+def test_wire_ramp_of_a_femtosecond_is_a_ramp_and_zero_a_step():
+    step = next(iter(rows_of(str(NETS / "degenerate.spef"), "--net", "kilohm_50ff", "--ramp", "0",
+                             "--no-pin-cap").values()))
+    ramp = next(iter(rows_of(str(NETS / "degenerate.spef"), "--net", "kilohm_50ff", "--ramp", "1fs",
+                             "--no-pin-cap").values()))
+    print(f"step {step['s2p_root_s']:.9g} s, 1 fs ramp {ramp['s2p_root_s']:.9g} s")
+    assert step["s2p_root_s"] == pytest.approx(50e-12 * math.log(2), rel=1e-9)
+    assert ramp["s2p_root_s"] == pytest.approx(step["s2p_root_s"], abs=1e-15)
+
+
+def test_wire_bare_ramp_is_in_the_spef_time_unit(tmp_path):
+    path = one_kilohm_file(tmp_path / "nanoseconds.spef", unit="NS")
+    bare = json.loads(onpole("wire", str(path), "--ramp", "0.02", "--no-pin-cap", "--json").stdout)[0]
+    given = json.loads(onpole("wire", str(path), "--ramp", "20ps", "--no-pin-cap", "--json").stdout)[0]
+    print(f"0.02 NS: {bare['s2p_root_s']:.9g} s, 20ps: {given['s2p_root_s']:.9g} s")
+    assert bare["s2p_root_s"] == pytest.approx(given["s2p_root_s"], rel=1e-12)
+
+
+@pytest.fixture
+def study_ramps(monkeypatch):
+    """The ramps in seconds that the study would run, without running it."""
+    taken = []
+
+    def run(options):
+        taken.extend(options.ramps)
+        return 0
+
+    monkeypatch.setattr(cli.study, "run", run)
+    return taken
+
+
+def test_study_bare_ramps_are_in_the_spef_time_unit(tmp_path, study_ramps):
+    path = one_kilohm_file(tmp_path / "nanoseconds.spef", unit="NS")
+    done = onpole("study", "wire", str(path), "--ramps", "0.02", "200ps")
+    assert done.returncode == 0
+    assert study_ramps == [pytest.approx(20e-12), pytest.approx(200e-12)]
+
+
+@pytest.mark.parametrize("ramp, expected", [
+    ("20pz", "--ramps '20pz': 'pz' is not a time unit"),
+    ("0", "--ramps '0': a ramp of zero time is a step, and the study's ngspice runs need a ramp that takes time"),
+    ("-20ps", "--ramps '-20ps': a ramp time cannot be negative"),
+    ("200e-12", "--ramps '200e-12': under a femtosecond, which is likely a unit slip; 200e-12 in the SPEF's time unit, "
+                "1 NS, is 2e-19 s"),
+], ids=["unknown unit", "zero", "negative", "seconds as a bare number"])
+def test_study_ramp_error_names_the_option_and_the_text(tmp_path, study_ramps, ramp, expected):
+    path = one_kilohm_file(tmp_path / "nanoseconds.spef", unit="NS")
+    done = onpole("study", "wire", str(path), "--ramps", "20ps", f"--ramps={ramp}")
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode == 1 and len(lines) == 1 and not study_ramps
+    assert lines[0].startswith(f"onpole study: error: {expected}")
+
+
+def test_study_bare_ramp_needs_one_time_unit(tmp_path, study_ramps):
+    picoseconds = one_kilohm_file(tmp_path / "picoseconds.spef")
+    nanoseconds = one_kilohm_file(tmp_path / "nanoseconds.spef", unit="NS")
+    done = onpole("study", "wire", str(picoseconds), str(nanoseconds), "--ramps", "20")
+    lines = done.stderr.strip().splitlines()
+    assert done.returncode == 1 and len(lines) == 1 and not study_ramps
+    assert lines[0] == (f"onpole study: error: --ramps: a bare number is in the SPEF files' time unit, and theirs "
+                        f"differ (1 PS in {picoseconds}; 1 NS in {nanoseconds}); give each ramp with its unit, such "
+                        f"as 20ps")
+    given = onpole("study", "wire", str(picoseconds), str(nanoseconds), "--ramps", "20ps")
+    assert given.returncode == 0 and study_ramps == [pytest.approx(20e-12)]

@@ -109,7 +109,7 @@ The `onpole` command behind them has these subcommands.
 | `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
 | `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
 | `onpole study wire [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
-| `onpole study budget` | `--cases`, `--sample`, `--name`, `--workers`, `--corner`, `--build`, `--debug` |
+| `onpole study budget` | `--cases`, `--sample`, `--name`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
 | `onpole stage SPEF --net NAME --cell CELL --pin PIN` | `--state`, `--edge`, `--ramp` or `--pwl`, `--truth`, `--json`, `--workers`, `--corner`, `--build`, `--debug`, or `--cases FILE` with `--sample` and `--name` |
 
 An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
@@ -120,7 +120,7 @@ An error in a kit file, a netlist, a model file, the pending list or an ngspice 
 
 | option | meaning |
 |---|---|
-| `--ramp TIME` | 0 to 100 % duration of the linear ramp at the driving pin, such as `20ps` or `0.02ns`, or a bare number in the SPEF's time unit |
+| `--ramp TIME` | 0 to 100 % duration of the linear ramp at the driving pin, such as `20ps` or `0.02ns`, or a bare number in the SPEF's time unit; `0` is an ideal step |
 | `--net NAME` | one net only |
 | `--no-pin-cap` | takes the SPEF's capacitance alone; by default each instance load adds onpole's own characterised pin capacitance from `build/models/CORNER/` |
 | `--edge rise` or `fall` | the edge whose pin capacitance the loads get (rise by default) |
@@ -149,19 +149,25 @@ The command exits with status 1 when any load has a failure, after printing ever
 
 ### The stage command
 
-`onpole stage tests/cases/nets/development_long.spef --net long_1000 --cell sky130_fd_sc_hd__inv_1 --pin A --ramp 50ps --truth` prints one line a receiver with onpole's delay and slew, the model used, and the ngspice figures and errors.
+`onpole stage tests/cases/nets/development_long.spef --net long_1000 --cell sky130_fd_sc_hd__inv_1 --pin A --ramp 50ps --truth` prints a table with a header row and one line a receiver. Each line gives the driver's side state, the input and output edges, the model used, onpole's delay and slew, and with `--truth` the ngspice figures, the errors and a `MISS` mark where the delay or the slew error is past the larger of 5 % and 2 ps of ngspice's figure. A net with no receivers, such as a lumped load, gives one line for its driving pin, with the figures at that pin. Times are in ps.
 
 | option | meaning |
 |---|---|
 | `--net NAME`, `--cell CELL`, `--pin PIN` | the net, and the driver's cell and input pin; the net's driving pin in `*CONN` must be an output of a CELL |
 | `--state A=1,B=0` | the driver's side inputs; by default the first state that passes the edge |
-| `--edge rise` or `fall` | the input's edge; both if you leave it out |
-| `--ramp TIME` | a Liberty ramp whose table slew by the header's slew thresholds is TIME |
-| `--pwl FILE` | your own waveform, two columns of time in s and volts |
+| `--edge rise` or `fall` | the input's edge; with `--ramp` both if you leave it out, and with `--pwl` the file's edge, which the option must not contradict |
+| `--ramp TIME` | a Liberty ramp whose table slew by the header's slew thresholds is TIME, such as `50ps`; a bare number is in the Liberty header's time unit |
+| `--pwl FILE` | your own waveform, two columns of time in s and volts, starting and ending at a rail |
 | `--truth` | runs ngspice on the transistor netlists too |
 | `--cases FILE` | the stages of a stage set, with `--sample` for its CI sample or `--name` for some of them |
 
-With `--json` each receiver is one object with the keys `net`, `load`, `input_edge`, `order`, `model`, `delay_s` and `slew_s`, and with `--truth` also `truth_delay_s`, `truth_slew_s`, `delay_error_s` and `slew_error_s`. The objects also carry `stage`, `class`, `cell`, `pin`, `waveform` and `failure`. `tools/benchmark_stage.py` integrates a stage set in one batch and prints its cost per stage against the ngspice run's.
+The input must lie within the driver's slew range, the slew axis of the cell's kit tables over which onpole plays its model. For inv_1 at tt_025C_1v80 the kit's tables span 10 ps to 1.5 ns. Each segment of the input counts as the Liberty ramp of its slope. The steepest segment must not be faster than the range, and the slowest segment that crosses part of the band between the slew thresholds must not be slower, so the slow end of a tail past the band is not judged. An input outside the range fails at once with one line that names the range and the segment's slew.
+
+The ramp options of `onpole stage`, `onpole wire` and `onpole study wire` read a time by one rule. A bare number is in the Liberty header's time unit for `onpole stage --ramp` and in the SPEF's time unit for the other two, and times in a `--pwl` file are in seconds. A negative time is an error, and so is a positive time under a femtosecond, which is likely a unit slip. Zero is an ideal step for `onpole wire`. It is an error for `onpole stage`, because a step is not a Liberty ramp, and for `onpole study wire`, whose ngspice runs need a ramp that takes time. Each error names the option and quotes your text.
+
+With `--json` each receiver is one object with the keys `net`, `load`, `state`, `input_edge`, `output_edge`, `order`, `model`, `delay_s` and `slew_s`, and with `--truth` also `truth_delay_s`, `truth_slew_s`, `delay_error_s`, `slew_error_s` and `miss`. `state` holds the driver's side inputs as 0 or 1, and `miss` is true past the bound and null where a figure failed. The objects also carry `stage`, `class`, `cell`, `pin`, `waveform` and `failure`. In a stage set given by `--cases`, a stage may name the driver's side state as an object such as `"state": {"B": 1, "C": 1}`.
+
+The command exits with status 1 when any line fails or, with `--truth`, misses, after printing every line and a summary line. `tools/benchmark_stage.py` integrates a stage set in one batch and prints its cost per stage against the ngspice run's.
 
 ### The wire study and the wire gate
 
@@ -174,6 +180,8 @@ With `--gate` the study judges the wire gate. A load misses when the product's d
 ### The error budget study
 
 `onpole study budget` splits each development stage's error into the shares of the driver model, the reduced load, the receiver capacitance and the integration, by swapping one part at a time in ngspice, and splits today's kit table plus Elmore the same way. `doc/stage.rst` describes the runs, the options and the results on the development set. On those stages the receiver share is the one that exceeds its budget line, and it stands in `signoff/pending`.
+
+The study ends with its verdict on a line of its own, `verdict: within budget` or `verdict: over budget` with the shares over their lines. It exits with status 1 when a share is over its line and the pending list (`--pending`, by default `signoff/pending`) has no `project:budget:NAME_share` row for it, or when a stage fails.
 
 ### Run times
 
