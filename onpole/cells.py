@@ -1,7 +1,7 @@
 """Cell netlists and logic"""
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from onpole.kit import SUPPLY_PINS
@@ -30,6 +30,7 @@ class Subcircuit:
     ports: tuple
     devices: tuple
     path: Path
+    text: str = field(default="", repr=False, compare=False)
 
     @property
     def inputs(self):
@@ -63,18 +64,21 @@ def read_subcircuit(path, cell):
         raise NetlistError(f"{path}: netlist not found")
     inside = None
     devices = []
+    block = []
     for line in _logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = tuple(words[2:])
+            block.append(line)
             continue
         if inside is None:
             continue
+        block.append(line)
         if keyword == ".ends":
             if not devices:
                 raise NetlistError(f"{path}: subcircuit {cell} has no transistors")
-            return Subcircuit(name=cell, ports=inside, devices=tuple(devices), path=path)
+            return Subcircuit(name=cell, ports=inside, devices=tuple(devices), path=path, text="\n".join(block))
         if keyword.startswith(("x", "m")) and len(words) >= 6 and "fet" in words[5]:
             devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5]))
         else:

@@ -1,8 +1,10 @@
 """The onpole command"""
 
 import argparse
+import functools
 import json
 import re
+import signal
 import sys
 import time
 from pathlib import Path
@@ -21,9 +23,13 @@ class PendingError(Exception):
     """The pending list is missing or holds a row that cannot be read."""
 
 
+class OptionError(Exception):
+    """An option's value cannot be used."""
+
+
 # The project's own errors; any other exception is a fault of onpole and keeps its traceback.
 ERRORS = (
-    kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError,
+    kit.KitError, cells.NetlistError, ngspice.NgspiceError, ngspice.RawError, CharacterisationError, OptionError,
     model.ModelError, liberty.LibertyError, PendingError, spef.SpefError, spef.WireError, table.TableError, study.StudyError,
     stage.StageError, truth.StageTruthError, waveform.WaveformError, budget.BudgetError, budget.nldm.NldmError, OSError,
 )
@@ -66,10 +72,29 @@ def membership(cell, corner, failures, pending=PENDING):
 
 def characterise_command(args):
     started = time.perf_counter()
-    with ngspice.executor(args.workers, base=Path(args.build) / "run" / args.corner) as pool:
-        paths = build.characterise(args.cells, args.corner, pool, build=args.build)
-    runs = sum(len(model.load(path).meta["runs"]) for path in paths.values())
-    print(f"characterisation: {runs} ngspice runs, {time.perf_counter() - started:.1f} s wall")
+    report = functools.partial(print, flush=True)
+
+    # Keep each model file that is complete and made the same way
+    chosen = []
+    for cell in args.cells:
+        path = build.model_path(args.build, args.corner, cell)
+        reason = "--force was given" if args.force else build.redo_reason(path, cell, args.corner)
+        if reason is None:
+            report(f"{cell}: kept {path}, complete and made from the same netlist, corner, device models, grids "
+                   f"and code; give --force to redo it")
+            continue
+        if path.is_file():
+            report(f"{cell}: redoing {path}: {reason}")
+        chosen.append(cell)
+
+    runs = 0
+    if chosen:
+        with ngspice.executor(args.workers, base=Path(args.build) / "run" / args.corner) as pool:
+            paths = build.characterise(chosen, args.corner, pool, build=args.build, progress=report)
+        runs = sum(len(model.load(path).meta["runs"]) for path in paths.values())
+    kept = len(args.cells) - len(chosen)
+    print(f"characterisation: {runs} ngspice runs, {kept} {'cell' if kept == 1 else 'cells'} kept, "
+          f"{time.perf_counter() - started:.1f} s wall")
     return 0
 
 
@@ -409,6 +434,27 @@ def _print_worst(rows):
                   f"of {row['net']}, {row['cell']} {row['pin']} {row['input_edge']}, {row['waveform']}")
 
 
+def worker_count(text):
+    """The --workers value, a whole number of 1 or more, or None for one worker a core."""
+    if text is None:
+        return None
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise OptionError(f"--workers {text}: give a whole number of 1 or more, or leave --workers out for one a core")
+    return value
+
+
+def interrupted(command, interrupt):
+    """The line that an interrupted command prints."""
+    stopped = getattr(interrupt, "stopped", None)
+    if stopped is None:
+        return f"onpole {command}: interrupted"
+    return f"onpole {command}: interrupted; {stopped} ngspice {'run' if stopped == 1 else 'runs'} stopped"
+
+
 def first_line(error):
     lines = str(error).strip().splitlines()
     return lines[0] if lines else type(error).__name__
@@ -425,7 +471,8 @@ def main(argv=None):
     common.add_argument("--cells", nargs="+", default=CELLS)
 
     characterise = commands.add_parser("characterise", parents=[common], help="build CSM models of cells with ngspice")
-    characterise.add_argument("--workers", type=int, default=None)
+    characterise.add_argument("--workers", help="ngspice workers, 1 or more (default: one a core)")
+    characterise.add_argument("--force", action="store_true", help="redo every cell, even one whose model file is kept")
     characterise.set_defaults(run=characterise_command)
 
     liberty_parser = commands.add_parser(
@@ -452,7 +499,7 @@ def main(argv=None):
     study_parser.add_argument("--holders", nargs="+", type=float, help="victim holders in ohms (default: 300 3000)")
     study_parser.add_argument("--gate", action="store_true", help="judge the wire gate against signoff/pending")
     study_parser.add_argument("--pending", default=str(PENDING))
-    study_parser.add_argument("--workers", type=int, default=None)
+    study_parser.add_argument("--workers", help="ngspice workers, 1 or more (default: one a core)")
     study_parser.set_defaults(run=study_command)
 
     budget_parser = studies.add_parser(
@@ -460,7 +507,7 @@ def main(argv=None):
     budget_parser.add_argument("--cases", default=budget.CASES, help="a stage set (default: the development stages)")
     budget_parser.add_argument("--sample", action="store_true", help="only the stages marked as the CI sample")
     budget_parser.add_argument("--name", nargs="+", help="only these stages")
-    budget_parser.add_argument("--workers", type=int, default=None)
+    budget_parser.add_argument("--workers", help="ngspice workers, 1 or more (default: one a core)")
     budget_parser.set_defaults(run=budget_command)
 
     stage_parser = commands.add_parser("stage", parents=[base], help="the CSM driver into its net's reduced load")
@@ -476,18 +523,25 @@ def main(argv=None):
     stage_parser.add_argument("--sample", action="store_true", help="with --cases, only the stages marked as the CI sample")
     stage_parser.add_argument("--name", nargs="+", help="with --cases, only these stages")
     stage_parser.add_argument("--truth", action="store_true", help="run ngspice on the transistor netlists too")
-    stage_parser.add_argument("--workers", type=int, default=None)
+    stage_parser.add_argument("--workers", help="ngspice workers, 1 or more (default: one a core)")
     stage_parser.add_argument("--json", action="store_true")
     stage_parser.set_defaults(run=stage_command)
 
     args = parser.parse_args(argv)
     try:
+        if hasattr(args, "workers"):
+            args.workers = worker_count(args.workers)
         return args.run(args)
     except ERRORS as error:
         if args.debug:
             raise
         print(f"onpole {args.command}: error: {first_line(error)}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as interrupt:
+        if args.debug:
+            raise
+        print(interrupted(args.command, interrupt), file=sys.stderr)
+        return 128 + getattr(interrupt, "signal_number", signal.SIGINT)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,18 @@
 """ngspice runner and raw reader"""
 
+import atexit
 import contextlib
+import itertools
 import json
 import multiprocessing
 import os
 import re
 import shutil
+import signal
 import string
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -66,10 +70,48 @@ def render(name, **values):
 _worker_folder = None
 
 
+class Interrupted(KeyboardInterrupt):
+    """An interrupt that stopped a pool, with the number of ngspice runs that it stopped."""
+
+    def __init__(self, stopped=0, signal_number=signal.SIGINT):
+        super().__init__(stopped, signal_number)
+        self.stopped = stopped
+        self.signal_number = signal_number
+
+
+def worker_count(workers):
+    """The number of pool workers: one a core when workers is None."""
+    if workers is None:
+        return len(os.sched_getaffinity(0)) or 1
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"workers {workers!r}: give a whole number of 1 or more")
+    return workers
+
+
+def claim(base):
+    """A new folder under base for this process alone, named by its process id."""
+    base = Path(base).resolve()
+    base.mkdir(parents=True, exist_ok=True)
+    for number in itertools.count(1):
+        folder = base / (f"pid{os.getpid()}" if number == 1 else f"pid{os.getpid()}_{number}")
+        try:
+            folder.mkdir()
+        except FileExistsError:
+            continue
+        return folder
+
+
+def _remove(folder, owner):
+    if os.getpid() == owner:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def _claim_folder(base, ids):
     global _worker_folder
-    _worker_folder = Path(base) / f"worker{ids.get()}"
-    prepare_folder(_worker_folder)
+
+    # Lead a process group, so that an interrupt stops this worker and its ngspice run together
+    os.setpgid(0, 0)
+    _worker_folder = prepare_folder(Path(base) / f"worker{ids.get()}")
 
 
 def prepare_folder(folder):
@@ -80,11 +122,15 @@ def prepare_folder(folder):
 
 
 def worker_folder():
-    """The run folder of this worker process, or of the main process outside a pool."""
+    """The run folder of this worker process, or of the main process outside a pool.
+
+    The main process's folder lies under ONPOLE_RUN (build/run by default) and is removed when the process exits.
+    """
     global _worker_folder
     if _worker_folder is None:
-        base = Path(os.environ.get("ONPOLE_RUN", "build/run"))
-        _worker_folder = prepare_folder(base / f"main{os.getpid()}")
+        owned = claim(os.environ.get("ONPOLE_RUN", "build/run"))
+        atexit.register(_remove, owned, os.getpid())
+        _worker_folder = prepare_folder(owned / "main")
     return _worker_folder
 
 
@@ -100,19 +146,114 @@ def use_folder(folder):
         _worker_folder = saved
 
 
+@contextlib.contextmanager
 def executor(workers=None, base="build/run"):
-    """A process pool whose workers each own one run folder under base."""
-    workers = workers or len(os.sched_getaffinity(0)) or 1
-    context = multiprocessing.get_context("fork")
-    ids = context.Queue()
-    for number in range(workers):
-        ids.put(number)
-    base = Path(base).resolve()
-    if base.exists():
-        shutil.rmtree(base)
-    return ProcessPoolExecutor(
-        max_workers=workers, mp_context=context, initializer=_claim_folder, initargs=(base, ids)
-    )
+    """A process pool whose workers each own one run folder under base/pidPID, which this process owns.
+
+    The folder is removed when the block ends, and nothing else under base is touched. An interrupt
+    kills every worker with its ngspice run and raises Interrupted with the number of runs stopped.
+    """
+    workers = worker_count(workers)
+    owned = claim(base)
+    try:
+        context = multiprocessing.get_context("fork")
+        ids = context.Queue()
+        for number in range(workers):
+            ids.put(number)
+        pool = ProcessPoolExecutor(
+            max_workers=workers, mp_context=context, initializer=_claim_folder, initargs=(owned, ids)
+        )
+        try:
+            with _terminate_as_interrupt():
+                try:
+                    yield pool
+                except KeyboardInterrupt:
+                    raise
+                except BaseException:
+                    pool.shutdown(wait=True, cancel_futures=True)
+                    raise
+                pool.shutdown(wait=True)
+        except KeyboardInterrupt as interrupt:
+            signal_number = getattr(interrupt, "signal_number", signal.SIGINT)
+            with _ignoring_interrupts():
+                stopped = _stop(pool)
+            raise Interrupted(stopped, signal_number) from None
+    finally:
+        shutil.rmtree(owned, ignore_errors=True)
+
+
+def _stop(pool):
+    """Kill every worker's process group and close the pool; the number of ngspice runs that were running."""
+    # ProcessPoolExecutor offers no public list of its workers, so its private mapping is read.
+    leaders = list(pool._processes or {})
+    stopped = sum(1 for pid, group, name in _processes() if group in leaders and pid != group and name == "ngspice")
+    for leader in leaders:
+        try:
+            os.killpg(leader, signal.SIGKILL)
+        except ProcessLookupError:
+            # A worker that leads no group yet has started no ngspice run
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(leader, signal.SIGKILL)
+    pool.shutdown(wait=True, cancel_futures=True)
+
+    # Kill the groups again, for a worker that started a run while the first pass went by
+    for leader in leaders:
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(leader, signal.SIGKILL)
+    return stopped
+
+
+def _processes():
+    """The process id, process group and command name of every process, from /proc."""
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name = text[text.find("(") + 1:text.rfind(")")]
+        fields = text[text.rfind(")") + 2:].split()
+        found.append((int(stat.parent.name), int(fields[2]), name))
+    return found
+
+
+@contextlib.contextmanager
+def _terminate_as_interrupt():
+    """Treat SIGTERM and SIGHUP as an interrupt while a pool runs.
+
+    The workers lead process groups of their own, so the terminal's signals no longer reach them,
+    and the main process must stop them itself. A signal that the caller set to be ignored stays so.
+    """
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    saved = {}
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        if signal.getsignal(number) is signal.SIG_DFL:
+            saved[number] = signal.signal(number, _raise_interrupt)
+    try:
+        yield
+    finally:
+        for number, handler in saved.items():
+            signal.signal(number, handler)
+
+
+def _raise_interrupt(number, frame):
+    raise Interrupted(0, number)
+
+
+@contextlib.contextmanager
+def _ignoring_interrupts():
+    """Ignore a second interrupt while the runs are being stopped."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    saved = {number: signal.signal(number, signal.SIG_IGN) for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)}
+    try:
+        yield
+    finally:
+        for number, handler in saved.items():
+            signal.signal(number, handler)
 
 
 # Running
@@ -269,13 +410,29 @@ def version(log):
     return None
 
 
-def write_json(path, data):
-    """Write a small result file through a temporary file, so that a reader never sees half a file."""
+@contextlib.contextmanager
+def replacing(path, mode="w"):
+    """A temporary file beside path that replaces it when the block ends, so that a reader never sees half a file.
+
+    An error or an interrupt in the block removes the temporary file and leaves path as it was.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, suffix=".part", delete=False) as handle:
+    handle = tempfile.NamedTemporaryFile(mode, dir=path.parent, prefix=f".{path.name}.", suffix=".part", delete=False)
+    try:
+        with handle:
+            yield handle
+        os.replace(handle.name, path)
+    except BaseException:
+        with contextlib.suppress(FileNotFoundError):
+            os.unlink(handle.name)
+        raise
+
+
+def write_json(path, data):
+    """Write a small result file through a temporary file."""
+    with replacing(path) as handle:
         json.dump(data, handle, indent=1)
-    os.replace(handle.name, path)
 
 
 def in_order(futures, describe, error):

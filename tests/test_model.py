@@ -331,6 +331,25 @@ def test_save_then_load_round_trips(tmp_path):
         assert theirs.table("output").value(0.7, 1.1) == pytest.approx(mine.table("output").value(0.7, 1.1), rel=1e-14)
 
 
+def test_interrupted_save_keeps_the_old_file(tmp_path, monkeypatch):
+    path = tmp_path / "models" / "testcell.npz"
+    model.save(path, made_up_model())
+    before = path.read_bytes()
+
+    # Stop the write half way, as an interrupt would
+    def half_then_interrupt(handle, **arrays):
+        handle.write(b"PK\x03\x04 half of a zip")
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(np, "savez_compressed", half_then_interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        model.save(path, made_up_model())
+    print(f"files after the interrupted save: {sorted(p.name for p in path.parent.iterdir())}")
+    assert [p.name for p in path.parent.iterdir()] == ["testcell.npz"]
+    assert path.read_bytes() == before
+    assert model.load(path).meta == made_up_model().meta
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(ModelError, match="not found"):
         model.load(tmp_path / "absent.npz")

@@ -2,6 +2,9 @@
 
 import json
 import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -231,14 +234,17 @@ def where_am_i(_):
 
 def test_executor_folders(tmp_path):
     base = tmp_path / "run"
+    owned = base / f"pid{os.getpid()}"
     with ngspice.executor(workers=2, base=base) as pool:
         results = list(pool.map(where_am_i, range(8)))
 
-    # Folders of the two workers
-    assert sorted(path.name for path in base.iterdir()) == ["worker0", "worker1"]
-    for folder in base.iterdir():
-        settings = (folder / ".spiceinit").read_text().splitlines()
-        assert {"set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"} <= set(settings)
+        # Folders of the two workers, under this process's own
+        print(f"run folders: {sorted(str(path.relative_to(base)) for path in base.glob('*/*'))}")
+        assert [path.name for path in base.iterdir()] == [owned.name]
+        assert sorted(path.name for path in owned.iterdir()) == ["worker0", "worker1"]
+        for folder in owned.iterdir():
+            settings = (folder / ".spiceinit").read_text().splitlines()
+            assert {"set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"} <= set(settings)
 
     # One folder a process
     folders = {}
@@ -246,7 +252,78 @@ def test_executor_folders(tmp_path):
         assert folders.setdefault(pid, folder) == folder
         assert "set num_threads=1" in settings
     assert len(set(folders.values())) == len(folders)
-    assert {os.path.basename(folder) for folder in folders.values()} <= {"worker0", "worker1"}
+    assert {str(Path(folder).relative_to(owned)) for folder in folders.values()} <= {"worker0", "worker1"}
+
+    # Removed at the end
+    assert list(base.iterdir()) == []
+
+
+def mark_my_folder(text):
+    folder = ngspice.worker_folder()
+    (folder / "mark.txt").write_text(text)
+    return str(folder)
+
+
+OTHER_PROCESS = """
+import os
+import sys
+from onpole import ngspice
+with ngspice.executor(1, base=sys.argv[1]) as pool:
+    print(os.getpid(), pool.submit(ngspice.worker_folder).result())
+"""
+
+
+def test_overlapping_runs_keep_each_others_folders(tmp_path):
+    base = tmp_path / "run"
+    other = base / "pid999999999" / "worker0"
+    other.mkdir(parents=True)
+    (other / "mark.txt").write_text("a run that this test did not start")
+
+    with ngspice.executor(workers=1, base=base) as first:
+        mine = Path(first.submit(mark_my_folder, "first").result())
+
+        # Start a second pool in this process, then a pool in another process
+        with ngspice.executor(workers=1, base=base) as second:
+            theirs = Path(second.submit(mark_my_folder, "second").result())
+            print(f"first pool in {mine.relative_to(base)}, second in {theirs.relative_to(base)}")
+            assert mine.parent != theirs.parent
+        done = subprocess.run([sys.executable, "-c", OTHER_PROCESS, str(base)], capture_output=True, text=True)
+        print(f"other process: exit {done.returncode}, process and folder {done.stdout.strip()} {done.stderr}")
+        pid, folder = done.stdout.split()
+        assert done.returncode == 0 and Path(folder) == base / f"pid{pid}" / "worker0"
+
+        # Each left the other's folders alone and removed its own
+        assert (mine / "mark.txt").read_text() == "first"
+        assert not theirs.parent.exists() and not Path(folder).parent.exists()
+        assert first.submit(mark_my_folder, "first again").result() == str(mine)
+
+    assert not mine.parent.exists()
+    assert (other / "mark.txt").read_text() == "a run that this test did not start"
+    assert [path.name for path in base.iterdir()] == ["pid999999999"]
+
+
+MAIN_FOLDER = """
+from onpole import ngspice
+print(ngspice.worker_folder())
+"""
+
+
+def test_main_process_folder_is_removed_at_exit(tmp_path):
+    base = tmp_path / "run"
+    done = subprocess.run([sys.executable, "-c", MAIN_FOLDER], capture_output=True, text=True,
+                          env={**os.environ, "ONPOLE_RUN": str(base)})
+    folder = Path(done.stdout.strip())
+    print(f"main process folder {folder}, exit {done.returncode} {done.stderr}")
+    assert done.returncode == 0 and folder.name == "main" and folder.parent.parent == base
+    assert base.is_dir() and list(base.iterdir()) == []
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5, True])
+def test_worker_count_is_one_or_more(tmp_path, workers):
+    with pytest.raises(ValueError, match=f"workers {workers!r}: give a whole number of 1 or more"):
+        with ngspice.executor(workers, base=tmp_path / "run"):
+            pass
+    assert list((tmp_path / "run").glob("*")) == []
 
 
 # Results of many runs
@@ -277,3 +354,16 @@ def test_version_and_result_file(tmp_path):
     print(path.read_text())
     assert json.loads(path.read_text()) == {"delay_s": 1.5e-11}
     assert not list(path.parent.glob("*.part"))
+
+
+@pytest.mark.parametrize("stop", [KeyboardInterrupt, ValueError])
+def test_interrupted_write_leaves_the_old_file(tmp_path, stop):
+    path = tmp_path / "result.json"
+    path.write_text("old")
+    with pytest.raises(stop):
+        with ngspice.replacing(path) as handle:
+            handle.write("half of a new")
+            raise stop()
+    print(f"after {stop.__name__}: {path.read_text()!r}, files {sorted(p.name for p in tmp_path.iterdir())}")
+    assert path.read_text() == "old"
+    assert [p.name for p in tmp_path.iterdir()] == ["result.json"]

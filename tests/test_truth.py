@@ -394,7 +394,7 @@ def test_jobs_on_a_pool(run_folder, tmp_path):
         alone = [truth.truth(job.network, job.ramp, LOWER, UPPER, build=tmp_path / "alone") for job in jobs]
         print(f"{len(results)} jobs on 2 workers: {[round(r[next(iter(r))]['delay_s'] * 1e12, 4) for r in results]} ps")
         assert results == alone
-        assert {path.name for path in (tmp_path / "run").iterdir()} <= {"worker0", "worker1"}
+        assert {path.name for path in (tmp_path / "run" / f"pid{os.getpid()}").iterdir()} <= {"worker0", "worker1"}
 
         # Name the first failing job
         jobs.insert(1, truth.Job(kilohm(), 0.0, LOWER, UPPER, net="kilohm_50ff"))

@@ -335,7 +335,7 @@ def test_cases_on_a_pool(run_folder, thresholds, tmp_path):
         print(f"{len(results)} cases on 2 workers: "
               f"{[round(r['driving_point']['delay_s'] / PS, 4) for r in results]} ps")
         assert results == alone
-        assert {path.name for path in (tmp_path / "run").iterdir()} <= {"worker0", "worker1"}
+        assert {path.name for path in (tmp_path / "run" / f"pid{os.getpid()}").iterdir()} <= {"worker0", "worker1"}
 
         # Name the first failing case
         cases.insert(1, lumped_case(thresholds, load_cell="sky130_fd_sc_hd__nosuch_1"))

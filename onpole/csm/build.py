@@ -1,10 +1,12 @@
 """Cell models from ngspice runs"""
 
+import concurrent.futures
 import functools
+import hashlib
 import time
 from pathlib import Path
 
-from onpole import cells, kit
+from onpole import cells, kit, ngspice
 from onpole.csm import characterise as ch
 from onpole.csm import model
 
@@ -95,6 +97,132 @@ def model_path(build, corner, cell):
     return Path(build) / "models" / corner / f"{cell}.npz"
 
 
+# Provenance of a model file
+
+# Deck templates and modules whose every change can change a model
+TEMPLATES = (
+    "states", "leakage", "csm_dc", "csm_ac", "csm_dc3", "csm_ac3", "csm_local_dc", "csm_local_ac", "pin_charge",
+)
+SOURCES = (Path(cells.__file__), Path(ch.__file__), Path(__file__))
+
+# Meta keys that must match for a model file to be kept, with their names in the reason for a redo
+PROVENANCE = (
+    ("corner", "corner"), ("netlist", "netlist path"), ("subcircuit_sha256", "subcircuit text"),
+    ("models", "device model lines"), ("grids", "grids"), ("code_sha256", "characterisation code"),
+)
+
+
+def grids():
+    return {
+        "current_points": ch.CURRENT_POINTS,
+        "capacitance_points": ch.CAPACITANCE_POINTS,
+        "node_current_points": ch.NODE_CURRENT_POINTS,
+        "node_capacitance_points": ch.NODE_CAPACITANCE_POINTS,
+        "rail_margin_v": ch.RAIL_MARGIN,
+        "ac_frequency_hz": ch.AC_FREQUENCY,
+        "leakage_gmin_s": ch.LEAKAGE_GMIN,
+    }
+
+
+@functools.lru_cache(maxsize=None)
+def code_digest():
+    """SHA-256 over the characterisation deck templates, the run settings and the modules that build a model."""
+    digest = hashlib.sha256(ngspice.SPICEINIT.encode())
+    for name in TEMPLATES:
+        digest.update(ngspice.template(name).template.encode())
+    for path in SOURCES:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def provenance(setup):
+    """The meta values that say what made a cell's model."""
+    return {
+        "corner": setup.corner.name,
+        "netlist": str(setup.subcircuit.path),
+        "subcircuit_sha256": hashlib.sha256(setup.subcircuit.text.encode()).hexdigest(),
+        "models": list(setup.models),
+        "grids": grids(),
+        "code_sha256": code_digest(),
+    }
+
+
+def redo_reason(path, cell, corner):
+    """Why a cell's model file must be made again, or None when it is complete and was made the same way."""
+    path = Path(path)
+    if not path.is_file():
+        return "it has no model file"
+    try:
+        meta = model.load(path).meta
+    except model.ModelError as error:
+        return str(error).removeprefix(f"{path}: ")
+    if meta.get("cell") != cell:
+        return f"it holds another cell ({meta.get('cell')})"
+    expected = provenance(_setup(cell, corner))
+    for key, name in PROVENANCE:
+        if key not in meta:
+            return f"it records no {name}"
+        if meta[key] != expected[key]:
+            return f"its {name} changed"
+    return None
+
+
+# Progress
+
+_KINDS = {
+    "states": "states", "leakage": "leakage", "current": "current", "capacitance": "capacitance",
+    "current3": "node current", "capacitance3": "node capacitance", "local_dc": "local current",
+    "local_ac": "local capacitance", "charge": "pin charge",
+}
+
+
+def _label(cell, job):
+    """A job's cell, kind, pin and side state, such as 'nand2_1 pin charge A rise with B=1'."""
+    kind, arguments = job[0], job[1:]
+    words = [cell.removeprefix("sky130_fd_sc_hd__"), _KINDS[kind]]
+    if kind == "charge":
+        words += [arguments[0], arguments[2]]
+    elif arguments:
+        words.append(arguments[0])
+    if arguments:
+        words += ["with", ch._state_text(arguments[1])]
+    if kind in ("current3", "capacitance3"):
+        words.append(f"at node {arguments[2]}")
+    elif kind in ("local_dc", "local_ac"):
+        words.append(f"into {arguments[3]}")
+    return " ".join(words)
+
+
+class Progress:
+    """One line a finished ngspice run, with the count done and left, printed by the waiting process."""
+
+    def __init__(self, report):
+        self.report = report
+        self.pending = {}
+        self.done = 0
+        self.total = 0
+
+    def watch(self, labelled):
+        """Count each future of (future, label) as a run."""
+        self.pending.update(labelled)
+        self.total += len(labelled)
+
+    def result(self, future):
+        """The future's result, after reporting every run that has finished by then; a failed run is not counted."""
+        while self.pending:
+            waiting = [*self.pending, future]
+            finished, _ = concurrent.futures.wait(waiting, return_when=concurrent.futures.FIRST_COMPLETED)
+            for each in [f for f in self.pending if f in finished]:
+                label = self.pending.pop(each)
+                if not each.cancelled() and each.exception() is None:
+                    self.done += 1
+                    self.report(f"characterise: {self.done} of {self.total} ngspice runs done, "
+                                f"{self.total - self.done} left ({label})")
+            if future.done():
+                break
+        return future.result()
+
+
 def characterise(cell_names, corner, pool, build="build", progress=print):
     """Characterise cells at one corner on a pool of workers and write their model files."""
     started = time.perf_counter()
@@ -103,6 +231,8 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
     # Find the logic and the arcs first; every other sweep depends on them.
     states = {cell: pool.submit(_job, "states", cell, corner) for cell in cell_names}
     leakage = {cell: pool.submit(_job, "leakage", cell, corner) for cell in cell_names}
+    labelled = [(future, _label(cell, ("states",))) for cell, future in states.items()]
+    labelled += [(future, _label(cell, ("leakage",))) for cell, future in leakage.items()]
     plans = {}
     for cell, future in states.items():
         truth, voltages, record = future.result()
@@ -126,13 +256,19 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
             sweeps = _sweeps(pin, state, plan["nodes"][index], plan["variables"][index], plan["voltages"], inputs)
             for key, job in sweeps.items():
                 futures[(cell, index) + key] = pool.submit(_job, job[0], cell, corner, *job[1:])
+                labelled.append((futures[(cell, index) + key], _label(cell, job)))
             for edge in ("rise", "fall"):
                 futures[(cell, "charge", index, edge)] = pool.submit(_job, "charge", cell, corner, pin, state, edge)
+                labelled.append((futures[(cell, "charge", index, edge)], _label(cell, ("charge", pin, state, edge))))
+
+    # Report every run from here on, when the total is known
+    runs = Progress(progress)
+    runs.watch(labelled)
 
     written = {}
     for cell, plan in plans.items():
         setup = setups[cell]
-        plan["leakage"], record = leakage[cell].result()
+        plan["leakage"], record = runs.result(leakage[cell])
         plan["runs"].append(record)
         inputs = setup.subcircuit.inputs
         arcs = []
@@ -141,7 +277,7 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
             nodes = plan["nodes"][index]
             results = {}
             for key in _sweeps(pin, state, nodes, plan["variables"][index], plan["voltages"], inputs):
-                axis, table, record = futures[(cell, index) + key].result()
+                axis, table, record = runs.result(futures[(cell, index) + key])
                 plan["runs"].append(record)
                 results[key] = (axis, table)
             rest = {}
@@ -166,7 +302,7 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
                 arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis, tables,
                                       node=tuple(nodes), rest=rest, variables=plan["variables"][index]))
             for edge in ("rise", "fall"):
-                value, record = futures[(cell, "charge", index, edge)].result()
+                value, record = runs.result(futures[(cell, "charge", index, edge)])
                 plan["runs"].append(record)
                 charges.setdefault((pin, edge), []).append({"state": state, "farad": value})
 
@@ -184,11 +320,9 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         meta = {
             "format": model.FORMAT,
             "cell": cell,
-            "corner": corner,
             "vdd": setup.vdd,
             "temperature": setup.corner.temperature,
-            "netlist": str(setup.subcircuit.path),
-            "models": list(setup.models),
+            **provenance(setup),
             "inputs": list(inputs),
             "output": setup.output,
             "function": cells.liberty_function(inputs, plan["truth"]),
@@ -199,15 +333,6 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
             "arcs": [a.record() for a in arcs],
             "pins": pins,
             "area": kit.cell_area(cell),
-            "grids": {
-                "current_points": ch.CURRENT_POINTS,
-                "capacitance_points": ch.CAPACITANCE_POINTS,
-                "node_current_points": ch.NODE_CURRENT_POINTS,
-                "node_capacitance_points": ch.NODE_CAPACITANCE_POINTS,
-                "rail_margin_v": ch.RAIL_MARGIN,
-                "ac_frequency_hz": ch.AC_FREQUENCY,
-                "leakage_gmin_s": ch.LEAKAGE_GMIN,
-            },
             "runs": plan["runs"],
         }
         path = model_path(build, corner, cell)

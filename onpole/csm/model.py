@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import NdBSpline, RectBivariateSpline, make_interp_spline
 
+from onpole import ngspice
+
 FORMAT = "onpole-csm-1"
 
 
@@ -263,8 +265,7 @@ class CellModel:
 
 
 def save(path, model):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    """Write a model file through a temporary file, so that an interrupted write leaves no half file."""
     meta = dict(model.meta, arcs=[arc.record() for arc in model.arcs])
     arrays = {"meta": np.array(json.dumps(meta, sort_keys=True))}
     for index, arc in enumerate(model.arcs):
@@ -272,7 +273,8 @@ def save(path, model):
         arrays[f"arc{index}_capacitance_axis"] = arc.capacitance_axis
         for name in table_names(arc.node):
             arrays[f"arc{index}_{name}"] = arc.tables[name]
-    np.savez_compressed(path, **arrays)
+    with ngspice.replacing(path, "wb") as handle:
+        np.savez_compressed(handle, **arrays)
 
 
 def _expected_shape(name, node, current_axis, capacitance_axis):

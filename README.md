@@ -99,20 +99,26 @@ You need the machine's tools on PATH (`ngspice`, `sta`, `yosys`, `signoff`) and 
 | `make budget` | runs the error budget study on the CI sample of the development stages |
 | `make test` | runs `make lib`, then pytest, `make study`, `make stages` and `make budget`, then `signoff run signoff/onpole.toml` whole |
 
-`make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default. Each worker owns one run folder under `build/run/`, and every ngspice run uses one thread.
+`make WORKERS=N lib` sets the number of ngspice workers, which is the number of cores by default, and `make study`, `make stages` and `make budget` pass it on in the same way. N must be a whole number of 1 or more. Every ngspice run uses one thread.
+
+Each command that runs ngspice owns a folder named by its process id, such as `build/run/tt_025C_1v80/pid12345/`, with one run folder a worker inside it, and removes that folder when it ends. It touches no other folder under `build/run/`, so two commands can run in one build folder at once. A command that was killed with SIGKILL leaves its folder behind, and you may remove it when that command is gone.
+
+`make lib` prints one line per finished ngspice run with the count done and left, such as `characterise: 5 of 10 ngspice runs done, 5 left (nand2_1 pin charge A rise with B=1)` when nand2_1 is characterised alone. `onpole characterise` keeps a cell's model file when the file is complete and was made from the same netlist path and subcircuit text, corner, device model lines, grids and characterisation code (the deck templates and `onpole/cells.py`, `onpole/csm/characterise.py` and `onpole/csm/build.py`). It prints one line for each kept cell, and one line with the reason for each cell whose file it redoes. `--force` redoes every cell. A stopped `make lib` therefore resumes with the cells that it had not finished. CI starts from a clean build, so it characterises every cell as before.
+
+Ctrl-C (SIGINT) stops a command without waiting for its runs. A command with a pool of workers kills every ngspice run that it started, cancels the runs that had not started, removes its run folder and prints one line such as `onpole characterise: interrupted; 2 ngspice runs stopped`, with exit status 130. SIGTERM and SIGHUP stop a command with a pool in the same way, with status 143 and 129. A model file is written through a temporary file, so an interrupted command leaves either the old file or the new one.
 
 The `onpole` command behind them has these subcommands.
 
 | subcommand | options |
 |---|---|
-| `onpole characterise` | `--corner`, `--cells`, `--workers`, `--build`, `--debug` |
+| `onpole characterise` | `--corner`, `--cells`, `--workers`, `--force`, `--build`, `--debug` |
 | `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
 | `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
 | `onpole study wire [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
 | `onpole study budget` | `--cases`, `--sample`, `--name`, `--workers`, `--corner`, `--build`, `--debug` |
 | `onpole stage SPEF --net NAME --cell CELL --pin PIN` | `--state`, `--edge`, `--ramp` or `--pwl`, `--truth`, `--json`, `--workers`, `--corner`, `--build`, `--debug`, or `--cases FILE` with `--sample` and `--name` |
 
-An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
+An error in a kit file, a netlist, a model file, the pending list, an option such as `--workers 0` or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
 
 ### The wire command
 
