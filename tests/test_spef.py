@@ -1,5 +1,6 @@
 """SPEF reader and writer"""
 
+import gzip
 from pathlib import Path
 
 import pytest
@@ -309,6 +310,30 @@ def test_missing_file_names_the_file(tmp_path):
     assert str(caught.value) == f"{path}: SPEF file not found"
 
 
+def test_gzip_compressed_file_reads_as_the_plain_one(tmp_path):
+    plain = write_text(tmp_path, TEXT)
+    packed = tmp_path / "case.spef.gz"
+    packed.write_bytes(gzip.compress(TEXT.encode()))
+    assert_same(spef.read(packed), spef.read(plain))
+
+
+def test_lines_of_the_entries_are_kept(tmp_path):
+    path = write_text(tmp_path, TEXT)
+    lines = TEXT.splitlines()
+    net = spef.read(path).net("n1")
+    origin = net.origin
+    print(origin)
+    assert origin.path == str(path)
+    assert lines[origin.line - 1] == "*D_NET *1 6.5" and lines[origin.conn_line - 1] == "*CONN"
+    assert [lines[c.line - 1].split()[1] for c in net.connections] == ["*3:Y", "*4:A", "u3:B"]
+    assert [lines[line - 1] for line, _ in origin.caps] == ["1 *1:1 2", "2 *1:2 3", "3 *1:3 1"]
+    assert [lines[line - 1] for line, _ in origin.couplings] == ["4 *1:2 *2:1 0.5"]
+    assert [number for _, number in origin.resistors] == ["1", "2", "3", "4", "5"]
+    assert lines[origin.resistors[4][0] - 1] == "5 *1:3 u3:B 5"
+    assert net.node_lines()["n1:3"] == origin.caps[2][0]
+    assert (net.capacitance_text(3e-15), net.resistance_text(100.0)) == ("3 FF", "100 OHM")
+
+
 # Writing
 
 def test_round_trip(tmp_path):
@@ -430,7 +455,8 @@ def test_driver_fails_unless_one(connections, named):
     with pytest.raises(WireError) as caught:
         net.driver()
     print(caught.value)
-    assert str(caught.value) == f"net n1: needs one driving pin in *CONN, {named}"
+    reason = "needs one driving pin in *CONN (an instance output or an input port)"
+    assert str(caught.value) == f"net n1: {reason}, {named}"
 
 
 def test_missing_net_fails():

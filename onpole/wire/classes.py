@@ -4,7 +4,6 @@ import math
 from dataclasses import asdict, dataclass
 
 from onpole.wire import moments
-from onpole.wire.spef import WireError
 
 # Classes in order of priority: a net takes the first whose rule it meets, and short takes the rest
 CLASSES = ("coupled", "star", "tree", "resistive", "long", "short")
@@ -57,23 +56,8 @@ class ResistorTree:
     degree: dict
 
 
-def _check_values(net):
-    for node, value in net.caps:
-        if not math.isfinite(value) or value < 0:
-            raise WireError(f"net {net.name}: capacitance {value} F at {node}")
-    for node, other, value in net.couplings:
-        if not math.isfinite(value) or value < 0:
-            raise WireError(f"net {net.name}: coupling capacitance {value} F between {node} and {other}")
-    for first, second, value in net.resistors:
-        if not math.isfinite(value) or value < 0:
-            raise WireError(f"net {net.name}: resistance {value} ohm between {first} and {second}")
-        if first == second:
-            raise WireError(f"net {net.name}: resistor from {first} to itself")
-
-
 def resistor_tree(net):
     """The net's resistor tree rooted at its driver, parents before children."""
-    _check_values(net)
     nodes, parent, resistance = moments.tree(net)
 
     # Sum each node's own capacitance

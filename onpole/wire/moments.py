@@ -74,22 +74,20 @@ def network(net, pin_caps=None, victim=None, hold=None):
     ground_cap = [0.0] * len(nodes)
     for each in nets:
         for node, farads in each.caps:
-            _check_capacitance(each, node, farads)
             ground_cap[index[node]] += farads
     load_names = {connection.name for each in nets for connection in each.loads()}
     for name, farads in pin_caps.items():
         if name not in load_names:
             raise WireError(f"net {net.name}: pin capacitance given for {name}, which is not a load of the net")
-        _check_capacitance(net, name, farads)
+        if not 0 <= farads < math.inf:
+            raise WireError(f"net {net.name}: node {name} has a pin capacitance of {farads} F; the wire model needs "
+                            f"0 F or more")
         ground_cap[index[name]] += farads
 
     # Sort coupling capacitors by their two nodes
     listed = {}
     for each in nets:
         for own, other, farads in each.couplings:
-            _check_capacitance(each, own, farads)
-            if own == other:
-                raise WireError(f"net {each.name}: coupling capacitor from node {own} to itself")
             if other in index:
                 pair = tuple(sorted((own, other)))
                 listed.setdefault(pair, {}).setdefault(each.name, []).append(farads)
@@ -122,23 +120,66 @@ def network(net, pin_caps=None, victim=None, hold=None):
         rc_max=max(path) * total)
 
 
-def _check_capacitance(net, node, farads):
-    if not 0 <= farads < math.inf:
-        raise WireError(f"net {net.name}: node {node} has capacitance {farads} F; the wire model needs 0 F or more")
+def _entry(kind, number):
+    return kind if number is None else f"{kind} {number}"
+
+
+def check_values(net):
+    """Refuse a capacitor below 0 F, a resistor that is not above 0 ohm and an element from a node to itself,
+    naming its entry and value as the file gives them."""
+    for index, (node, farads) in enumerate(net.caps):
+        if not 0 <= farads < math.inf:
+            line, number = net.entry("caps", index)
+            raise net.fault(f"{_entry('capacitor', number)} at node {node} has {net.capacitance_text(farads)}; "
+                            f"the wire model needs 0 or more", line)
+    for index, (own, other, farads) in enumerate(net.couplings):
+        line, number = net.entry("couplings", index)
+        if not 0 <= farads < math.inf:
+            raise net.fault(f"{_entry('coupling capacitor', number)} between node {own} and node {other} has "
+                            f"{net.capacitance_text(farads)}; the wire model needs 0 or more", line)
+        if own == other:
+            raise net.fault(f"{_entry('coupling capacitor', number)} runs from node {own} to itself", line)
+    for index, (first, second, ohms) in enumerate(net.resistors):
+        line, number = net.entry("resistors", index)
+        if not 0 < ohms < math.inf:
+            raise net.fault(f"{_entry('resistor', number)} from node {first} to node {second} has "
+                            f"{net.resistance_text(ohms)}; the wire model needs a positive resistance", line)
+        if first == second:
+            raise net.fault(f"{_entry('resistor', number)} runs from node {first} to itself, a resistor loop", line)
+
+
+def _loop(net, number, node, other, above, through):
+    """The error of a resistor that joins two nodes already joined, naming every resistor of the loop."""
+    ancestors = set()
+    walk = node
+    while walk is not None:
+        ancestors.add(walk)
+        walk = above[walk]
+    loop = [number]
+    join = other
+    while join not in ancestors:
+        loop.append(through[join])
+        join = above[join]
+    walk = node
+    while walk != join:
+        loop.append(through[walk])
+        walk = above[walk]
+
+    # Point at the last of them in the file
+    entries = sorted((net.entry("resistors", index)[0] or 0, index) for index in set(loop))
+    names = [net.entry("resistors", index)[1] or str(index + 1) for _, index in entries]
+    listed = ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
+    return net.fault(f"resistors {listed} form a loop through node {other}", entries[-1][0] or None)
 
 
 def tree(net):
     """One net's resistor tree in depth-first order, the child with the largest subtree first."""
     root = net.driver().name
+    check_values(net)
 
     # Collect resistors by node
     neighbours = {}
     for number, (first, second, ohms) in enumerate(net.resistors):
-        if not 0 < ohms < math.inf:
-            raise WireError(f"net {net.name}: resistor from node {first} to node {second} has {ohms} ohm; "
-                            f"the wire model needs a positive resistance")
-        if first == second:
-            raise WireError(f"net {net.name}: resistor loop at node {first}, a resistor from the node to itself")
         neighbours.setdefault(first, []).append((second, ohms, number))
         neighbours.setdefault(second, []).append((first, ohms, number))
 
@@ -152,16 +193,30 @@ def tree(net):
             if number == through[node]:
                 continue
             if other in above:
-                raise WireError(f"net {net.name}: resistor loop through node {other}")
+                raise _loop(net, number, node, other, above, through)
             above[other] = node
             ohms_above[other] = ohms
             through[other] = number
             reached.append(other)
-    missing = sorted(net.nodes() - above.keys())
+
+    # Name the first unreached node in file order
+    missing = net.nodes() - above.keys()
     if missing:
+        lines = net.node_lines()
+        first = min(missing, key=lambda node: (lines.get(node, 0), node))
         more = f", nor are {len(missing) - 1} more nodes" if len(missing) > 1 else ""
-        raise WireError(f"net {net.name}: node {missing[0]} is not reached from the driver {root} through "
-                        f"resistors{more}")
+        raise net.fault(f"node {first} is not reached from the driver {root} through resistors{more}",
+                        lines.get(first))
+
+    # Refuse a resistor that ends at a node with nothing on it
+    pins = {connection.name for connection in net.connections}
+    charged = {node for node, _ in net.caps} | {own for own, _, _ in net.couplings}
+    for node in reached[1:]:
+        if len(neighbours[node]) == 1 and node not in pins and node not in charged:
+            number = through[node]
+            line, name = net.entry("resistors", number)
+            raise net.fault(f"{_entry('resistor', name)} from node {above[node]} ends at node {node}, which has "
+                            f"no capacitor, no pin and no other resistor", line)
 
     # Count subtree sizes
     size = dict.fromkeys(reached, 1)

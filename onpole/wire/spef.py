@@ -1,7 +1,9 @@
 """SPEF reader and writer"""
 
+import gzip
 import importlib.metadata
 import re
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -40,6 +42,23 @@ class Connection:
     direction: str
     cell: str | None = None
     load: float | None = None
+    line: int | None = field(default=None, compare=False)
+
+
+@dataclass
+class Origin:
+    """Where a net stands in the file it was read from: the line of its *D_NET and *CONN, and the line and
+    entry id of each *CAP and *RES entry, in the order of Net.caps, Net.couplings and Net.resistors. The units
+    are the header's unit names with their size in SI, so that a value can be told in the file's own unit."""
+
+    path: str
+    line: int
+    conn_line: int | None = None
+    caps: list[tuple[int, str]] = field(default_factory=list)
+    couplings: list[tuple[int, str]] = field(default_factory=list)
+    resistors: list[tuple[int, str]] = field(default_factory=list)
+    cap_unit: tuple[float, str] = (1e-15, "FF")
+    res_unit: tuple[float, str] = (1.0, "OHM")
 
 
 @dataclass
@@ -50,6 +69,7 @@ class Net:
     caps: list[tuple[str, float]] = field(default_factory=list)
     couplings: list[tuple[str, str, float]] = field(default_factory=list)
     resistors: list[tuple[str, str, float]] = field(default_factory=list)
+    origin: Origin | None = field(default=None, compare=False, repr=False)
 
     def driver(self):
         """The one pin that drives the net: an instance output pin or an input port."""
@@ -57,8 +77,53 @@ class Net:
                    if (c.kind == "I" and c.direction == "O") or (c.kind == "P" and c.direction == "I")]
         if len(drivers) != 1:
             names = ", ".join(c.name for c in drivers) or "none"
-            raise WireError(f"net {self.name}: needs one driving pin in *CONN, has {names}")
+            line = drivers[1].line if len(drivers) > 1 else self.origin and self.origin.conn_line
+            raise self.fault(f"needs one driving pin in *CONN (an instance output or an input port), has {names}",
+                             line)
         return drivers[0]
+
+    # Messages
+
+    def fault(self, reason, line=None):
+        """A WireError that starts with the file and line when the net was read from a file."""
+        if self.origin is None:
+            return WireError(f"net {self.name}: {reason}")
+        return WireError(f"{self.origin.path}:{line or self.origin.line}: net {self.name}: {reason}")
+
+    def entry(self, group, index):
+        """The line and id of a *CAP or *RES entry by its place in caps, couplings or resistors."""
+        entries = getattr(self.origin, group, None) or []
+        return entries[index] if 0 <= index < len(entries) else (None, None)
+
+    def capacitance_text(self, farads):
+        if self.origin is None:
+            return f"{farads} F"
+        size, unit = self.origin.cap_unit
+        return f"{farads / size:.6g} {unit}"
+
+    def resistance_text(self, ohms):
+        if self.origin is None:
+            return f"{ohms} ohm"
+        size, unit = self.origin.res_unit
+        return f"{ohms / size:.6g} {unit}"
+
+    def node_lines(self):
+        """The first line of the file that names each node; empty for a net that was not read from a file."""
+        if self.origin is None:
+            return {}
+        lines = {}
+
+        def note(node, line):
+            if line and (node not in lines or line < lines[node]):
+                lines[node] = line
+
+        for connection in self.connections:
+            note(connection.name, connection.line)
+        for group, values in (("caps", self.caps), ("couplings", self.couplings), ("resistors", self.resistors)):
+            for index, value in enumerate(values):
+                for node in value[:-1]:
+                    note(node, self.entry(group, index)[0])
+        return lines
 
     def loads(self):
         """Instance input pins and output ports, in *CONN order."""
@@ -95,14 +160,25 @@ class Spef:
 
 
 def read(path):
-    """Read a SPEF file into SI values, with the name map expanded."""
+    """Read a SPEF file into SI values, with the name map expanded; a gzip-compressed file is read through gzip."""
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except FileNotFoundError:
         raise SpefError(f"{path}: SPEF file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
+    except OSError as error:
         raise SpefError(f"{path}: cannot read the SPEF file: {error}") from None
+
+    # Unpack a gzip-compressed file, known by its magic bytes whatever its name
+    if data[:2] == b"\x1f\x8b":
+        try:
+            data = gzip.decompress(data)
+        except (OSError, EOFError, zlib.error) as error:
+            raise SpefError(f"{path}: gzip-compressed SPEF that does not unpack: {error}") from None
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        raise SpefError(f"{path}: not a SPEF text file: byte {error.start} is not UTF-8") from None
     return _Reader(path).read(text)
 
 
@@ -193,6 +269,7 @@ class _Reader:
             if self.net_section != "start":
                 self.fail(f"*CONN after *{self.net_section.upper()} in *D_NET {name}")
             self.net_section = "conn"
+            self.net.origin.conn_line = self.line
         elif keyword in ("*CAP", "*RES", "*END"):
             if self.net_section == "start":
                 self.fail(f"*D_NET {name} has no *CONN")
@@ -323,6 +400,9 @@ class _Reader:
         if name in self.net_lines:
             self.fail(f"second *D_NET {name}; the first is at line {self.net_lines[name]}")
         self.net = Net(name=name, total_cap=self.number(tokens[2]) * self.units["C_UNIT"][0])
+        cap_unit, res_unit = self.units["C_UNIT"][1], self.units["R_UNIT"][1]
+        self.net.origin = Origin(str(self.path), self.line, cap_unit=(CAP_UNITS[cap_unit], cap_unit),
+                                 res_unit=(RES_UNITS[res_unit], res_unit))
         self.net_line = self.net_lines[name] = self.line
         self.net_section = "start"
         self.pins = set()
@@ -336,7 +416,7 @@ class _Reader:
             self.fail(f"instance pin {name} has no {self.delimiter!r} between instance and pin")
         direction = self.direction(tokens[2])
         cell, load = self.attributes(tokens[3:])
-        self.net.connections.append(Connection(name, kind, direction, cell=cell, load=load))
+        self.net.connections.append(Connection(name, kind, direction, cell=cell, load=load, line=self.line))
         self.pins.add(name)
 
     def owns(self, node):
@@ -358,6 +438,7 @@ class _Reader:
         scale = self.units["C_UNIT"][0]
         if len(tokens) == 3:
             self.net.caps.append((self.node(tokens[1], "*CAP"), self.number(tokens[2]) * scale))
+            self.net.origin.caps.append((self.line, tokens[0]))
         elif len(tokens) == 4:
             first, second = self.name(tokens[1]), self.name(tokens[2])
             if not self.owns(first):
@@ -365,6 +446,7 @@ class _Reader:
             if not self.owns(first):
                 self.fail(f"neither node of coupling capacitor {tokens[0]} is in *D_NET {self.net.name}")
             self.net.couplings.append((first, second, self.number(tokens[3]) * scale))
+            self.net.origin.couplings.append((self.line, tokens[0]))
         else:
             self.fail(f"*CAP entry needs an id, one or two nodes and a value, has {' '.join(tokens)}")
 
@@ -375,6 +457,7 @@ class _Reader:
         first = self.node(tokens[1], "*RES")
         second = self.node(tokens[2], "*RES")
         self.net.resistors.append((first, second, self.number(tokens[3]) * self.units["R_UNIT"][0]))
+        self.net.origin.resistors.append((self.line, tokens[0]))
 
 
 def write(path, spef, comments, name_map=False):
