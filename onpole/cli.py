@@ -1,6 +1,7 @@
 """The onpole command"""
 
 import argparse
+import importlib.metadata
 import json
 import re
 import sys
@@ -126,7 +127,7 @@ def parse_time(text, unit):
     return value * (TIME_SUFFIXES[suffix] if suffix else unit)
 
 
-def receiver_capacitance(nets, corner, build_folder, edge):
+def receiver_capacitance(nets, corner, build_folder, edge, delimiter=":"):
     """onpole's own pin capacitance of every instance load, for the edge that arrives there."""
     models = {}
     capacitance = {}
@@ -135,12 +136,13 @@ def receiver_capacitance(nets, corner, build_folder, edge):
             if load.kind != "I":
                 continue
             if not load.cell:
-                raise spef.WireError(f"net {net.name}: load {load.name} has no cell (*D) in *CONN; "
-                                     f"give --no-pin-cap to take the SPEF's capacitance alone")
+                raise net.fault(f"load {load.name} has no cell (*D) in *CONN; give --no-pin-cap to take the SPEF's "
+                                f"capacitance alone", load.line)
             pins = _cell_model(models, build_folder, corner, load.cell).meta["pins"]
-            pin = load.name.rsplit(":", 1)[-1]
+            pin = load.name.rpartition(delimiter)[2]
             if pin not in pins:
-                raise spef.WireError(f"net {net.name}: load {load.name}: {load.cell} has no input pin {pin}")
+                raise net.fault(f"load {load.name}: {load.cell} has no input pin {pin}; its input pins are "
+                                f"{', '.join(pins)}", load.line)
             capacitance[load.name] = pins[pin][f"{edge}_capacitance"]
     return capacitance
 
@@ -163,14 +165,16 @@ def slew_levels(corner, edge):
 
 def wire_command(args):
     design = spef.read(args.spef)
-    unit, unit_name = design.time_unit
+    unit = design.time_unit[0]
     ramp = parse_time(args.ramp, unit)
     names = [args.net] if args.net else None
     chosen = [design.net(name) for name in names] if names else design.nets
     nets = {net.name: net for net in chosen}
     for net in chosen:
         nets.update((other.name, other) for other in metrics.coupled_nets(design, net))
-    pin_caps = None if args.no_pin_cap else receiver_capacitance(nets.values(), args.corner, args.build, args.edge)
+    delimiter = design.header.get("DELIMITER", ":")
+    pin_caps = None if args.no_pin_cap else receiver_capacitance(nets.values(), args.corner, args.build, args.edge,
+                                                                 delimiter)
     counts = metrics.Counts()
     rows = metrics.rows(design, ramp, slew_levels(args.corner, args.edge), pin_caps, args.hold, names, counts)
 
@@ -178,24 +182,36 @@ def wire_command(args):
         print(json.dumps(rows, indent=1))
         return 1 if counts.failed else 0
 
-    # Print one block a net
-    columns = ("product_s", "s2p_table_s", "s2p_root_s", "two_two_s", "prima_s", "elmore_s", "elmore07_s")
-    print(f"{args.spef}: ramp {ramp / unit:.4g} {unit_name} (0 to 100 %), times in {unit_name} from the ramp's 50 % point, "
+    # Print one block a net, in ps whatever the SPEF's unit
+    picoseconds = 1e-12
+    before = ("product_s", "product_slew_s")
+    after = ("s2p_root_s", "two_two_s", "prima_s", "elmore_s", "elmore07_s")
+    print(f"{args.spef}: ramp {ramp / picoseconds:.4g} ps (0 to 100 %), times in ps from the ramp's 50 % point, "
           f"receiver pins {'left out' if args.no_pin_cap else args.edge + ' capacitance at ' + args.corner}")
     width = max([len(row["load"]) for row in rows] + [16])
     current = None
+    marked = 0
     for row in rows:
         if row["net"] != current:
             current = row["net"]
             poles = " ".join(f"{p:.4g}" for p in row["poles"]) or "none"
             print(f"net {current}  class {row['class']}  order {row['order']}  poles {poles} /s  model {row['model']}")
-            print(f"  {'load':<{width}} {'product':>9} {'table':>9} {'root':>9} {'[2/2]':>9} {'prima':>9} "
-                  f"{'elmore':>9} {'0.7 elm':>9} {'noise V':>9} {'closed V':>9}")
+            print(f"  {'load':<{width}} {'product':>9} {'slew':>9} {'table':>9}  {'root':>9} {'[2/2]':>9} "
+                  f"{'prima':>9} {'elmore':>9} {'0.7 elm':>9} {'noise V':>9} {'closed V':>9}")
+
+        # Mark a table figure that is the root solve
+        fallback = row["s2p_table_s"] is not None and not row["in_table"]
+        marked += fallback
+        table_text = _time(row["s2p_table_s"], picoseconds) + ("*" if fallback else " ")
         noise = "".join(f" {_volts(row.get(key)):>9}" for key in ("noise_prima_v", "noise_closed_form_v"))
-        print(f"  {row['load']:<{width}} " + " ".join(f"{_time(row[key], unit):>9}" for key in columns)
+        print(f"  {row['load']:<{width}} " + " ".join(f"{_time(row[key], picoseconds):>9}" for key in before)
+              + f" {table_text:>10} " + " ".join(f"{_time(row[key], picoseconds):>9}" for key in after)
               + noise + (f"  FAILED: {row['failure']}" if row["failure"] else ""))
     orders = ", ".join(f"order {order}: {count}" for order, count in sorted(counts.orders.items()))
     models = ", ".join(f"{model}: {count}" for model, count in sorted(counts.models.items()))
+    if marked:
+        print("* the load lies outside the delay table or the net is below order two, so the table column holds "
+              "the root solve")
     print(f"{counts.loads} loads on {counts.nets} nets ({orders}; {models}); "
           f"table {counts.table}, root solve {counts.root_solve} (outside the table or below order two), failed {counts.failed}")
     return 1 if counts.failed else 0
@@ -414,34 +430,39 @@ def first_line(error):
     return lines[0] if lines else type(error).__name__
 
 
-def main(argv=None):
+def command_parser():
+    """The argument parser of every subcommand."""
     parser = argparse.ArgumentParser(prog="onpole", description=__doc__)
+    parser.add_argument("--version", action="version", version=f"%(prog)s {importlib.metadata.version('onpole')}",
+                        help="print onpole's version and exit")
     commands = parser.add_subparsers(dest="command", required=True)
     base = argparse.ArgumentParser(add_help=False)
-    base.add_argument("--corner", default="tt_025C_1v80")
-    base.add_argument("--build", default="build")
+    base.add_argument("--corner", default="tt_025C_1v80", help="kit corner (default: %(default)s)")
+    base.add_argument("--build", default="build",
+                      help="folder of the models, Liberty, run folders and caches (default: %(default)s)")
     base.add_argument("--debug", action="store_true", help="show the traceback of an error")
     common = argparse.ArgumentParser(add_help=False, parents=[base])
-    common.add_argument("--cells", nargs="+", default=CELLS)
+    common.add_argument("--cells", nargs="+", default=CELLS, help="cells to build (default: the eight cells)")
 
     characterise = commands.add_parser("characterise", parents=[common], help="build CSM models of cells with ngspice")
-    characterise.add_argument("--workers", type=int, default=None)
+    characterise.add_argument("--workers", type=int, default=None, help="ngspice workers (default: one a core)")
     characterise.set_defaults(run=characterise_command)
 
     liberty_parser = commands.add_parser(
         "liberty", parents=[common], help="write Liberty by playing the models into lumped loads"
     )
-    liberty_parser.add_argument("--pending", default=str(PENDING))
+    liberty_parser.add_argument("--pending", default=str(PENDING),
+                                help="pending list whose rows leave cells out (default: %(default)s)")
     liberty_parser.set_defaults(run=liberty_command)
 
     wire = commands.add_parser("wire", parents=[base], help="S2P, Elmore and noise metrics of every load of a SPEF")
-    wire.add_argument("spef")
-    wire.add_argument("--net", help="one net only")
+    wire.add_argument("spef", help="SPEF file, plain or gzip-compressed")
+    wire.add_argument("--net", help="one net only (default: every net)")
     wire.add_argument("--ramp", required=True, help="0 to 100 %% ramp time at the driving point: 20ps, or a number in the SPEF's time unit")
     wire.add_argument("--no-pin-cap", action="store_true", help="take the SPEF's capacitance alone, without receiver pins")
     wire.add_argument("--edge", choices=("rise", "fall"), default="rise", help="edge whose pin capacitance the receivers get")
     wire.add_argument("--hold", type=float, help="victim holding resistance in ohms, for coupled nets")
-    wire.add_argument("--json", action="store_true", help="print one JSON list of objects")
+    wire.add_argument("--json", action="store_true", help="print one JSON list of objects, one a load, times in s")
     wire.set_defaults(run=wire_command)
 
     studies = commands.add_parser("study", help="studies against ngspice").add_subparsers(dest="study", required=True)
@@ -451,8 +472,9 @@ def main(argv=None):
     study_parser.add_argument("--ramps", nargs="+", help="ramp times such as 20ps (default: 20ps 200ps)")
     study_parser.add_argument("--holders", nargs="+", type=float, help="victim holders in ohms (default: 300 3000)")
     study_parser.add_argument("--gate", action="store_true", help="judge the wire gate against signoff/pending")
-    study_parser.add_argument("--pending", default=str(PENDING))
-    study_parser.add_argument("--workers", type=int, default=None)
+    study_parser.add_argument("--pending", default=str(PENDING),
+                              help="pending list that the gate reads (default: %(default)s)")
+    study_parser.add_argument("--workers", type=int, default=None, help="ngspice workers (default: one a core)")
     study_parser.set_defaults(run=study_command)
 
     budget_parser = studies.add_parser(
@@ -460,14 +482,14 @@ def main(argv=None):
     budget_parser.add_argument("--cases", default=budget.CASES, help="a stage set (default: the development stages)")
     budget_parser.add_argument("--sample", action="store_true", help="only the stages marked as the CI sample")
     budget_parser.add_argument("--name", nargs="+", help="only these stages")
-    budget_parser.add_argument("--workers", type=int, default=None)
+    budget_parser.add_argument("--workers", type=int, default=None, help="ngspice workers (default: one a core)")
     budget_parser.set_defaults(run=budget_command)
 
     stage_parser = commands.add_parser("stage", parents=[base], help="the CSM driver into its net's reduced load")
-    stage_parser.add_argument("spef", nargs="?")
-    stage_parser.add_argument("--net")
-    stage_parser.add_argument("--cell")
-    stage_parser.add_argument("--pin")
+    stage_parser.add_argument("spef", nargs="?", help="SPEF file that holds the net, plain or gzip-compressed")
+    stage_parser.add_argument("--net", help="the net that the driver drives")
+    stage_parser.add_argument("--cell", help="the driver cell, such as sky130_fd_sc_hd__inv_1")
+    stage_parser.add_argument("--pin", help="the driver's switching input pin")
     stage_parser.add_argument("--state", help="driver side inputs, such as B=1,C=1 (default: the first state that passes the edge)")
     stage_parser.add_argument("--edge", choices=("rise", "fall"), help="the input's edge (default: both)")
     stage_parser.add_argument("--ramp", help="the input ramp's table slew, such as 50ps, by the header's slew thresholds")
@@ -476,11 +498,15 @@ def main(argv=None):
     stage_parser.add_argument("--sample", action="store_true", help="with --cases, only the stages marked as the CI sample")
     stage_parser.add_argument("--name", nargs="+", help="with --cases, only these stages")
     stage_parser.add_argument("--truth", action="store_true", help="run ngspice on the transistor netlists too")
-    stage_parser.add_argument("--workers", type=int, default=None)
-    stage_parser.add_argument("--json", action="store_true")
+    stage_parser.add_argument("--workers", type=int, default=None,
+                              help="ngspice workers for --truth (default: one a core)")
+    stage_parser.add_argument("--json", action="store_true", help="print one JSON list of objects, one a receiver")
     stage_parser.set_defaults(run=stage_command)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    args = command_parser().parse_args(argv)
     try:
         return args.run(args)
     except ERRORS as error:

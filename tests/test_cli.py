@@ -1,10 +1,14 @@
 """Errors of the onpole command"""
 
+import argparse
+import importlib.metadata
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from onpole import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,3 +43,39 @@ def test_debug_keeps_the_traceback(tmp_path):
     done = onpole("characterise", "--corner", "nokit_025C_1v80", "--build", str(tmp_path / "build"), "--debug")
     assert done.returncode != 0
     assert "Traceback" in done.stderr and "KitError" in done.stderr
+
+
+def test_version_is_the_package_s():
+    done = onpole("--version")
+    print(done.stdout)
+    assert done.returncode == 0
+    assert done.stdout == f"onpole {importlib.metadata.version('onpole')}\n"
+
+
+def subcommands(parser, name="onpole"):
+    """Each parser with its command words."""
+    yield name, parser
+    for action in parser._actions:
+        if isinstance(action, argparse._SubParsersAction):
+            for word, child in action.choices.items():
+                yield from subcommands(child, f"{name} {word}")
+
+
+def test_every_option_has_help_text():
+    missing = []
+    for name, parser in subcommands(cli.command_parser()):
+        options = [action for action in parser._actions if not isinstance(action, argparse._SubParsersAction)]
+        print(f"{name}: {len(options)} options and arguments")
+        missing += [f"{name} {'/'.join(action.option_strings) or action.dest}" for action in options if not action.help]
+    assert not missing, f"no help text: {', '.join(missing)}"
+
+
+@pytest.mark.parametrize("words", [("wire",), ("stage",), ("characterise",)])
+def test_help_explains_the_options(words):
+    done = onpole(*words, "-h")
+    print(done.stdout)
+    assert done.returncode == 0
+    text = " ".join(done.stdout.split())
+    for expected in ("--corner CORNER kit corner (default: tt_025C_1v80)", "caches (default: build)",
+                     "--workers WORKERS ngspice workers" if words != ("wire",) else "--net NET one net only"):
+        assert expected in text

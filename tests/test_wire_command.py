@@ -1,5 +1,6 @@
 """The onpole wire command"""
 
+import gzip
 import json
 import math
 from pathlib import Path
@@ -76,16 +77,58 @@ def test_pin_capacitance_adds_its_resistance_product():
         assert added == pytest.approx(1000.0 * pin[f"{edge}_capacitance"], rel=1e-9)
 
 
-def test_times_are_printed_in_the_header_unit(tmp_path):
+def test_times_are_printed_in_ps_whatever_the_header_unit(tmp_path):
     path = one_kilohm_file(tmp_path / "nanoseconds.spef", unit="NS")
-    done = onpole("wire", str(path), "--ramp", "0", "--no-pin-cap")
-    print(done.stdout)
+    done = onpole("wire", str(path), "--ramp", "20ps", "--no-pin-cap")
     assert done.returncode == 0
-    assert "times in NS" in done.stdout
+    assert "ramp 20 ps (0 to 100 %), times in ps" in done.stdout
+    (row,) = rows_of(str(path), "--ramp", "20ps", "--no-pin-cap").values()
+
+    # Read the load's columns: product, slew, table with its mark, root, [2/2], PRIMA, Elmore
     line = next(text for text in done.stdout.splitlines() if text.strip().startswith("load:A"))
     values = line.split()
-    print(f"load, product, table, root, [2/2], prima, Elmore: {values[:7]}")
-    assert float(values[6]) == pytest.approx(0.05, rel=1e-3)
+    print(f"load, product, slew, table, root, [2/2], prima, Elmore: {values[:8]}")
+    assert float(values[1]) == pytest.approx(row["product_s"] / 1e-12, rel=1e-3)
+    assert float(values[2]) == pytest.approx(row["two_two_slew_s"] / 1e-12, rel=1e-3)
+    assert float(values[7]) == pytest.approx(50.0, rel=1e-3)
+
+    # Mark the order-one load's table figure as the root solve
+    assert row["order"] == 1 and not row["in_table"]
+    assert values[3] == values[4] + "*"
+    assert any(text.startswith("* ") and "root solve" in text for text in done.stdout.splitlines())
+
+
+def test_only_table_figures_outside_the_table_are_marked():
+    words = (str(NETS / "review.spef"), "--ramp", "20ps", "--no-pin-cap")
+    done = onpole("wire", *words)
+    assert done.returncode == 0
+    done_json = onpole("wire", *words, "--json")
+    rows = json.loads(done_json.stdout)
+    inside = sum(row["in_table"] for row in rows)
+    print(f"{inside} loads inside the table, {len(rows) - inside} outside")
+    assert 0 < inside < len(rows)
+
+    # Pair each printed load line with its JSON row, in the same order
+    lines = [text.split() for text in done.stdout.splitlines()
+             if text.startswith("  ") and not text.split()[0] == "load"]
+    assert [line[0] for line in lines] == [row["load"] for row in rows]
+    for line, row in zip(lines, rows):
+        assert line[3].endswith("*") == (not row["in_table"]), row["load"]
+    assert sum(text.startswith("* ") for text in done.stdout.splitlines()) == 1
+
+    # Leave the legend out when no figure is marked
+    done = onpole("wire", str(NETS / "development_long.spef"), "--ramp", "20ps", "--no-pin-cap")
+    assert done.returncode == 0 and "*" not in done.stdout
+
+
+def test_product_slew_is_the_chosen_model_s():
+    rows = rows_of(str(NETS / "development_star.spef"), "--ramp", "20ps", "--no-pin-cap")
+    chosen = {row["model"] for row in rows.values()}
+    print(f"models chosen: {sorted(chosen)}")
+    assert chosen == {"s2p", "prima"}
+    for row in rows.values():
+        key = "two_two_slew_s" if row["model"] == "s2p" else "prima_slew_s"
+        assert row["product_slew_s"] == row[key]
 
 
 def test_coupled_victim_noise_against_numerical_maximum():
@@ -154,3 +197,142 @@ def test_ramp_text():
     for text in ("", "ps", "20 p s", "2e"):
         with pytest.raises(spef.WireError):
             cli.parse_time(text, 1e-12)
+
+
+# Nets that the wire model cannot take
+
+FAULTY = """\
+*SPEF "IEEE 1481-1998"
+*DESIGN "faulty"
+*DIVIDER /
+*DELIMITER :
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+
+*D_NET wire 60
+*CONN
+*I driver:Y O *D sky130_fd_sc_hd__inv_1
+*I load:A I *D sky130_fd_sc_hd__inv_1
+*CAP
+1 wire:1 10
+2 load:A 50
+*RES
+1 driver:Y wire:1 500
+2 wire:1 load:A 500
+*END
+"""
+
+# Each fault: the text replacements that make it, the line that the message names, and its reason
+POSITIVE = "the wire model needs a positive resistance"
+AT_LEAST_ZERO = "the wire model needs 0 or more"
+DRIVER = "needs one driving pin in *CONN (an instance output or an input port)"
+FAULTS = {
+    "negative resistance": ([("2 wire:1 load:A 500", "2 wire:1 load:A -12")], 18,
+                            f"resistor 2 from node wire:1 to node load:A has -12 OHM; {POSITIVE}"),
+    "zero resistance": ([("1 driver:Y wire:1 500", "1 driver:Y wire:1 0")], 17,
+                        f"resistor 1 from node driver:Y to node wire:1 has 0 OHM; {POSITIVE}"),
+    "negative resistance in KOHM": ([("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM"), ("2 wire:1 load:A 500", "2 wire:1 load:A -0.012")],
+                                    18, f"resistor 2 from node wire:1 to node load:A has -0.012 KOHM; {POSITIVE}"),
+    "negative capacitance": ([("1 wire:1 10", "1 wire:1 -0.5")], 14,
+                             f"capacitor 1 at node wire:1 has -0.5 FF; {AT_LEAST_ZERO}"),
+    "negative capacitance in PF": ([("*C_UNIT 1 FF", "*C_UNIT 1 PF"), ("1 wire:1 10", "1 wire:1 -0.5")], 14,
+                                   f"capacitor 1 at node wire:1 has -0.5 PF; {AT_LEAST_ZERO}"),
+    "negative coupling": ([("2 load:A 50", "2 load:A 50\n3 wire:1 other:1 -2")], 16,
+                          f"coupling capacitor 3 between node wire:1 and node other:1 has -2 FF; {AT_LEAST_ZERO}"),
+    "capacitor at a node reached by no resistor": ([("2 load:A 50", "2 load:A 50\n3 wire:9 4")], 16,
+                                                   "node wire:9 is not reached from the driver driver:Y through "
+                                                   "resistors"),
+    "resistors that the driver does not reach": ([("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 wire:2 wire:3 20")],
+                                                 19, "node wire:2 is not reached from the driver driver:Y through "
+                                                 "resistors, nor are 1 more nodes"),
+    "unreached nodes, the first line's named": (
+        [("2 load:A 50", "2 load:A 50\n3 wire:9 4"), ("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 wire:2 wire:3 20")],
+        16, "node wire:9 is not reached from the driver driver:Y through resistors, nor are 2 more nodes"),
+    "unreached nodes, the first line's named, other order": (
+        [("2 load:A 50", "2 load:A 50\n3 wire:2 4"), ("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 wire:9 wire:8 20")],
+        16, "node wire:2 is not reached from the driver driver:Y through resistors, nor are 2 more nodes"),
+    "load pin reached by no resistor": (
+        [("*I load:A I *D sky130_fd_sc_hd__inv_1", "*I load:A I *D sky130_fd_sc_hd__inv_1\n*I far:A I")],
+        13, "node far:A is not reached from the driver driver:Y through resistors"),
+    "resistor to nowhere": ([("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 load:A wire:4 30")], 19,
+                            "resistor 3 from node load:A ends at node wire:4, which has no capacitor, no pin and "
+                            "no other resistor"),
+    "resistor loop closed before its last resistor": (
+        [("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 driver:Y load:A 800")], 19,
+        "resistors 1, 2 and 3 form a loop through node load:A"),
+    "resistor loop closed by its last resistor": (
+        [("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 load:A wire:1 800")], 19,
+        "resistors 2 and 3 form a loop through node load:A"),
+    "resistor to its own node": ([("2 wire:1 load:A 500", "2 wire:1 load:A 500\n3 wire:1 wire:1 5")], 19,
+                                 "resistor 3 runs from node wire:1 to itself, a resistor loop"),
+    "no driver": ([("*I driver:Y O", "*I driver:Y I")], 10, f"{DRIVER}, has none"),
+    "two drivers": ([("*I load:A I", "*I load:A O")], 12, f"{DRIVER}, has driver:Y, load:A"),
+}
+
+
+def faulty_file(tmp_path, name):
+    text = FAULTY
+    for old, new in FAULTS[name][0]:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "faulty.spef"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("name", FAULTS)
+def test_faulty_net_names_file_line_and_reason(tmp_path, name):
+    path = faulty_file(tmp_path, name)
+    _, line, reason = FAULTS[name]
+    done = onpole("wire", str(path), "--ramp", "20ps", "--no-pin-cap")
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.splitlines() == [f"onpole wire: error: {path}:{line}: net wire: {reason}"]
+
+
+def test_the_fault_cases_are_sound_without_their_fault(tmp_path):
+    path = tmp_path / "sound.spef"
+    path.write_text(FAULTY)
+    done = onpole("wire", str(path), "--ramp", "20ps", "--no-pin-cap")
+    assert done.returncode == 0 and done.stderr == ""
+
+
+# Compressed files and receiver pins
+
+def test_gzip_compressed_spef_is_read_as_the_plain_file(tmp_path):
+    plain = NETS / "development_tree.spef"
+    packed = tmp_path / "development_tree.spef.gz"
+    packed.write_bytes(gzip.compress(plain.read_bytes()))
+    print(f"{packed}: {packed.stat().st_size} bytes packed, {plain.stat().st_size} plain")
+    assert rows_of(str(packed), "--ramp", "20ps", "--no-pin-cap") == rows_of(str(plain), "--ramp", "20ps",
+                                                                            "--no-pin-cap")
+
+
+def test_truncated_gzip_spef_fails_naming_the_file(tmp_path):
+    packed = tmp_path / "cut.spef.gz"
+    packed.write_bytes(gzip.compress((NETS / "development_tree.spef").read_bytes())[:200])
+    done = onpole("wire", str(packed), "--ramp", "20ps", "--no-pin-cap")
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [
+        f"onpole wire: error: {packed}: gzip-compressed SPEF that does not unpack: Compressed file ended before the "
+        f"end-of-stream marker was reached"]
+
+
+def test_binary_file_fails_naming_the_file(tmp_path):
+    path = tmp_path / "binary.spef"
+    path.write_bytes(b"*SPEF \xff\xfe\n")
+    done = onpole("wire", str(path), "--ramp", "20ps", "--no-pin-cap")
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"onpole wire: error: {path}: not a SPEF text file: byte 6 is not UTF-8"]
+
+
+def test_receiver_pin_that_the_cell_lacks_lists_its_inputs(tmp_path):
+    path = tmp_path / "pin.spef"
+    path.write_text(FAULTY.replace("*I load:A I *D sky130_fd_sc_hd__inv_1", "*I load:Q I *D sky130_fd_sc_hd__a21oi_1")
+                    .replace("load:A", "load:Q"))
+    done = onpole("wire", str(path), "--ramp", "20ps")
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [
+        f"onpole wire: error: {path}:12: net wire: load load:Q: sky130_fd_sc_hd__a21oi_1 has no input pin Q; "
+        f"its input pins are A1, A2, B1"]

@@ -159,6 +159,7 @@ def load_rows(net, ramp, slew_levels, pin_caps=None, counts=None):
         counts.failed += bool(failure)
         figures = choice.figures[load.name]
         product = figures["two_two_s"] if choice.model == "s2p" else figures["prima_s"]
+        product_slew = figures["two_two_slew_s"] if choice.model == "s2p" else figures["prima_slew_s"]
 
         rows.append({
             "net": net.name,
@@ -176,6 +177,7 @@ def load_rows(net, ramp, slew_levels, pin_caps=None, counts=None):
             "in_table": bool(inside),
             "model": choice.model,
             "product_s": None if failure else product,
+            "product_slew_s": None if failure else product_slew,
             **figures,
             "choice_worst": None if choice.worst is None else {
                 "load": choice.worst[0], "figure": choice.worst[1], "difference_s": choice.worst[2],

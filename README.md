@@ -85,7 +85,7 @@ The input waveform is any piecewise-linear waveform. The generated ones are the 
 
 The truth (`onpole/truth.py`) is ngspice on the kit netlists: the driver with its side inputs held, the same piecewise-linear source, the whole RC net, and each receiver with its side inputs held to pass the edge and its output into 5 fF, at a maximum step of 1 ps. Its results are cached as small JSON files under `build/truth/stage/`.
 
-`tests/cases/stages/development.json` holds the development stages that `tools/make_cases.py` writes from its own seeds. There are 42, one for each net class with each driver cell and input pin, with the three waveform kinds in turn. `make stages`, which `make test` runs, sets the CI sample of six stages beside ngspice. The sample covers every class, cell and waveform kind.
+`tests/cases/stages/development.json` holds the development stages that `tools/make_cases.py` writes from its own seeds. There are 42, one for each net class with each input pin of three driver cells (inv_1, nand3_2 and a21oi_1), with the three waveform kinds in turn. `make stages`, which `make test` runs, sets the CI sample of six stages beside ngspice. The sample covers every class, cell and waveform kind.
 
 ## Commands
 
@@ -112,11 +112,11 @@ The `onpole` command behind them has these subcommands.
 | `onpole study budget` | `--cases`, `--sample`, `--name`, `--workers`, `--corner`, `--build`, `--debug` |
 | `onpole stage SPEF --net NAME --cell CELL --pin PIN` | `--state`, `--edge`, `--ramp` or `--pwl`, `--truth`, `--json`, `--workers`, `--corner`, `--build`, `--debug`, or `--cases FILE` with `--sample` and `--name` |
 
-An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead.
+An error in a kit file, a netlist, a model file, the pending list or an ngspice run ends the command with one line that names the file or argument and the reason, and exit status 1. Add `--debug` to see the Python traceback instead. `onpole --version` prints the installed version, and `-h` after a subcommand explains each of its options.
 
 ### The wire command
 
-`onpole wire tests/cases/nets/review.spef --ramp 20ps` prints one block a net with the class, order and poles, and one line a load. Times are in the SPEF header's unit and run from the ramp's 50 % point.
+`onpole wire tests/cases/nets/review.spef --ramp 20ps` prints one block a net with the class, order and poles, and one line a load with the product's delay and slew and the figures of each model. Times are in ps, whatever the SPEF header's unit, and run from the ramp's 50 % point. Where a load lies outside the delay table, or the net is below order two, the table column holds the root solve and carries a `*`, which a legend line under the table explains. onpole reads a gzip-compressed SPEF as it reads a plain one.
 
 | option | meaning |
 |---|---|
@@ -127,13 +127,15 @@ An error in a kit file, a netlist, a model file, the pending list or an ngspice 
 | `--hold OHMS` | the victim's holding resistance for the noise of a coupled net, which the command needs when a chosen net has coupling capacitors |
 | `--json` | one JSON list of objects, one a load |
 
-The driving pin is the net's output pin in `*CONN` (or an input port), and the loads are its input pins (or output ports). A load on a port gets no pin capacitance. With `--json` each object has these keys.
+The driving pin is the net's output pin in `*CONN` (or an input port), and the loads are its input pins (or output ports). A load on a port gets no pin capacitance. A net that the wire model cannot take ends the command with one line in the form `FILE:LINE: net NAME: reason`, with values in the SPEF's own units. These are a capacitor below zero, a resistor that is not above zero, a node that no resistor path reaches from the driver, a resistor that ends at a node with no capacitor, pin or other resistor, a resistor loop, and a `*CONN` without exactly one driving pin.
+
+With `--json` each object has these keys.
 
 | key | value |
 |---|---|
 | `net`, `class`, `load` | the net, its class and the load pin |
 | `order`, `poles` | the net's order and poles in 1/s, slow pole first |
-| `model`, `product_s` | the chosen model (`s2p` or `prima`) and its delay in s |
+| `model`, `product_s`, `product_slew_s` | the chosen model (`s2p` or `prima`), and its delay and slew in s |
 | `prima_s`, `two_two_slew_s`, `prima_slew_s` | the PRIMA delay, and the [2/2] and PRIMA slews by the kit header's slew thresholds, in s |
 | `choice_worst` | the load and figure that lie furthest from agreement, with the difference and its share of the allowed difference |
 | `s2p_table_s`, `s2p_root_s` | the paper's [1/2] delay from the table and from the root solve, in s |
@@ -213,6 +215,8 @@ signoff's faults check plants each patch of `tests/faults` in a copy of the proj
 
 The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Such an arc then stalls at many of its playback points, with the output resting near a threshold voltage. inv_1, for example, stalls at 129 of its 288 points, and its falling output stops at 0.3730 V at a 10 ps input into 4.26 fF, short of the 20 % slew threshold at 0.36 V. `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so the `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty. That cannot happen while every affected cell has a stalled point and is left out whole, so that part stays in `signoff/pending`.
 
+`lib/tt_025C_1v80/` holds a committed sample of the Liberty that `make lib` writes. The `[[rebuilt]]` entry of `signoff/onpole.toml` has signoff's rebuilt check compare it with the file just built under `build/lib/`, and the check fails unless their figures agree within 1 %. When a change alters the written Liberty, you commit the rebuilt file with it.
+
 `signoff/pending` lists every cell, corner, fault and figure of the specification that is not built or not met, one row each with its reason. CI prints it. Rows whose key starts with `onpole:` are signoff items; rows starting with `project:` are the project's own parts that are not built yet.
 
 ## Dependencies
@@ -223,6 +227,7 @@ The third fault, `current_table_transposed.patch`, reads the CSM current table o
 | SciPy | bicubic and tricubic spline interpolation, root finding |
 | liberty-parser | reads the header, the cell table ranges and the delay tables of the kit's Liberty files and onpole's own, and the written Liberty in the tests |
 | SymPy | the minimal sum-of-products form of each cell's logic function |
+| Matplotlib | the histogram pictures of the wire and budget studies |
 | pytest | the tests |
 
 The LEF reader for cell area is a few lines of Python, because only the SIZE statement of one MACRO is read.
@@ -240,6 +245,7 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `onpole/liberty.py` | the table grid and the Liberty writer |
 | `onpole/mapping.py` | Yosys mapping of a design onto a written Liberty, with its equivalence proof |
 | `tests/cases/designs/` | the comparator that the mapping test maps |
+| `lib/` | the committed sample of the written Liberty, which signoff's rebuilt check compares with the built one |
 | `onpole/cli.py` | the `onpole` command |
 | `onpole/wire/` | SPEF reader and writer, net classes, path-traced moments, the S2P fit, the delay table and the per-load figures |
 | `tools/make_cases.py` | generator of the test nets in `tests/cases/nets` |
