@@ -22,6 +22,7 @@ class Device:
     source: str
     body: str
     model: str
+    parameters: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -80,7 +81,7 @@ def read_subcircuit(path, cell):
                 raise NetlistError(f"{path}: subcircuit {cell} has no transistors")
             return Subcircuit(name=cell, ports=inside, devices=tuple(devices), path=path, text="\n".join(block))
         if keyword.startswith(("x", "m")) and len(words) >= 6 and "fet" in words[5]:
-            devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5]))
+            devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5], tuple(words[6:])))
         else:
             raise NetlistError(f"{path}: subcircuit {cell}: line not understood: {line}")
     if inside is not None:
@@ -248,8 +249,10 @@ def modelled_nodes(subcircuit, pin, state):
     to a rail, and that a channel terminal of a switching transistor or the output
     reaches through such transistors. It carries charge that a quasi-static model
     would lump into the output through a transistor that is off or only weakly on.
-    Every other internal node is tied to a rail and stays quasi-static.
+    Every other internal node is tied to a rail and stays quasi-static, except an
+    internal stage output that the switching input drives (see driven_outputs).
     """
+    driven = driven_outputs(subcircuit, pin)
     starts = set(subcircuit.outputs)
     for device in subcircuit.devices:
         if device.gate == pin:
@@ -260,8 +263,23 @@ def modelled_nodes(subcircuit, pin, state):
             reached.add(start)
         reached |= _reach(subcircuit, start, pin, state)[0]
     gates = {device.gate for device in subcircuit.devices}
-    return tuple(sorted(n for n in reached if not _held_at_rail(subcircuit, n, pin, state)
+    return tuple(sorted(n for n in reached if n in driven or not _held_at_rail(subcircuit, n, pin, state)
                         and (n in gates or _joins_output(subcircuit, n, pin, state))))
+
+
+def driven_outputs(subcircuit, pin):
+    """Internal stage outputs whose own stage the switching input drives.
+
+    Such an output is modelled even where a transistor held on by a side input ties it to a rail, because the
+    input's gate charge moves it faster than that transistor restores it. On xnor2_1 with A low, B rising in
+    10 ps into 0.5 fF lifts the NAND output a_47_47# to 2.01 V in ngspice, and the output stage's pull-down,
+    which that node drives, is stronger for it.
+    """
+    driven = set()
+    for output, gates, _ in stages(subcircuit):
+        if output not in subcircuit.outputs and pin in gates:
+            driven.add(output)
+    return driven
 
 
 def _joins_output(subcircuit, node, pin, state):
@@ -291,13 +309,14 @@ def _joins_output(subcircuit, node, pin, state):
 
 
 def arc_nodes(subcircuit, pin, state, held=None):
-    """The modelled nodes of an arc and each state's variables, or None for one node or none.
+    """The modelled nodes of an arc and the terms of its node-local tables, or None for one node or none.
 
     held gives the level, 0 or 1, of each internal stage output that the arc leaves at a rail, so that the
-    transistors it drives count as on or off like those of a side input. Where node-local tables cannot hold an
-    arc that moves an internal stage output, because some node would see more than three modelled voltages, the
-    arc models only that output, as one coupled system over (V_in, V_node, V_out), and leaves the stack nodes
-    quasi-static, as every internal stack node starts (the architecture, Current-source model).
+    transistors it drives count as on or off like those of a side input. Where some group of transistors that
+    share a free node would see more than three modelled voltages, no table can hold the arc with every node, and
+    an arc that moves an internal stage output models that output alone, as one coupled system over
+    (V_in, V_node, V_out), with the stack nodes quasi-static as every internal stack node starts (the
+    architecture, Current-source model).
     """
     nodes = modelled_nodes(subcircuit, pin, {**state, **(held or {})})
     if len(nodes) <= 1:
@@ -305,7 +324,7 @@ def arc_nodes(subcircuit, pin, state, held=None):
     outputs = {output for output, _, _ in stages(subcircuit)} - set(subcircuit.outputs)
     moving = tuple(node for node in nodes if node in outputs)
     try:
-        return nodes, local_variables(subcircuit, pin, nodes)
+        return nodes, local_terms(subcircuit, pin, nodes)
     except NetlistError:
         if not moving:
             raise
@@ -315,33 +334,92 @@ def arc_nodes(subcircuit, pin, state, held=None):
     return moving, None
 
 
-def local_variables(subcircuit, pin, nodes):
-    """For each state (the nodes, then the output), the voltages its current depends on.
+@dataclass(frozen=True)
+class Term:
+    """One node-local table: the current and charge that a group of transistors puts on a state.
 
-    A node's current and charge come from the transistors with a channel terminal on
-    it, so they depend only on those transistors' terminals. A node that drives gates
-    also holds the gate charge of those transistors, which depends on their channel
-    terminals. Each list is in the order input, nodes, output, and holds "in", node
-    names and "out".
+    target is a modelled node or the output port, state its index among the nodes and the output, devices the
+    transistors on the target that the term holds (every one when the target has a single term), and variables
+    the three voltages it is tabled over, each "in", a node name or "out".
+    """
+
+    target: str
+    state: int
+    devices: tuple
+    variables: tuple
+    split: bool
+
+
+def _free_cluster(subcircuit, device, target, modelled):
+    """The transistors that share free nodes with device, through channels, and device itself.
+
+    A free node is an internal node that is neither modelled nor the target. Its voltage follows every transistor
+    on it, so those transistors belong to one table.
+    """
+    ports = set(subcircuit.ports)
+    cluster = {device.name: device}
+    frontier = [device]
+    while frontier:
+        current = frontier.pop()
+        for net in (current.drain, current.source):
+            if net == target or net in ports or net in modelled:
+                continue
+            for other in subcircuit.devices:
+                if other.name not in cluster and net in (other.drain, other.source):
+                    cluster[other.name] = other
+                    frontier.append(other)
+    return cluster
+
+
+def local_terms(subcircuit, pin, nodes):
+    """The node-local tables of an arc: for each state (the nodes, then the output) one or more terms.
+
+    A state's current and charge are sums over the transistors on it, and each transistor's share depends only
+    on its own terminals and on the free nodes it shares with others. The transistors on a state therefore split
+    into clusters joined by free nodes, each over the modelled voltages on its terminals. Clusters are merged in
+    netlist order while the merged term sees three voltages at most, so a state that sees four or more is split
+    into several terms. A cluster that alone sees four or more is refused.
     """
     output = subcircuit.outputs[0]
     names = {pin: "in", output: "out"}
     names.update({n: n for n in nodes})
     order = ["in"] + list(nodes) + ["out"]
-    result = []
-    for target in list(nodes) + [output]:
-        seen = {names[target]}
-        for device in subcircuit.devices:
-            if target in (device.drain, device.source):
-                seen |= {names[t] for t in (device.gate, device.drain, device.source) if t in names}
-            elif device.gate == target:
-                seen |= {names[t] for t in (device.drain, device.source) if t in names}
-        variables = [v for v in order if v in seen]
-        # Pad to three axes; the table is then constant along the added one.
-        for name in order:
-            if len(variables) < 3 and name not in variables:
-                variables = [v for v in order if v in set(variables) | {name}]
-        if len(variables) > 3:
-            raise NetlistError(f"{subcircuit.name}: the current at {target} depends on {len(variables)} modelled voltages: {variables}")
-        result.append(variables)
-    return result
+    modelled = set(nodes)
+    terms = []
+    for number, target in enumerate(list(nodes) + [output]):
+        touching = [d for d in subcircuit.devices if target in (d.drain, d.source, d.gate)]
+        clusters = []
+        placed = set()
+        for device in touching:
+            if device.name in placed:
+                continue
+            cluster = _free_cluster(subcircuit, device, target, modelled)
+            members = tuple(d.name for d in touching if d.name in cluster)
+            placed.update(members)
+            seen = {names[target]}
+            for member in cluster.values():
+                seen |= {names[t] for t in (member.gate, member.drain, member.source) if t in names}
+            if len(seen) > 3:
+                raise NetlistError(f"{subcircuit.name}: the current at {target} depends on {len(seen)} modelled "
+                                   f"voltages through {', '.join(sorted(cluster))}: {[v for v in order if v in seen]}")
+            clusters.append((members, seen))
+
+        # Merge the clusters in netlist order while three voltages hold them
+        groups = []
+        for members, seen in clusters:
+            for group in groups:
+                if len(group[1] | seen) <= 3:
+                    group[0].extend(members)
+                    group[1].update(seen)
+                    break
+            else:
+                groups.append([list(members), set(seen)])
+
+        for members, seen in groups:
+            variables = [v for v in order if v in seen]
+            # Pad to three axes; the table is then constant along the added one.
+            for name in order:
+                if len(variables) < 3 and name not in variables:
+                    variables = [v for v in order if v in set(variables) | {name}]
+            terms.append(Term(target, number, tuple(members), tuple(variables), len(groups) > 1))
+    return terms

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from onpole import ngspice
+from onpole import cells, ngspice
 from onpole.csm import characterise as ch
 from onpole.csm import playback
 
@@ -70,3 +70,53 @@ def compare(cell, arc):
                   f"ngspice {reference * 1e6:.4f} uA, {100 * abs(value - reference) / largest:.4f} % of "
                   f"{largest * 1e6:.1f} uA (bound {100 * bound:g} %)")
             assert abs(value - reference) <= bound * largest
+
+
+def term_currents(cell, arc, term, points):
+    """The current of one node-local term at each point, from a fresh ngspice run of the term's own deck."""
+    setup = ch.setup(cell, CORNER)
+    nodes = list(arc.node)
+    state = arc.terms[term]
+    target = "out" if state == len(nodes) else nodes[state]
+    variables = arc.variables[term]
+    devices = _term_devices(setup, arc, term)
+    sources, lines = ch._local_sources(setup, arc.pin, nodes)
+    name = f"{cell.split('__')[1]}_{arc.pin}_term{term}_off_grid"
+    raw = f"{name}.raw"
+    steps = ["set appendwrite"]
+    steps += [f"alter {sources[n][0]} dc = {value:.9g}" for n, value in zip(nodes, rest_values(arc)) if n not in variables]
+    for point in points:
+        steps += [f"alter {sources[v][0]} dc = {value:.9g}" for v, value in zip(variables, point)]
+        steps += ["op", f"write {raw} i({sources[target][0]})", "destroy"]
+    values = ch._frame(setup, pin=arc.pin, state=ch._state_text(arc.state), inputs=ch._side_sources(setup, arc.state),
+                       sources=lines, target=target, variables=" ".join(variables), steps="\n".join(steps),
+                       split=ch._split(setup, target, devices), instance=ch._term_instance(setup, devices))
+    plots = ngspice.run(ngspice.render("csm_local_dc", **values), name).plots
+    assert len(plots) == len(points)
+    return np.array([-plot[f"i({sources[target][0].lower()})"][0].real for plot in plots])
+
+
+def rest_values(arc):
+    """The modelled nodes' voltages with the input low, which the characterisation holds them at."""
+    return arc.rest["0"][:len(arc.node)]
+
+
+def _term_devices(setup, arc, term):
+    """The transistors of a term, found again from the netlist, or None where its state has one term."""
+    terms = cells.local_terms(setup.subcircuit, arc.pin, arc.node)
+    assert [list(t.variables) for t in terms] == arc.variables, (terms, arc.variables)
+    return terms[term].devices if terms[term].split else None
+
+
+def compare_term(cell, arc, term):
+    """Compare one term's played current with ngspice off the grid, printing each point, and fail past its bound."""
+    points, bounds = points_off_the_grid(arc.current_axis)
+    table = playback.LocalBatch(arc).tables[term]
+    found = table.value(points)[:, 0]
+    fresh = term_currents(cell, arc, term, points)
+    largest = np.max(np.abs(arc.tables[f"current_{term}"]))
+    for point, mine, theirs, bound in zip(points, found, fresh, bounds):
+        print(f"{cell} {arc.pin} term {term} over {arc.variables[term]} at {np.round(point, 4).tolist()} V: table "
+              f"{mine * 1e6:.4f} uA, ngspice {theirs * 1e6:.4f} uA, {100 * abs(mine - theirs) / largest:.4f} % of "
+              f"{largest * 1e6:.1f} uA (bound {100 * bound:g} %)")
+        assert abs(mine - theirs) <= bound * largest

@@ -185,41 +185,78 @@ def test_one_free_node_is_modelled(branches):
     assert cells.modelled_nodes(branches, "A", {"B1": 1, "C1": 0, "D1": 1}) == ("n2",)
 
 
-def test_two_free_branch_nodes_give_four_voltages(branches):
+def test_two_free_branch_nodes_split_the_output(branches):
     nodes = cells.modelled_nodes(branches, "A", {"B1": 0, "C1": 0, "D1": 1})
     assert nodes == ("n1", "n2")
-    with pytest.raises(cells.NetlistError) as caught:
-        cells.local_variables(branches, "A", nodes)
-    print(caught.value)
-    assert "depends on 4" in str(caught.value)
+    terms = cells.local_terms(branches, "A", nodes)
+    for term in terms:
+        print(term)
+    output = [term for term in terms if term.target == "Y"]
+    assert [term.variables for term in output] == [("in", "n1", "out"), ("in", "n2", "out")]
+    assert [term.devices for term in output] == [("X0", "X4", "X6", "X9"), ("X2",)]
+    assert all(term.split for term in output)
+    assert not any(term.split for term in terms if term.target != "Y")
 
 
 @pytest.mark.parametrize("cell, pin, state, variables", [
     ("nand3_2", "C", {"A": 1, "B": 1},
-     [["in", "a_277_47#", "a_27_47#"], ["a_277_47#", "a_27_47#", "out"], ["in", "a_27_47#", "out"]]),
+     [("in", "a_277_47#", "a_27_47#"), ("a_277_47#", "a_27_47#", "out"), ("in", "a_27_47#", "out")]),
     ("a21oi_1", "A2", {"A1": 1, "B1": 0},
-     [["in", "a_113_297#", "out"], ["in", "a_199_47#", "out"], ["a_113_297#", "a_199_47#", "out"]]),
-    ("a21oi_1", "B1", {"A1": 1, "A2": 0}, [["in", "a_199_47#", "out"], ["in", "a_199_47#", "out"]]),
+     [("in", "a_113_297#", "out"), ("in", "a_199_47#", "out"), ("a_113_297#", "a_199_47#", "out")]),
+    ("a21oi_1", "B1", {"A1": 1, "A2": 0}, [("in", "a_199_47#", "out"), ("in", "a_199_47#", "out")]),
 ], ids=["nand3_2 C", "a21oi_1 A2", "a21oi_1 B1 A1=1 A2=0"])
-def test_local_variables_of_kit_cells(cell, pin, state, variables):
+def test_local_terms_of_kit_cells(cell, pin, state, variables):
     subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + cell)
     nodes = cells.modelled_nodes(subcircuit, pin, state)
-    found = cells.local_variables(subcircuit, pin, nodes)
-    print(nodes, found)
-    assert found == variables
+    terms = cells.local_terms(subcircuit, pin, nodes)
+    print(nodes, terms)
+    assert [term.variables for term in terms] == variables
+    assert [term.state for term in terms] == list(range(len(nodes) + 1))
+    assert not any(term.split for term in terms)
 
 
-def test_local_variables_refuse_four_voltages(tmp_path):
+def test_xnor_output_splits_between_its_two_stacks():
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + "xnor2_1")
+    nodes = cells.modelled_nodes(subcircuit, "B", {"A": 1})
+    terms = cells.local_terms(subcircuit, "B", nodes)
+    for term in terms:
+        print(term)
+    assert nodes == ("a_377_297#", "a_47_47#")
+    output = [(term.devices, term.variables) for term in terms if term.target == "Y"]
+    assert output == [(("X1",), ("in", "a_377_297#", "out")), (("X2", "X9"), ("in", "a_47_47#", "out"))]
+
+
+def test_free_node_joins_its_transistors_into_one_term():
+    subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + "xnor2_1")
+    terms = cells.local_terms(subcircuit, "B", ("a_377_297#", "a_47_47#"))
+    output = [term for term in terms if term.target == "Y" and "X9" in term.devices][0]
+    print(f"X9's source a_285_47# is free and X4, gated by B, is on it: {output.variables}")
+    assert "in" in output.variables
+
+
+def test_local_terms_refuse_a_free_cluster_of_four_voltages(tmp_path):
     netlist = tmp_path / "four.spice"
     netlist.write_text(
-        "* made-up cell whose output sees the input and two nodes\n"
-        ".subckt four A B VGND VNB VPB VPWR Y\n"
-        "X0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
-        "X1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
-        "X2 Y B n2 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
-        "X3 n2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
+        "* made-up cell whose output reaches the input and two nodes through one free node f\n"
+        ".subckt four A B C VGND VNB VPB VPWR Y\n"
+        "X0 Y A f VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X1 f n1 n2 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X3 n2 C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+        "X4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
         ".ends\n"
     )
     subcircuit = cells.read_subcircuit(netlist, "four")
-    with pytest.raises(cells.NetlistError, match="depends on 4"):
-        cells.local_variables(subcircuit, "A", ("n1", "n2"))
+    with pytest.raises(cells.NetlistError, match="depends on 4 modelled voltages through X0, X1"):
+        cells.local_terms(subcircuit, "A", ("n1", "n2"))
+
+
+def test_driven_stage_outputs():
+    xnor = cells.read_subcircuit(kit.netlist_path(), PREFIX + "xnor2_1")
+    mux = cells.read_subcircuit(kit.netlist_path(), PREFIX + "mux2i_1")
+    assert cells.driven_outputs(xnor, "B") == {"a_47_47#"}
+    assert cells.driven_outputs(mux, "S") == {"a_283_205#"}
+    assert cells.driven_outputs(mux, "A0") == set()
+    held = {"A": 0, "a_47_47#": 1}
+    print(f"xnor2_1 B with A low: {cells.modelled_nodes(xnor, 'B', held)}")
+    assert "a_47_47#" in cells.modelled_nodes(xnor, "B", held)

@@ -173,3 +173,77 @@ def test_node_local_table_follows_its_axes(run_folder):
     print(f"table {table[i, j, k] * 1e6:.4f} uA, operating point {reference * 1e6:.4f} uA, swapped {other * 1e6:.4f} uA")
     assert table[i, j, k] == pytest.approx(reference, rel=1e-6, abs=1e-12)
     assert abs(other - reference) > 0.1 * abs(reference)
+
+
+# Split targets
+
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+COARSE = 5
+
+
+def test_split_deck_gives_the_term_the_target_and_the_rest_a_copy():
+    setup = ch.setup(XNOR, CORNER)
+    text = ch._split(setup, "out", ("X1",))
+    print(text)
+    lines = text.splitlines()
+    assert lines[1] == f".subckt {XNOR}_term A B VGND VNB VPB VPWR Y term_copy"
+    assert "X1 a_377_297# B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in lines
+    assert "X2 term_copy a_47_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in lines
+    assert "X9 a_285_47# a_47_47# term_copy VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u" in lines
+    assert lines[-1] == "Ecopy copy 0 y 0 1"
+    node = ch._split(setup, "a_47_47#", ("X2", "X9"))
+    assert "X6 VPWR B term_copy VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in node.splitlines()
+    assert "X2 Y a_47_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u" in node.splitlines()
+    assert node.splitlines()[-1] == "Ecopy copy 0 xdut.a_47_47# 0 1"
+    assert ch._split(setup, "out", None) == ""
+
+
+@pytest.fixture(scope="module")
+def split_output(run_folder):
+    """xnor2_1 B with A high on a coarse grid: the whole output with a_377_297# held on a grid point, and its two terms."""
+    saved = ch.NODE_CURRENT_POINTS, ch.NODE_CAPACITANCE_POINTS
+    ch.NODE_CURRENT_POINTS = ch.NODE_CAPACITANCE_POINTS = COARSE
+    try:
+        setup = ch.setup(XNOR, CORNER)
+        axis = ch.voltage_axis(setup.vdd, COARSE)
+        state, nodes = {"A": 1}, ("a_377_297#", "a_47_47#")
+        held = {"a_377_297#": axis[3], "a_47_47#": axis[2]}
+        print(f"{XNOR} B with A=1 on a {COARSE}-point grid, a_377_297# held at {axis[3]:.4g} V")
+        found = {}
+        for key, variables, devices in (("whole", ["in", "a_47_47#", "out"], None),
+                                        ("stack", ["in", "a_377_297#", "out"], ("X1",)),
+                                        ("pull", ["in", "a_47_47#", "out"], ("X2", "X9"))):
+            _, current, _ = ch.dc_local(setup, "B", state, nodes, "out", variables, held, devices)
+            _, capacitance, _ = ch.capacitance_local(setup, "B", state, nodes, "out", variables, held, devices)
+            found[key] = current, capacitance
+    finally:
+        ch.NODE_CURRENT_POINTS, ch.NODE_CAPACITANCE_POINTS = saved
+    return found
+
+
+def test_split_currents_sum_to_the_whole_target(split_output):
+    whole, stack, pull = (split_output[key][0] for key in ("whole", "stack", "pull"))
+    summed = pull + stack[:, 3:4, :]
+    largest = np.max(np.abs(whole))
+    print(f"largest current {largest * 1e6:.3f} uA, largest difference {np.max(np.abs(summed - whole)) * 1e6:.3g} uA, "
+          f"largest X1 share {np.max(np.abs(stack[:, 3, :])) * 1e6:.3f} uA")
+    np.testing.assert_allclose(summed, whole, rtol=1e-6, atol=1e-6 * largest)
+    assert np.max(np.abs(stack[:, 3, :])) > 0.1 * largest
+
+
+def test_split_capacitances_sum_to_the_whole_target(split_output):
+    whole, stack, pull = (split_output[key][1] for key in ("whole", "stack", "pull"))
+    # Columns are (in, node, out); X1 holds no charge of a_47_47#
+    summed = pull.copy()
+    summed[..., 0] += stack[:, 3:4, :, 0]
+    summed[..., 2] += stack[:, 3:4, :, 2]
+
+    # Leave out the output at the held a_377_297#, where X1's drain and source are equal. There BSIM4's capacitances
+    # step, and the whole deck, which holds the node by alter, and the term's deck, which sweeps it, take
+    # different sides of the step.
+    whole, summed = np.delete(whole, 3, axis=2), np.delete(summed, 3, axis=2)
+    largest = np.max(np.abs(whole))
+    print(f"largest capacitance {largest * 1e15:.3f} fF, largest difference "
+          f"{np.max(np.abs(summed - whole)) * 1e15:.3g} fF, largest X1 share {np.max(np.abs(stack[:, 3])) * 1e15:.3f} fF")
+    np.testing.assert_allclose(summed, whole, rtol=1e-6, atol=1e-6 * largest)
+    assert np.max(np.abs(stack[:, 3, :, 2])) > 0.1 * np.max(np.abs(whole[..., 2]))

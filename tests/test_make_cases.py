@@ -37,7 +37,8 @@ def test_committed_files_are_the_generator_output(tmp_path):
     assert done.returncode == 0
     assert "validation_tree: 12 nets (tree 12)" in done.stdout
     assert "review: 6 nets (star 3, tree 1, resistive 1, long 1)" in done.stdout
-    assert "development stages: 42" in done.stdout
+    assert "light: 4 nets (short 4)" in done.stdout
+    assert "development stages: 60" in done.stdout
 
     # Compare every file byte for byte
     for folder, committed_folder in ((tmp_path / "nets", CASES), (tmp_path / "stages", STAGES)):
@@ -51,7 +52,8 @@ def test_committed_files_are_the_generator_output(tmp_path):
 
 
 def test_stage_set_covers_every_class_cell_pin_and_waveform():
-    stages = json.loads((STAGES / "development.json").read_text())["stages"]
+    stages = [stage for stage in json.loads((STAGES / "development.json").read_text())["stages"]
+              if not stage["name"].startswith("light_")]
     drivers = {}
     for path in CASES.glob("development_*.spef"):
         drivers.update({net.name: net.driver().cell for net in spef.read(path).nets})
@@ -66,6 +68,22 @@ def test_stage_set_covers_every_class_cell_pin_and_waveform():
     assert sorted(stage["class"] for stage in sample) == sorted(make_cases.classes.CLASSES)
     assert {stage["waveform"] for stage in sample} == {"ramp", "tail", "glitch"}
     assert {stage["cell"] for stage in sample} == set(make_cases.CELLS)
+
+
+def test_light_stages_cover_each_listed_arc_fast_and_slow():
+    stages = [stage for stage in json.loads((STAGES / "development.json").read_text())["stages"]
+              if stage["name"].startswith("light_")]
+    nets = {net.name: net for net in spef.read(CASES / "light.spef").nets}
+    print(f"{len(stages)} light-load stages on {len(nets)} lone capacitors")
+    assert len(stages) == 4 * 4 + 2
+    for cell, pin, state in make_cases.LIGHT_ARCS:
+        points = {(s["edge"], s["slew_s"]) for s in stages if (s["cell"], s["pin"], s["state"]) == (cell, pin, state)}
+        assert {(edge, slew) for edge in ("rise", "fall") for slew in (10e-12, 1500e-12)} <= points
+    for stage in stages:
+        net = nets[stage["net"]]
+        assert net.driver().cell == stage["cell"] and net.loads() == []
+        assert stage["class"] == make_cases.classes.classify(net) == "short"
+        assert not stage["sample"]
 
 
 # The platform's RC file
@@ -275,7 +293,7 @@ def test_coupled_pairs_reference_each_other():
 
 
 def test_every_pin_is_a_characterised_cell_pin():
-    cells = make_cases.CELLS
+    cells = {**make_cases.CELLS, **make_cases.LIGHT_CELLS}
     for path in sorted(CASES.glob("*.spef")):
         text = path.read_text()
         assert "*L " not in text

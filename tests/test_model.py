@@ -744,6 +744,70 @@ def test_local_arc_round_trips(tmp_path):
         assert loaded.table(f"current_{s}").value(point) == pytest.approx(original.table(f"current_{s}").value(point))
 
 
+def split_model():
+    """The made-up local model with its output split into two terms."""
+    cell_model = local_model()
+    arc = cell_model.arcs[0]
+    arc.tables["current_3"] = 0.5 * arc.tables["current_2"]
+    arc.tables["capacitance_3"] = 0.5 * arc.tables["capacitance_2"]
+    arc.variables = arc.variables + [["in", "n1", "out"]]
+    arc.targets = [0, 1, 2, 2]
+    cell_model.meta["arcs"] = [arc.record()]
+    return cell_model
+
+
+def test_split_arc_round_trips(tmp_path):
+    path = tmp_path / "split.npz"
+    model.save(path, split_model())
+    loaded = model.load(path).arcs[0]
+    assert loaded.targets == [0, 1, 2, 2]
+    assert loaded.terms == [0, 1, 2, 2]
+    assert loaded.variables[3] == ["in", "n1", "out"]
+    np.testing.assert_array_equal(loaded.tables["current_3"], split_model().arcs[0].tables["current_3"])
+
+
+def test_arc_without_targets_has_one_term_a_state(tmp_path):
+    path = tmp_path / "local.npz"
+    model.save(path, local_model())
+    loaded = model.load(path).arcs[0]
+    assert loaded.targets is None
+    assert loaded.terms == [0, 1, 2]
+
+
+@pytest.mark.parametrize("targets", [
+    [0, 1, 2],
+    [0, 1, 1, 1],
+    [0, 1, 2, 3],
+    [0, 1, 2, "2"],
+    "0122",
+], ids=["one term short", "a state with no term", "state past the output", "not a number", "not a list"])
+def test_split_arc_with_garbled_targets_fails(tmp_path, targets):
+    path = tmp_path / "split.npz"
+    cell_model = split_model()
+    record = cell_model.arcs[0].record()
+    record["targets"] = targets
+    cell_model.meta["arcs"] = [record]
+    model.save(path, cell_model)
+    with np.load(path) as data:
+        arrays = {key: data[key] for key in data.files}
+    meta = json.loads(str(arrays["meta"]))
+    meta["arcs"][0]["targets"] = targets
+    arrays["meta"] = np.array(json.dumps(meta))
+    np.savez(path, **arrays)
+    with pytest.raises(ModelError, match="garbled (targets|variables)"):
+        model.load(path)
+
+
+def test_split_arc_without_its_last_table_fails(tmp_path):
+    path = tmp_path / "split.npz"
+    model.save(path, split_model())
+    with np.load(path) as data:
+        arrays = {key: data[key] for key in data.files if key != "arc0_capacitance_3"}
+    np.savez(path, **arrays)
+    with pytest.raises(ModelError, match="arc0_capacitance_3"):
+        model.load(path)
+
+
 @pytest.mark.parametrize("variables", [
     None,
     [["in", "n1", "out"], ["n1", "n2", "out"]],

@@ -71,14 +71,29 @@ def test_each_state_is_its_own_arc_in_the_liberty():
 # 3D tables against ngspice off the grid
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("cell, pin, state", [(XNOR, "B", {"A": 1}), (MUX, "S", {"A0": 1, "A1": 0})],
-                         ids=["xnor2_1 B", "mux2i_1 S"])
+@pytest.mark.parametrize("cell, pin, state", [(XNOR, "A", {"B": 1})], ids=["xnor2_1 A"])
 def test_one_node_table_off_the_grid(run_folder, cell, pin, state):
     arc = arcs_of(cell)[pin, tuple(sorted(state.items()))]
     assert isinstance(arc.node, str), arc.node
 
     node_table_check.check_corners(arc)
     node_table_check.compare(cell, arc)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell, pin, state, devices", [
+    (XNOR, "B", {"A": 1}, ("X1",)),
+    (MUX, "S", {"A0": 1, "A1": 0}, ("X9",)),
+], ids=["xnor2_1 B output through X1", "mux2i_1 S output through X9"])
+def test_split_term_off_the_grid(run_folder, cell, pin, state, devices):
+    arc = arcs_of(cell)[pin, tuple(sorted(state.items()))]
+    assert arc.targets is not None, "the arc has no split state"
+    setup = build._setup(cell, CORNER)
+    terms = cells.local_terms(setup.subcircuit, pin, arc.node)
+    term = [number for number, found in enumerate(terms) if found.devices == devices][0]
+    print(f"{cell} {pin}: term {term} of {len(terms)}, {terms[term]}")
+    assert terms[term].split
+    node_table_check.compare_term(cell, arc, term)
 
 
 # Pin capacitance of the select pin
@@ -122,21 +137,21 @@ def test_select_pin_capacitance_against_a_second_simulation(run_folder, rises):
 
 @pytest.mark.parametrize("cell, pin, state, held, nodes", [
     (XNOR, "A", {"B": 1}, {}, ("a_47_47#",)),
-    (XNOR, "B", {"A": 1}, {}, ("a_47_47#",)),
-    (XNOR, "A", {"B": 0}, {"a_47_47#": 1}, ("a_285_47#", "a_377_297#")),
-    (XNOR, "B", {"A": 0}, {"a_47_47#": 1}, ("a_285_47#",)),
+    (XNOR, "B", {"A": 1}, {}, ("a_377_297#", "a_47_47#")),
+    (XNOR, "A", {"B": 0}, {"a_47_47#": 1}, ("a_285_47#", "a_377_297#", "a_47_47#")),
+    (XNOR, "B", {"A": 0}, {"a_47_47#": 1}, ("a_285_47#", "a_47_47#")),
     (MUX, "S", {"A0": 0, "A1": 1}, {}, ("a_193_47#", "a_27_297#", "a_283_205#")),
-    (MUX, "S", {"A0": 1, "A1": 0}, {}, ("a_283_205#",)),
+    (MUX, "S", {"A0": 1, "A1": 0}, {}, ("a_204_297#", "a_27_47#", "a_283_205#")),
     (MUX, "A0", {"A1": 0, "S": 0}, {"a_283_205#": 1}, ("a_204_297#",)),
     (MUX, "A0", {"A1": 1, "S": 0}, {"a_283_205#": 1}, ("a_193_47#",)),
     (MUX, "A1", {"A0": 1, "S": 1}, {"a_283_205#": 0}, ("a_27_47#",)),
 ])
 def test_arc_nodes(cell, pin, state, held, nodes):
     subcircuit = cells.read_subcircuit(kit.netlist_path(), cell)
-    found, variables = cells.arc_nodes(subcircuit, pin, state, held)
-    print(f"{cell} {pin} with {state}, held {held}: nodes {found}, variables {variables}")
+    found, terms = cells.arc_nodes(subcircuit, pin, state, held)
+    print(f"{cell} {pin} with {state}, held {held}: nodes {found}, terms {terms}")
     assert found == nodes
-    assert (variables is None) == (len(nodes) == 1)
+    assert (terms is None) == (len(nodes) == 1)
 
 
 def test_stack_node_behind_a_held_gate_is_not_modelled():
@@ -148,16 +163,21 @@ def test_stack_node_behind_a_held_gate_is_not_modelled():
 
 def test_select_arc_keeps_the_gate_charge_of_its_stage_output():
     subcircuit = cells.read_subcircuit(kit.netlist_path(), MUX)
-    _, variables = cells.arc_nodes(subcircuit, "S", {"A0": 0, "A1": 1})
-    print(f"mux2i_1 S with A0 low and A1 high: variables {variables}")
-    assert variables[2] == ["in", "a_193_47#", "a_283_205#"]
+    _, terms = cells.arc_nodes(subcircuit, "S", {"A0": 0, "A1": 1})
+    print(f"mux2i_1 S with A0 low and A1 high: terms {terms}")
+    # The driven transistors' free channel nodes a_204_297# and a_27_47# reach the output
+    assert terms[2].target == "a_283_205#"
+    assert terms[2].variables == ("in", "a_283_205#", "out")
+    assert {"X4", "X5"} <= set(terms[2].devices)
 
 
 def test_held_select_output_turns_its_transistors_on():
     subcircuit = cells.read_subcircuit(kit.netlist_path(), MUX)
-    with pytest.raises(cells.NetlistError, match="depends on 4 modelled voltages"):
-        cells.arc_nodes(subcircuit, "A0", {"A1": 1, "S": 0})
-    print("mux2i_1 A0 with the select inverter's output not held models a_27_47# too, which no table can hold")
+    free, _ = cells.arc_nodes(subcircuit, "A0", {"A1": 1, "S": 0})
+    held, _ = cells.arc_nodes(subcircuit, "A0", {"A1": 1, "S": 0}, {"a_283_205#": 1})
+    print(f"mux2i_1 A0 with A1 high and S low: {free} with the select output free, {held} with it held high")
+    assert free == ("a_193_47#", "a_27_47#")
+    assert held == ("a_193_47#",)
 
 
 @pytest.mark.parametrize("volts, held", [(1.61, {}), (1.63, {"a_283_205#": 1}), (0.19, {}), (0.17, {"a_283_205#": 0})])

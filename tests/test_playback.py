@@ -346,7 +346,25 @@ def local_arc(miller=MILLER):
                node=("n1", "n2"), rest=rest, variables=variables)
 
 
-@pytest.mark.parametrize("make", [node_arc, local_arc], ids=["one node", "two nodes"])
+def split_local_arc(miller=MILLER):
+    """The two-node linear cell with its output split into two terms over different voltages.
+
+    The output current and capacitances are shared 0.3 and 0.7 between a term over (in, n1, out) and a term over
+    (in, n2, out), so the sums are those of local_arc.
+    """
+    arc = local_arc(miller)
+    tables = dict(arc.tables)
+    tables["current_3"] = 0.7 * tables["current_2"]
+    tables["capacitance_3"] = 0.7 * tables["capacitance_2"]
+    tables["current_2"] = 0.3 * tables["current_2"]
+    tables["capacitance_2"] = 0.3 * tables["capacitance_2"]
+    variables = arc.variables + [["in", "n2", "out"]]
+    return Arc("A", {}, "negative_unate", CURRENT_AXIS, NODE_CAPACITANCE_AXIS, tables,
+               node=("n1", "n2"), rest=arc.rest, variables=variables, targets=[0, 1, 2, 2])
+
+
+@pytest.mark.parametrize("make", [node_arc, local_arc, split_local_arc],
+                         ids=["one node", "two nodes", "two nodes, split output"])
 @pytest.mark.parametrize("input_rises", [True, False], ids=["input rise", "input fall"])
 def test_node_arcs_match_closed_form(make, input_rises):
     slews, loads = points()

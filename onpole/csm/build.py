@@ -39,10 +39,10 @@ def _job(kind, cell, corner, *args):
     raise ValueError(f"unknown job {kind}")
 
 
-def _sweeps(pin, state, nodes, variables, voltages, inputs):
+def _sweeps(pin, state, nodes, terms, voltages, inputs):
     """The sweeps an arc needs, by key: (kind,) or (kind, target), each as a job.
 
-    With several modelled nodes each state gets its node-local sweeps, with the
+    With several modelled nodes each node-local term gets its sweeps, with the
     modelled nodes that are not its variables held at their voltages in the arc's
     state with the input low.
     """
@@ -54,9 +54,12 @@ def _sweeps(pin, state, nodes, variables, voltages, inputs):
     bits = tuple(0 if p == pin else state[p] for p in inputs)
     held = {n: voltages[bits][n] for n in nodes}
     jobs = {}
-    for target, names in zip(list(nodes) + ["out"], variables):
-        jobs[("current", target)] = ("local_dc", pin, state, nodes, target, names, held)
-        jobs[("capacitance", target)] = ("local_ac", pin, state, nodes, target, names, held)
+    for number, term in enumerate(terms):
+        target = "out" if term.state == len(nodes) else term.target
+        devices = term.devices if term.split else None
+        names = list(term.variables)
+        jobs[("current", number)] = ("local_dc", pin, state, nodes, target, names, held, devices)
+        jobs[("capacitance", number)] = ("local_ac", pin, state, nodes, target, names, held, devices)
     return jobs
 
 
@@ -70,9 +73,15 @@ def _stage_outputs(setup, pin, state, voltages):
 
 
 def _held_outputs(setup, pin, state, voltages):
-    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points."""
+    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points.
+
+    An output whose stage the switching input drives is never held, since that input's gate charge moves it.
+    """
     held = {}
+    driven = cells.driven_outputs(setup.subcircuit, pin)
     for output, volts in _stage_outputs(setup, pin, state, voltages).items():
+        if output in driven:
+            continue
         for level, rail in ((0, 0.0), (1, setup.vdd)):
             if max(abs(v - rail) for v in volts) < 0.1 * setup.vdd:
                 held[output] = level
@@ -190,6 +199,8 @@ def _label(cell, job):
         words.append(f"at node {arguments[2]}")
     elif kind in ("local_dc", "local_ac"):
         words.append(f"into {arguments[3]}")
+        if len(arguments) > 6 and arguments[6]:
+            words.append(f"through {' '.join(arguments[6])}")
     return " ".join(words)
 
 
@@ -242,10 +253,9 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         chosen = [cells.arc_nodes(subcircuit, pin, state, _held_outputs(setups[cell], pin, state, voltages))
                   for pin, state, _ in arcs]
         nodes = [node for node, _ in chosen]
-        variables = [names for _, names in chosen]
+        terms = [found for _, found in chosen]
         _check_stage_outputs(cell, setups[cell], arcs, nodes, voltages)
-        plans[cell] = dict(truth=truth, voltages=voltages, arcs=arcs, nodes=nodes, variables=variables,
-                           runs=[record])
+        plans[cell] = dict(truth=truth, voltages=voltages, arcs=arcs, nodes=nodes, terms=terms, runs=[record])
         progress(f"{cell}: {len(arcs)} arcs, function {cells.liberty_function(inputs, truth)}")
 
     # Sweep every arc and pin charge in parallel.
@@ -253,7 +263,7 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
     for cell, plan in plans.items():
         inputs = setups[cell].subcircuit.inputs
         for index, (pin, state, _) in enumerate(plan["arcs"]):
-            sweeps = _sweeps(pin, state, plan["nodes"][index], plan["variables"][index], plan["voltages"], inputs)
+            sweeps = _sweeps(pin, state, plan["nodes"][index], plan["terms"][index], plan["voltages"], inputs)
             for key, job in sweeps.items():
                 futures[(cell, index) + key] = pool.submit(_job, job[0], cell, corner, *job[1:])
                 labelled.append((futures[(cell, index) + key], _label(cell, job)))
@@ -276,7 +286,8 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
         for index, (pin, state, sense) in enumerate(plan["arcs"]):
             nodes = plan["nodes"][index]
             results = {}
-            for key in _sweeps(pin, state, nodes, plan["variables"][index], plan["voltages"], inputs):
+            terms = plan["terms"][index]
+            for key in _sweeps(pin, state, nodes, terms, plan["voltages"], inputs):
                 axis, table, record = runs.result(futures[(cell, index) + key])
                 plan["runs"].append(record)
                 results[key] = (axis, table)
@@ -294,13 +305,14 @@ def characterise(cell_names, corner, pool, build="build", progress=print):
                 arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis,
                                       {"current": current, "capacitance": matrix}, node=nodes[0], rest=rest))
             else:
-                targets = list(nodes) + ["out"]
                 tables = {}
-                for number, target in enumerate(targets):
-                    current_axis, tables[f"current_{number}"] = results[("current", target)]
-                    capacitance_axis, tables[f"capacitance_{number}"] = results[("capacitance", target)]
+                for number in range(len(terms)):
+                    current_axis, tables[f"current_{number}"] = results[("current", number)]
+                    capacitance_axis, tables[f"capacitance_{number}"] = results[("capacitance", number)]
+                split = any(term.split for term in terms)
                 arcs.append(model.Arc(pin, state, sense, current_axis, capacitance_axis, tables,
-                                      node=tuple(nodes), rest=rest, variables=plan["variables"][index]))
+                                      node=tuple(nodes), rest=rest, variables=[list(t.variables) for t in terms],
+                                      targets=[t.state for t in terms] if split else None))
             for edge in ("rise", "fall"):
                 value, record = runs.result(futures[(cell, "charge", index, edge)])
                 plan["runs"].append(record)

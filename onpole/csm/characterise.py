@@ -387,9 +387,41 @@ def _local_sources(setup, pin, nodes):
     return sources, "\n".join(lines)
 
 
-def _local_name(setup, kind, pin, state, target, variables):
+def _local_name(setup, kind, pin, state, target, variables, devices=None):
     parts = [target.strip("#"), "over"] + [v.strip("#") for v in variables]
+    if devices:
+        parts += ["through"] + list(devices)
     return _run_name(setup, kind, pin, *(f"{p}{v}" for p, v in sorted(state.items())), *parts)
+
+
+def _split(setup, target, devices):
+    """Deck lines that give a term's transistors the target and every other transistor a copy of it.
+
+    The copy follows the target through a unity voltage-controlled source, so that every transistor sees the
+    voltages of the whole cell while the target's forcing source carries only the term's current. Empty when the
+    term holds every transistor on the target.
+    """
+    if not devices:
+        return ""
+    subcircuit = setup.subcircuit
+    net = setup.output if target == "out" else target
+    lines = [f"* {target} carries the current of {' '.join(devices)} alone",
+             f".subckt {subcircuit.name}_term {' '.join(subcircuit.ports)} term_copy"]
+    for device in subcircuit.devices:
+        terminals = [device.drain, device.gate, device.source, device.body]
+        if device.name not in devices:
+            terminals = ["term_copy" if t == net else t for t in terminals]
+        lines.append(" ".join([device.name, *terminals, device.model, *device.parameters]))
+    lines.append(".ends")
+    follows = node(setup.output) if target == "out" else f"xdut.{target}"
+    lines.append(f"Ecopy copy 0 {follows} 0 1")
+    return "\n".join(lines)
+
+
+def _term_instance(setup, devices):
+    if not devices:
+        return _frame(setup)["instance"]
+    return "Xdut " + " ".join(node(p) for p in setup.subcircuit.ports) + f" copy {setup.cell}_term"
 
 
 def _held_steps(sources, nodes, variables, held):
@@ -397,11 +429,12 @@ def _held_steps(sources, nodes, variables, held):
     return [f"alter {sources[n][0]} dc = {held[n]:.9g}" for n in nodes if n not in variables]
 
 
-def _run_local(setup, template, name, pin, state, lines, target, variables, steps):
+def _run_local(setup, template, name, pin, state, lines, target, variables, steps, devices=None):
     """Render and run a node-local deck; return its plots and the run record."""
     values = _frame(
         setup, pin=pin, state=_state_text(state), inputs=_side_sources(setup, state), sources=lines,
         target=target, variables=" ".join(variables), steps="\n".join(steps),
+        split=_split(setup, target, devices), instance=_term_instance(setup, devices),
     )
     deck = ngspice.render(template, **values)
     started = time.perf_counter()
@@ -409,17 +442,18 @@ def _run_local(setup, template, name, pin, state, lines, target, variables, step
     return plots, _record(name, deck, started)
 
 
-def dc_local(setup, pin, state, nodes, target, variables, held):
+def dc_local(setup, pin, state, nodes, target, variables, held, devices=None):
     """Current into the cell at target over three variables, the other modelled nodes held.
 
     target and variables are "in", "out" or node names; held maps each modelled node
-    to the voltage it keeps when it is not a variable.
+    to the voltage it keeps when it is not a variable. devices, when given, are the
+    transistors of a term of a split target, and the current is theirs alone.
     """
     axis = voltage_axis(setup.vdd, NODE_CURRENT_POINTS)
     points = NODE_CURRENT_POINTS
     step = (axis[-1] - axis[0]) / (points - 1)
     sources, lines = _local_sources(setup, pin, nodes)
-    name = _local_name(setup, "dcl", pin, state, target, variables)
+    name = _local_name(setup, "dcl", pin, state, target, variables, devices)
     raw = f"{name}.raw"
     outer, inner, second = (sources[v][0] for v in variables)
     steps = _held_steps(sources, nodes, variables, held)
@@ -432,7 +466,7 @@ def dc_local(setup, pin, state, nodes, target, variables, held):
             f"write {raw} {nets} i({sources[target][0]})",
             "destroy",
         ]
-    plots, record = _run_local(setup, "csm_local_dc", name, pin, state, lines, target, variables, steps)
+    plots, record = _run_local(setup, "csm_local_dc", name, pin, state, lines, target, variables, steps, devices)
     if len(plots) != points:
         raise CharacterisationError(f"{name}: {len(plots)} sweeps, expected {points}")
     table = np.empty((points, points, points))
@@ -451,18 +485,21 @@ def dc_local(setup, pin, state, nodes, target, variables, held):
     return axis, table, record
 
 
-def capacitance_local(setup, pin, state, nodes, target, variables, held):
-    """dQ_target/dV_v for each of the three variables, from Im(Y) at 1 MHz, as (m, m, m, 3)."""
+def capacitance_local(setup, pin, state, nodes, target, variables, held, devices=None):
+    """dQ_target/dV_v for each of the three variables, from Im(Y) at 1 MHz, as (m, m, m, 3).
+
+    devices is as for dc_local: the charge is then that of the term's transistors alone.
+    """
     axis = voltage_axis(setup.vdd, NODE_CAPACITANCE_POINTS)
     points = NODE_CAPACITANCE_POINTS
     sources, lines = _local_sources(setup, pin, nodes)
-    name = _local_name(setup, "acl", pin, state, target, variables)
+    name = _local_name(setup, "acl", pin, state, target, variables, devices)
     raw = f"{name}.raw"
     names = [sources[v][0] for v in variables]
     every = [source for source, _ in sources.values()]
     steps = _held_steps(sources, nodes, variables, held)
     steps += _ac_steps(axis, names, every, f"write {raw} i({sources[target][0]})")
-    plots, record = _run_local(setup, "csm_local_ac", name, pin, state, lines, target, variables, steps)
+    plots, record = _run_local(setup, "csm_local_ac", name, pin, state, lines, target, variables, steps, devices)
     expected = 3 * points ** 3
     if len(plots) != expected:
         raise CharacterisationError(f"{name}: {len(plots)} AC points, expected {expected}")

@@ -187,13 +187,14 @@ TABLES_2D = ("current", "c11", "c12", "c21", "c22")
 TABLES_3D = ("current", "capacitance")
 
 
-def table_names(node):
+def table_names(node, terms=None):
+    """The tables of an arc; terms is the number of node-local terms, one a state unless given."""
     if node is None:
         return TABLES_2D
     if isinstance(node, str):
         return TABLES_3D
-    states = range(len(node) + 1)
-    return tuple(f"current_{s}" for s in states) + tuple(f"capacitance_{s}" for s in states)
+    count = len(node) + 1 if terms is None else terms
+    return tuple(f"current_{t}" for t in range(count)) + tuple(f"capacitance_{t}" for t in range(count))
 
 
 @dataclass
@@ -204,13 +205,15 @@ class Arc:
     output current and c11 to c22 the capacitance matrix of input and output. With a
     modelled node they are over (V_in, V_node, V_out): current holds the currents
     into the output and into the node, and capacitance the 3 x 3 matrix in the order
-    input, node, output. With several modelled nodes, node is their tuple and each
-    state (the nodes, then the output) has node-local tables: current_s, the current
-    into the cell at state s, and capacitance_s, its capacitances to the three
-    voltages that variables[s] names ("in", a node or "out"). These are all the
-    modelled voltages on the transistors at that state, so nothing is lost against
-    one table over every modelled voltage. rest holds
-    the node and output voltages at each input rail from a DC operating point.
+    input, node, output. With several modelled nodes, node is their tuple and the
+    states (the nodes, then the output) have node-local tables, one term or more a
+    state: current_t, the current into the cell at the state targets[t] that the
+    term's transistors carry, and capacitance_t, their capacitances to the three
+    voltages that variables[t] names ("in", a node or "out"). A state's current and
+    capacitances are the sums over its terms. Each term holds every modelled voltage
+    on its transistors, so nothing is lost against one table over every modelled
+    voltage. targets is None where each state has one term, in state order. rest
+    holds the node and output voltages at each input rail from a DC operating point.
     """
 
     pin: str
@@ -222,7 +225,15 @@ class Arc:
     node: str = None
     rest: dict = None
     variables: list = None
+    targets: list = None
     _splines: dict = field(default_factory=dict, repr=False)
+
+    @property
+    def terms(self):
+        """The state of each node-local term."""
+        if self.targets is not None:
+            return list(self.targets)
+        return list(range(len(self.node) + 1))
 
     def table(self, name):
         """Interpolant of one table, or of "output": C22 and C21 stacked for the output node."""
@@ -248,8 +259,11 @@ class Arc:
 
     def record(self):
         node = self.node if self.node is None or isinstance(self.node, str) else list(self.node)
-        return {"pin": self.pin, "state": self.state, "sense": self.sense, "node": node,
-                "rest": self.rest, "variables": self.variables}
+        record = {"pin": self.pin, "state": self.state, "sense": self.sense, "node": node,
+                  "rest": self.rest, "variables": self.variables}
+        if self.targets is not None:
+            record["targets"] = list(self.targets)
+        return record
 
 
 @dataclass
@@ -271,7 +285,7 @@ def save(path, model):
     for index, arc in enumerate(model.arcs):
         arrays[f"arc{index}_current_axis"] = arc.current_axis
         arrays[f"arc{index}_capacitance_axis"] = arc.capacitance_axis
-        for name in table_names(arc.node):
+        for name in table_names(arc.node, len(arc.variables) if arc.variables else None):
             arrays[f"arc{index}_{name}"] = arc.tables[name]
     with ngspice.replacing(path, "wb") as handle:
         np.savez_compressed(handle, **arrays)
@@ -316,17 +330,27 @@ def load(path):
             raise ModelError(f"{path}: arc record {index} is garbled: {record!r}")
         node = record["node"]
         variables = record.get("variables")
+        targets = record.get("targets")
+        terms = None
         if isinstance(node, list):
             if len(node) < 2 or not all(isinstance(n, str) for n in node):
                 raise ModelError(f"{path}: arc record {index} has a garbled node list: {node!r}")
             node = tuple(node)
             allowed = {"in", "out", *node}
-            if (not isinstance(variables, list) or len(variables) != len(node) + 1
+            states = len(node) + 1
+            if targets is not None and (not isinstance(targets, list) or not targets
+                                        or any(not isinstance(t, int) or not 0 <= t < states for t in targets)
+                                        or set(targets) != set(range(states))):
+                raise ModelError(f"{path}: arc record {index} has garbled targets: {targets!r}")
+            terms = len(targets) if targets is not None else states
+            if (not isinstance(variables, list) or len(variables) != terms
                     or any(not isinstance(v, list) or len(v) != 3 or not set(v) <= allowed for v in variables)):
                 raise ModelError(f"{path}: arc record {index} has garbled variables: {variables!r}")
         elif node is not None and not isinstance(node, str):
             raise ModelError(f"{path}: arc record {index} has a garbled node: {node!r}")
-        names = table_names(node)
+        elif targets is not None:
+            raise ModelError(f"{path}: arc record {index} has targets but no node list")
+        names = table_names(node, terms)
         keys = [f"arc{index}_current_axis", f"arc{index}_capacitance_axis"] + [f"arc{index}_{n}" for n in names]
         missing = [k for k in keys if k not in arrays]
         if missing:
@@ -350,6 +374,6 @@ def load(path):
                 raise ModelError(f"{path}: arc {index} table {name} holds a value that is not finite")
         arcs.append(
             Arc(record["pin"], record["state"], record["sense"], current_axis, capacitance_axis, tables,
-                node=node, rest=record.get("rest"), variables=variables)
+                node=node, rest=record.get("rest"), variables=variables, targets=targets)
         )
     return CellModel(meta["cell"], meta["corner"], meta, arcs)

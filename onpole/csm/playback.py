@@ -210,8 +210,8 @@ class NodeBatch:
 class LocalBatch:
     """One arc with several modelled nodes: states are the nodes, then the output.
 
-    Each state's current and capacitances come from its node-local tables over the
-    three voltages that the arc's variables name for it.
+    Each state's current and capacitances are the sums over its node-local terms, each
+    over the three voltages that the arc's variables name for that term.
     """
 
     def __init__(self, arc):
@@ -221,8 +221,9 @@ class LocalBatch:
         self.states = len(arc.node) + 1
         self.names = list(arc.node) + ["out"]
         self.variables = arc.variables
+        self.targets = arc.terms
         self.tables = [
-            _merged(arc, arc.tables[f"current_{s}"], arc.tables[f"capacitance_{s}"]) for s in range(self.states)
+            _merged(arc, arc.tables[f"current_{t}"], arc.tables[f"capacitance_{t}"]) for t in range(len(self.targets))
         ]
         self.low = arc.low
         self.high = arc.high
@@ -241,24 +242,24 @@ class LocalBatch:
         matrix = np.zeros((size, self.states, self.states))
         derivative = np.zeros((size, self.states, self.states))
         b = np.zeros((size, self.states))
-        for s, names in enumerate(self.variables):
+        for term, (s, names) in enumerate(zip(self.targets, self.variables)):
             points = np.column_stack([values[v] for v in names])
             state_axes = [axis for axis, name in enumerate(names) if name != "in"]
             if jacobian:
-                layers, slopes = self.tables[s].gradient(points, state_axes)
+                layers, slopes = self.tables[term].gradient(points, state_axes)
                 slopes = slopes[:, 0, :]
             else:
-                layers = self.tables[s].value(points)
+                layers = self.tables[term].value(points)
             current, capacitance = layers[:, 0], layers[:, 1:]
-            b[:, s] = -current
+            b[:, s] -= current
             for axis, name in enumerate(names):
                 if name == "in":
                     b[:, s] -= capacitance[:, axis] * slope
                     continue
                 j = self.names.index(name)
-                matrix[:, s, j] = capacitance[:, axis]
+                matrix[:, s, j] += capacitance[:, axis]
                 if jacobian:
-                    derivative[:, s, j] = -slopes[:, state_axes.index(axis)]
+                    derivative[:, s, j] -= slopes[:, state_axes.index(axis)]
         matrix[:, -1, -1] += load
         if drawn is None:
             f = np.linalg.solve(matrix, b[:, :, None])[:, :, 0]

@@ -3,6 +3,7 @@ $models
 .include $netlist
 .option scale=1e-6
 .temp $temperature
+$split
 
 $supplies
 $inputs

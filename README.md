@@ -18,19 +18,19 @@ Leakage is measured at a gmin of 1e-15 S, where every state of the written cells
 
 The output node obeys (C22 + C_load) dV_out/dt = -I_out - C21 dV_in/dt, with the Miller term C21 = dQ_out/dV_in.
 
-A quasi-static model lumps every internal node into the output, which fails where a stack node hangs on the output through a transistor that turns off during the edge. onpole therefore models each internal node that the side inputs do not tie to a rail, that the output or a switching transistor reaches through transistors held on, and that either drives gates or joins the output through transistors that the side inputs do not hold off (see `modelled_nodes` in `onpole/cells.py`). An internal stage output that an arc leaves at a rail counts as a side input, so the transistors it drives are on or off. Each modelled node becomes a state of its own.
+A quasi-static model lumps every internal node into the output, which fails where a stack node hangs on the output through a transistor that turns off during the edge. onpole therefore models each internal node that the side inputs do not tie to a rail, that the output or a switching transistor reaches through transistors held on, and that either drives gates or joins the output through transistors that the side inputs do not hold off (see `modelled_nodes` in `onpole/cells.py`). An internal stage output that an arc leaves at a rail counts as a side input, so the transistors it drives are on or off, unless the switching input drives that stage. Such an output is modelled, because the input's gate charge moves it faster than the transistor that ties it to the rail restores it. With A low on xnor2_1, B rising in 10 ps into 0.5 fF lifts the NAND output a_47_47# to 2.01 V in ngspice. Each modelled node becomes a state of its own.
 
 | modelled nodes | tables | playback |
 |---|---|---|
 | none | the 2D tables above | one state, the output |
 | one | currents into the output and the node on a 45^3 grid over (V_in, V_node, V_out), the 3 x 3 capacitance matrix on a 23^3 grid whose points lie on the current grid | two states |
-| two or more | node-local tables: for each state, its current on a 45^3 grid and its capacitances on a 23^3 grid, over the three voltages on its own transistors, with the other nodes held | one state a node, and the output |
+| two or more | node-local tables: for each state one term or more, each a current on a 45^3 grid and capacitances on a 23^3 grid over the three voltages on a group of the state's transistors, with the other nodes held | one state a node, and the output |
 
-A two-stage cell is one coupled system of two stages. Where an arc moves the first stage's output (a_27_47# of buf_8 and clkbuf_4, a_47_47# of xnor2_1 with the other input high, a_283_205# of mux2i_1's select inverter), that output is a modelled node, and onpole refuses an arc that moves an internal stage output that is not modelled. Its row of the capacitance matrix holds the second stage's gate charge, so it carries the feedback term dQ_node/dV_out from the output, and the two rates come from solving the capacitance matrix at every step. A stage output's charge depends on the channel voltages of the transistors it drives, so node-local tables serve it only where every state then still sees three modelled voltages at most, as on mux2i_1's S with A0 low and A1 high. Elsewhere the arc models the stage output alone with the one-node tables over (V_in, V_node, V_out) and leaves the stack nodes quasi-static, as the architecture starts every stack node.
+A two-stage cell is one coupled system of two stages. Where an arc moves the first stage's output (a_27_47# of buf_8 and clkbuf_4, a_47_47# of xnor2_1 with the other input high, a_283_205# of mux2i_1's select inverter), that output is a modelled node, and onpole refuses an arc that moves an internal stage output that is not modelled. Its row of the capacitance matrix holds the second stage's gate charge, so it carries the feedback term dQ_node/dV_out from the output, and the two rates come from solving the capacitance matrix at every step. A stage output's charge depends on the channel voltages of the transistors it drives, so its state can see four modelled voltages or more. Such a state is split into terms, described below.
 
 Each side state of a pin is an arc of its own. Where a pin has several, the Liberty holds one timing group for each, with `when`, `sdf_cond` and the timing_sense of that state. xnor2_1's A is negative_unate with B low and positive_unate with B high, and mux2i_1's S is an arc only with A0 and A1 different.
 
-The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge depend only on the terminals of the transistors on it. A cell whose node sees more than three modelled voltages is refused.
+The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge are sums over the transistors on it, and each transistor's share depends only on its own terminals. Transistors joined by a free node, one that is neither modelled nor a rail, share one table, since that node follows all of them. onpole groups the transistors on a state in netlist order into as few terms as keep three modelled voltages a term. Each term is characterised in a deck whose other transistors see a copy of the state's node that a unity voltage-controlled source holds at the same voltage, so the forcing source carries the term's current and charge alone. On xnor2_1's B with A high the output splits into X1 over (V_in, V_a_377_297#, V_out) and X2 with X9 over (V_in, V_a_47_47#, V_out). A group of transistors joined by free nodes that sees more than three modelled voltages is refused. Then an arc that moves an internal stage output models that output alone with the one-node tables and leaves its stack nodes quasi-static.
 
 The Liberty tables come from playing the model into lumped loads with a linear ramp by the kit header's slew thresholds. The grid is 12 x 12 and geometric. Its slew axis spans index_1 of the cell's cell_rise and cell_fall tables in the kit's Liberty of the same corner, and its load axis spans their index_2 up to at least the output's max_capacitance. These ranges are read when the Liberty is written, so a new cell or corner needs no code change.
 
@@ -64,7 +64,7 @@ Coupling capacitors to quiet nets are grounded for the delays. The noise calcula
 
 ### Test nets
 
-`tools/make_cases.py` writes the SPEF nets of `tests/cases/nets` from fixed seeds, with wire R and C per um from the sky130hd platform's setRC.tcl. Each class has 12 development nets and 12 validation nets from disjoint seed ranges, and two further files hold the degenerate nets and the nets of the design review. `tests/cases/nets/README.md` lists the files.
+`tools/make_cases.py` writes the SPEF nets of `tests/cases/nets` from fixed seeds, with wire R and C per um from the sky130hd platform's setRC.tcl. Each class has 12 development nets and 12 validation nets from disjoint seed ranges, and further files hold the degenerate nets, the nets of the design review and the lone capacitors of the light-load stages. `tests/cases/nets/README.md` lists the files.
 
 Each net gets exactly one class from `classify` in `onpole/wire/classes.py`, which takes the first class whose rule the net meets, in this order.
 
@@ -85,7 +85,7 @@ The input waveform is any piecewise-linear waveform. The generated ones are the 
 
 The truth (`onpole/truth.py`) is ngspice on the kit netlists: the driver with its side inputs held, the same piecewise-linear source, the whole RC net, and each receiver with its side inputs held to pass the edge and its output into 5 fF, at a maximum step of 1 ps. Its results are cached as small JSON files under `build/truth/stage/`.
 
-`tests/cases/stages/development.json` holds the development stages that `tools/make_cases.py` writes from its own seeds. There are 42, one for each net class with each input pin of three driver cells (inv_1, nand3_2 and a21oi_1), with the three waveform kinds in turn. `make stages`, which `make test` runs, sets the CI sample of six stages beside ngspice. The sample covers every class, cell and waveform kind.
+`tests/cases/stages/development.json` holds the development stages that `tools/make_cases.py` writes from its own seeds. There are 42, one for each net class with each input pin of three driver cells (inv_1, nand3_2 and a21oi_1), with the three waveform kinds in turn. Another 18 light-load stages drive the lone capacitors of `tests/cases/nets/light.spef` from four arcs of xnor2_1 and mux2i_1 whose tables once missed at fast or slow inputs into light loads. Each arc runs a 10 ps and a 1.5 ns ramp of both edges into 0.5 fF, and xnor2_1's B with A high also runs the two points between grid points where it missed. Their names begin with `light_`. `make stages`, which `make test` runs, sets the CI sample of six stages beside ngspice. The sample covers every class, cell and waveform kind.
 
 ## Commands
 

@@ -10,6 +10,7 @@ Running it again writes the same bytes, and tests/test_make_cases.py checks that
 | validation_CLASS.spef | 12 nets of CLASS from seeds 2000 on, for the accuracy gates |
 | degenerate.spef | nets with fewer than two poles, from the design review's rows 1 and 27 |
 | review.spef | nets of the design review's rows 14, 18, 22, 28 and 33 |
+| light.spef | lone capacitors of 0.5 to 0.825 fF at xnor2_1 and mux2i_1 outputs, for the light-load development stages |
 
 CLASS is one of coupled, star, tree, resistive, long, short. A coupled case is a pair of nets, so its files hold 6 cases.
 Each SPEF file has a Verilog netlist of the same stem whose module is the SPEF design.
