@@ -105,9 +105,11 @@ Build the models and onpole's Liberty first with ``make lib``. Then run
 
    onpole study budget
 
-which takes the 42 development stages of ``tests/cases/stages/development.json`` at
+which takes the 60 development stages of ``tests/cases/stages/development.json`` at
 tt_025C_1v80. ``make budget`` runs the CI sample of six stages, and ``make test`` runs it
-in CI.
+in CI. A light-load stage drives a lone capacitor and has no receiver, so its one record is
+its driving pin, with the receiver and load shares at zero and no Elmore delay. The figures
+below come from the 42 stages that existed before the light-load stages.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +145,7 @@ them.
 
 A truth run that fails ends the study with the stage named. A load whose truth or onpole
 measurement fails is printed as ``FAILED`` with the reason, and the command then exits
-with status 1.
+with status 1. When no load has every figure, the study gives no verdict and fails.
 
 Results on the development set
 ------------------------------

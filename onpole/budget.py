@@ -194,7 +194,8 @@ def _input_slew(item, thresholds):
 def _table(path, item, output_rises, slew, load, what):
     """Delay of a Liberty's table for the stage's arc, or None with the reason when the file lacks the cell."""
     try:
-        delay, _ = nldm.arc_tables(path, item.cell_model.cell, item.arc.pin, output_rises, when=dict(item.arc.state))
+        delay, _ = nldm.arc_tables(path, item.cell_model.cell, item.arc.pin, output_rises, when=dict(item.arc.state),
+                                   sense=item.arc.sense)
     except nldm.NldmError as error:
         if what == "kit":
             raise BudgetError(f"kit table of {item.cell_model.cell} pin {item.arc.pin}: {error}") from None
@@ -247,9 +248,13 @@ def collect(built, descriptions, truth_function, kit_liberty, own_liberty, thres
         slew = _input_slew(item, thresholds)
         kit_value, _ = _table(kit_liberty, item, output_rises, slew, lumped, "kit")
         own_value, own_reason = _table(own_liberty, item, output_rises, slew, lumped, "own")
-        for load in item.net.loads():
+
+        # Take the driving pin of a net with no receivers, such as a lumped load, as its one load
+        loads = [load.name for load in item.net.loads()] or [None]
+        for load in loads:
             record = Record(description["name"], item.net.name, classes.classify(item.net), item.cell_model.cell,
-                            item.arc.pin, edge, description.get("waveform", "user"), load.name, result.model)
+                            item.arc.pin, edge, description.get("waveform", "user"),
+                            load or item.net.driver().name, result.model)
             records.append(record)
             problems = []
             if own_reason:
@@ -257,13 +262,13 @@ def collect(built, descriptions, truth_function, kit_liberty, own_liberty, thres
             for label, value in (("onpole", result), ("half step", halved)):
                 if value.failure:
                     problems.append(f"{label}: {value.failure}")
-                elif value.receivers[load.name].measured.failure:
-                    problems.append(f"{label}: {value.receivers[load.name].measured.failure}")
+                elif _onpole_at(value, load).failure:
+                    problems.append(f"{label}: {_onpole_at(value, load).failure}")
             if number not in runs:
                 record.failure = "; ".join(problems) or "no truth runs"
                 continue
             for name in RUNS:
-                theirs = runs[number][name]["receivers"][load.name]
+                theirs = _truth_at(runs[number][name], load)
                 if theirs["failure"]:
                     problems.append(f"truth with {name.replace('_', ' ')}: {theirs['failure']}")
             if problems:
@@ -271,20 +276,29 @@ def collect(built, descriptions, truth_function, kit_liberty, own_liberty, thres
                 continue
 
             # Gather the figures
-            mine, halved_mine = result.receivers[load.name].measured, halved.receivers[load.name].measured
-            figures = {f"{name}_s": runs[number][name]["receivers"][load.name]["delay_s"] for name in RUNS}
-            figures.update({f"{name}_slew_s": runs[number][name]["receivers"][load.name]["slew_s"]
-                            for name in RUNS})
-            m = reduced.traced.at(reduced.network.loads[load.name])
+            mine, halved_mine = _onpole_at(result, load), _onpole_at(halved, load)
+            figures = {f"{name}_s": _truth_at(runs[number][name], load)["delay_s"] for name in RUNS}
+            figures.update({f"{name}_slew_s": _truth_at(runs[number][name], load)["slew_s"] for name in RUNS})
+            elmore = 0.0 if load is None else float(s2p.elmore(reduced.traced.at(reduced.network.loads[load])))
             figures.update({
                 "onpole_s": float(mine.delay), "onpole_slew_s": float(mine.slew),
                 "half_step_s": float(halved_mine.delay), "half_step_slew_s": float(halved_mine.slew),
                 "kit_s": float(kit_value), "own_s": None if own_value is None else float(own_value),
-                "elmore_s": float(s2p.elmore(m)), "input_slew_s": float(slew), "lumped_farads": lumped,
+                "elmore_s": elmore, "input_slew_s": float(slew), "lumped_farads": lumped,
             })
             record.figures.update(figures)
             record.delay, record.slew = shares(figures)
     return records
+
+
+def _onpole_at(result, load):
+    """onpole's measurement at a receiver, or at the driving point where load is None."""
+    return result.driving_point if load is None else result.receivers[load].measured
+
+
+def _truth_at(measured, load):
+    """The truth's figures at a receiver, or at the driving point where load is None."""
+    return measured["driving_point"] if load is None else measured["receivers"][load]
 
 
 # Report
@@ -356,7 +370,10 @@ def verdict(records, listed, pending):
     line is exceeded that the list does not name. A named line that holds on these stages is noted, since a sample
     of the stages cannot show that it holds on all of them.
     """
-    exceeded = [name for name, _, _ in over_budget([record for record in records if not record.failure])]
+    judged = [record for record in records if not record.failure]
+    if not judged:
+        raise BudgetError(f"no load of these {len(records)} records has every figure, so no share can be judged")
+    exceeded = [name for name, _, _ in over_budget(judged)]
     lines = [f"note: {pending} lists the {name} share as not met, and it lies within its line on these stages"
              for name in BUDGET if name in listed and name not in exceeded]
     unlisted = [name for name in exceeded if name not in listed]

@@ -176,13 +176,15 @@ def _read_table(timing, name, templates, header, where):
         raise NldmError(f"{where}: {error}") from None
 
 
-def arc_tables(path, cell, related_pin, output_rises, when=None):
+def arc_tables(path, cell, related_pin, output_rises, when=None, sense=None):
     """Delay and transition tables of one arc of a cell in a Liberty file.
 
     The tables are cell_rise and rise_transition when output_rises, else cell_fall and
     fall_transition, of the output pin's timing group for related_pin. when is the side
     state, such as {"B": 1, "C": 1}, that picks among timing groups with when
-    expressions; a single group without one serves any state.
+    expressions; a single group without one serves any state. sense, the arc's
+    timing_sense, picks among groups that the state leaves, as the kit's xnor2_1 has a
+    positive_unate and a negative_unate group of each pin and no when.
     """
     path = Path(path)
     if not path.is_file():
@@ -221,6 +223,12 @@ def arc_tables(path, cell, related_pin, output_rises, when=None):
         expression = timing.get("when")
         if expression is None or _when_state(_text(expression), where) == state:
             matches.append(timing)
+    if len(matches) > 1 and sense is not None:
+        matches = [timing for timing in matches if _text(timing.get("timing_sense")) == sense]
+        if len(matches) != 1:
+            senses = ", ".join(_text(t.get("timing_sense")) or "no timing_sense" for t in timings)
+            raise NldmError(f"{where}: {len(matches)} timing groups of related_pin {related_pin} match side state "
+                            f"{_state_text(state)} and {sense} (the groups have {senses})")
     if len(matches) != 1:
         found = ", ".join(_text(t.get("when")) if t.get("when") is not None else "no when" for t in timings)
         count = "no timing group" if not matches else f"{len(matches)} timing groups"

@@ -256,6 +256,33 @@ def test_collect_with_made_up_truth(inverter, thresholds):
     assert made.figures["kit_s"] == made.figures["own_s"]
 
 
+def test_collect_takes_the_driving_pin_of_a_lumped_load(inverter, thresholds):
+    net = spef.Net("lumped", 5 * FEMTO, [spef.Connection("u1:Y", "I", "O", INV)], [("u1:Y", 5 * FEMTO)], [], [])
+    wave = waveform.ramp(True, 50 * PS, 1.8, thresholds, start=20 * PS)
+    item = stage.Stage(inverter, inverter.arcs[0], wave, net, {}, CORNER, thresholds)
+    case = truth.Case(INV, "A", {}, CORNER, wave, net, truth.receivers_of(net))
+    kit_liberty = kit.liberty_path(CORNER)
+    truth_runs = MadeUpTruth()
+    records = budget.collect([(item, case, "rise")], [{"name": "lumped", "waveform": "ramp"}], truth_runs,
+                             kit_liberty, kit_liberty, thresholds)
+    assert len(records) == 1
+    made = records[0]
+    print(f"{made.where()}: figures {json.dumps(made.figures, default=str)}")
+    assert made.failure is None and made.load == "u1:Y"
+    assert made.figures["truth_s"] == pytest.approx(50 * PS) and made.figures["elmore_s"] == 0.0
+    assert made.figures["lumped_farads"] == pytest.approx(5 * FEMTO)
+    assert made.delay["receiver"] == pytest.approx(0.4 * PS)
+
+
+def test_verdict_on_no_judged_load_fails():
+    failed = record()
+    failed.failure = "truth: no main edge"
+    with pytest.raises(BudgetError, match="no load of these 1 records has every figure"):
+        budget.verdict([failed], set(), "signoff/pending")
+    with pytest.raises(BudgetError, match="no load of these 0 records"):
+        budget.verdict([], set(), "signoff/pending")
+
+
 def test_collect_fails_on_a_missing_truth_result(inverter, thresholds):
     kit_liberty = kit.liberty_path(CORNER)
     with pytest.raises(BudgetError, match="3 results for 4 runs"):

@@ -437,3 +437,42 @@ def test_side_state_without_one_group_fails(tmp_path, cell, when, message):
     if "match" in message:
         state = "none" if when is None else "&".join(("" if v else "!") + p for p, v in sorted(when.items()))
         assert f"side state {state}" in str(caught.value)
+
+
+# Groups told apart by their sense, as the kit's xnor2_1 has them
+
+def sensed_text(pin, first, sense):
+    return timing_text(pin, first).replace("      timing () {", f"      timing () {{\n        timing_sense : {sense};", 1)
+
+
+@pytest.mark.parametrize("order", [("negative_unate", "positive_unate"), ("positive_unate", "negative_unate")],
+                         ids=["negative first", "positive first"])
+def test_sense_picks_between_groups_without_when(tmp_path, order):
+    firsts = {"negative_unate": 0.02, "positive_unate": 0.04}
+    extra = [cell_text("senses", [sensed_text("A", firsts[sense], sense) for sense in order])]
+    path = small_liberty(tmp_path / "small.lib", extra=extra)
+    for sense, first in firsts.items():
+        delay, _ = arc_tables(path, "senses", "A", False, {"B": 1}, sense=sense)
+        print(f"{sense}: cell_fall first value {delay.values[0, 0]:.6g} s")
+        assert delay.values[0, 0] == pytest.approx(first * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("sense, message", [
+    (None, "2 timing groups of related_pin A match side state B"),
+    ("non_unate", "0 timing groups of related_pin A match side state B and non_unate"),
+], ids=["no sense given", "a sense that no group has"])
+def test_groups_that_the_sense_cannot_tell_apart_fail(tmp_path, sense, message):
+    extra = [cell_text("senses", [sensed_text("A", 0.02, "negative_unate"), sensed_text("A", 0.04, "positive_unate")])]
+    path = small_liberty(tmp_path / "small.lib", extra=extra)
+    with pytest.raises(NldmError, match=re.escape(message)) as caught:
+        arc_tables(path, "senses", "A", False, {"B": 1}, sense=sense)
+    print(caught.value)
+
+
+def test_kit_xnor_b_tables_differ_by_sense():
+    path = kit.liberty_path("tt_025C_1v80")
+    negative, _ = arc_tables(path, "sky130_fd_sc_hd__xnor2_1", "B", False, {"A": 0}, sense="negative_unate")
+    positive, _ = arc_tables(path, "sky130_fd_sc_hd__xnor2_1", "B", False, {"A": 1}, sense="positive_unate")
+    print(f"xnor2_1 B cell_fall at the first point: negative_unate {negative.values[0, 0] * 1e12:.4g} ps, "
+          f"positive_unate {positive.values[0, 0] * 1e12:.4g} ps")
+    assert negative.values[0, 0] != positive.values[0, 0]
