@@ -186,7 +186,8 @@ def _stop(pool):
     """Kill every worker's process group and close the pool; the number of ngspice runs that were running."""
     # ProcessPoolExecutor offers no public list of its workers, so its private mapping is read.
     leaders = list(pool._processes or {})
-    stopped = sum(1 for pid, group, name in _processes() if group in leaders and pid != group and name == "ngspice")
+    stopped = sum(1 for process in processes()
+                  if process.group in leaders and process.pid != process.group and process.name == "ngspice")
     for leader in leaders:
         try:
             os.killpg(leader, signal.SIGKILL)
@@ -203,8 +204,17 @@ def _stop(pool):
     return stopped
 
 
-def _processes():
-    """The process id, process group and command name of every process, from /proc."""
+@dataclass(frozen=True)
+class Process:
+    pid: int
+    state: str
+    group: int
+    session: int
+    name: str
+
+
+def processes():
+    """Every process with its state, process group, session and command name, from /proc."""
     found = []
     for stat in Path("/proc").glob("[0-9]*/stat"):
         try:
@@ -212,8 +222,8 @@ def _processes():
         except OSError:
             continue
         name = text[text.find("(") + 1:text.rfind(")")]
-        fields = text[text.rfind(")") + 2:].split()
-        found.append((int(stat.parent.name), int(fields[2]), name))
+        state, _, group, session = text[text.rfind(")") + 2:].split()[:4]
+        found.append(Process(int(stat.parent.name), state, int(group), int(session), name))
     return found
 
 

@@ -1,4 +1,4 @@
-"""One-node 3D tables against fresh ngspice points off the grid"""
+"""Node tables against fresh ngspice points off the grid"""
 
 import numpy as np
 

@@ -744,6 +744,16 @@ def test_local_arc_round_trips(tmp_path):
         assert loaded.table(f"current_{s}").value(point) == pytest.approx(original.table(f"current_{s}").value(point))
 
 
+def rewrite_arc_record(path, key, value):
+    """Set one key of the first arc's record in a model file's meta record."""
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    meta = json.loads(str(arrays["meta"]))
+    meta["arcs"][0][key] = value
+    arrays["meta"] = np.array(json.dumps(meta))
+    np.savez_compressed(path, **arrays)
+
+
 def split_model():
     """The made-up local model with its output split into two terms."""
     cell_model = local_model()
@@ -783,17 +793,8 @@ def test_arc_without_targets_has_one_term_a_state(tmp_path):
 ], ids=["one term short", "a state with no term", "state past the output", "not a number", "not a list"])
 def test_split_arc_with_garbled_targets_fails(tmp_path, targets):
     path = tmp_path / "split.npz"
-    cell_model = split_model()
-    record = cell_model.arcs[0].record()
-    record["targets"] = targets
-    cell_model.meta["arcs"] = [record]
-    model.save(path, cell_model)
-    with np.load(path) as data:
-        arrays = {key: data[key] for key in data.files}
-    meta = json.loads(str(arrays["meta"]))
-    meta["arcs"][0]["targets"] = targets
-    arrays["meta"] = np.array(json.dumps(meta))
-    np.savez(path, **arrays)
+    model.save(path, split_model())
+    rewrite_arc_record(path, "targets", targets)
     with pytest.raises(ModelError, match="garbled (targets|variables)"):
         model.load(path)
 
@@ -817,12 +818,7 @@ def test_split_arc_without_its_last_table_fails(tmp_path):
 def test_local_arc_with_garbled_variables_fails(tmp_path, variables):
     path = tmp_path / "local.npz"
     model.save(path, local_model())
-    with np.load(path) as data:
-        arrays = {key: data[key] for key in data.files}
-    meta = json.loads(str(arrays["meta"]))
-    meta["arcs"][0]["variables"] = variables
-    arrays["meta"] = np.array(json.dumps(meta))
-    np.savez_compressed(path, **arrays)
+    rewrite_arc_record(path, "variables", variables)
     with pytest.raises(ModelError, match="variables"):
         model.load(path)
 

@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from in_process import ROOT, onpole
+from onpole import ngspice
 from onpole.csm import build, model
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -28,17 +29,9 @@ def command(build_folder, *words):
 
 
 def session_processes(session):
-    """The process id and command name of every live process in a session, from /proc."""
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = stat.read_text()
-        except OSError:
-            continue
-        state, _, _, member_of = text[text.rfind(")") + 2:].split()[:4]
-        if int(member_of) == session and state != "Z":
-            found.append((int(stat.parent.name), text[text.find("(") + 1:text.rfind(")")]))
-    return found
+    """The process id and command name of every live process in a session."""
+    return [(process.pid, process.name) for process in ngspice.processes()
+            if process.session == session and process.state != "Z"]
 
 
 def ngspice_runs(session):
