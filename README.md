@@ -193,33 +193,33 @@ The study ends with its verdict on a line of its own, `verdict: within budget` o
 
 ### Run times
 
-These figures come from `.ci/run` on a clean clone of the commit that added mux2i_1 and xnor2_1, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The figures of the studies, the stages and signoff come from running those commands again alone in the same clone, pinned the same way, after the truth caches were removed.
+These figures come from `.ci/run` on a clean clone of the commit that models every stack node of xnor2_1 and mux2i_1, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The figures of the studies, the stages and signoff come from running those commands again alone in the same clone, pinned the same way, after the truth caches were removed.
 
 | step | wall time on 2 cores |
 |---|---|
-| characterisation of the eight cells (126 ngspice runs) | 1138 s |
-| playback of 6,624 waveforms into the Liberty grid | 65 s, 9.7 ms a waveform |
-| pytest (1090 tests) | 199 s |
-| wire study and gate, 420 records with their ngspice runs (`make study`) | 22 s |
-| six development stages with their ngspice runs (`make stages`) | 15 s |
-| error budget of the six stages, with their ngspice runs (`make budget`) | 25 s |
-| `signoff run signoff/onpole.toml`, with its three faults | 200 s |
-| whole CI run, with installs | 29.5 min |
+| characterisation of the eight cells (162 ngspice runs) | 1037 s |
+| playback of 6,624 waveforms into the Liberty grid | 47 s, 7.1 ms a waveform |
+| pytest (1299 tests) | 189 s |
+| wire study and gate, 420 records with their ngspice runs (`make study`) | 13 s |
+| six development stages with their ngspice runs (`make stages`) | 7.5 s |
+| error budget of the six stages, with their ngspice runs (`make budget`) | 13 s |
+| `signoff run signoff/onpole.toml`, with its three faults | 124 s |
+| whole CI run, with installs | 24.7 min |
 
 Characterisation is the largest item. The time that ngspice spent on each cell in the same run, summed over its runs on the two workers, shows where it goes:
 
 | cell | ngspice runs | ngspice time |
 |---|---|---|
-| inv_1 | 6 | 5 s |
-| nand2_1 | 10 | 56 s |
-| nand3_2 | 18 | 313 s |
-| a21oi_1 | 26 | 237 s |
-| mux2i_1 | 32 | 922 s |
-| xnor2_1 | 22 | 518 s |
-| clkbuf_4 | 6 | 64 s |
-| buf_8 | 6 | 101 s |
+| inv_1 | 6 | 3 s |
+| nand2_1 | 10 | 25 s |
+| nand3_2 | 18 | 162 s |
+| a21oi_1 | 26 | 152 s |
+| mux2i_1 | 44 | 888 s |
+| xnor2_1 | 46 | 709 s |
+| clkbuf_4 | 6 | 36 s |
+| buf_8 | 6 | 60 s |
 
-The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three drives for each state of an arc with modelled nodes. The architecture asks 6 min a corner for the eight cells on 2 cores, and the measured 19 min stands in `signoff/pending`.
+The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three drives for each node-local term and for each one-node arc. xnor2_1 has 17 terms and one one-node arc, and mux2i_1 has 11 terms and four one-node arcs. The architecture asks 6 min a corner for the eight cells on 2 cores, and the measured 17 min stands in `signoff/pending`.
 
 ## Sign-off
 
