@@ -278,8 +278,10 @@ Findings of the design review
        one-node tables, whose capacitance matrix holds the second stage's feedback term,
        and playback solves the 2 x 2 matrix at every step (``NodeBatch.rate``).
        Characterisation refuses an arc that switches an internal stage output that is not
-       modelled. mux2i_1 and xnor2_1 are built the same way, with the output stage's
-       current over (V_in, V_node, V_out) where the arc moves the first stage's output.
+       modelled. mux2i_1 and xnor2_1 are built the same way. Where an arc moves the first
+       stage's output and has stack nodes too, every node is modelled with node-local
+       terms (row 21), and a first-stage output that the switching input drives is
+       modelled even where a side input ties it to a rail.
      - The grid and the C21 term rest on the planning measurement in onpole architecture,
        section Current-source model. signoff's arcs check judges the written cells against
        ngspice. tests/test_cells.py::test_buf_8_has_two_stages finds the two stages of
@@ -373,21 +375,24 @@ Findings of the design review
        switching transistor reaches through transistors held on, and that drives gates or
        joins the output through transistors not held off (``modelled_nodes`` in
        onpole/cells.py). An internal stage output that the arc leaves at a rail counts as
-       a side input. Where node-local tables cannot hold an arc that moves a stage output,
-       the arc models that output alone (``arc_nodes``). An arc with one such node keeps the 45^3 current and 23^3
+       a side input, unless the switching input drives its stage (``driven_outputs``).
+       Where node-local tables cannot hold an arc that moves a stage output, the arc
+       models that output alone (``arc_nodes``). An arc with one such node keeps the 45^3 current and 23^3
        capacitance tables over (V_in, V_node, V_out) (``NodeBatch`` in
        onpole/csm/playback.py). An arc with two or more has node-local tables
        (``LocalBatch``). Each state, a node or the output, has its current on a 45^3 grid
        and its capacitances on a 23^3 grid over the three modelled voltages on its own
-       transistors, with the other nodes held (``local_variables`` in onpole/cells.py,
+       transistors, with the other nodes held (``local_terms`` in onpole/cells.py,
        ``dc_local`` and ``capacitance_local`` in onpole/csm/characterise.py). This loses
        nothing against one table over every modelled voltage, because a node's current
        and charge depend only on its own transistors' terminals. The two nand3_2 nodes
-       therefore need no 4D table. A node whose current depends on more than three
-       modelled voltages is refused with NetlistError. The budget of an arc with one node
-       is one 45^3 DC set (45 nested DC sweeps) and one 23^3 AC set with three drives
-       (36,501 AC points). An arc with n nodes takes n + 1 such DC sets and n + 1 such AC
-       sets. In development comparisons on the table grid, the earlier single-node and
+       therefore need no 4D table. A state whose transistors see more than three
+       modelled voltages is split into terms, each over the voltages of a group of its
+       transistors joined by free nodes, and characterised in a deck where the other
+       transistors see a copy of the node. A group that alone sees more than three is
+       refused with NetlistError. The budget of an arc with one node is one 45^3 DC set
+       (45 nested DC sweeps) and one 23^3 AC set with three drives (36,501 AC points).
+       An arc with several nodes takes one such DC set and one such AC set a term. In development comparisons on the table grid, the earlier single-node and
        quasi-static models missed. With one node, nand3_2 arc C left the table grid at a
        10 ps input into the smallest loads and missed by 4.4 ps at 1.5 ns into 0.5 fF.
        With one node for each edge, a21oi_1 arc A2 missed by up to 7.5 ps, and played
@@ -401,16 +406,26 @@ Findings of the design review
        signoff's arcs check judges the cells today (figures in row 19).
        tests/test_cells.py::test_modelled_nodes_of_kit_cells,
        test_modelled_nodes_cover_every_a21oi_b1_arc, test_one_free_node_is_modelled,
-       test_local_variables_of_kit_cells, test_local_variables_refuse_four_voltages and
-       test_two_free_branch_nodes_give_four_voltages check the rule.
-       tests/test_characterise.py::test_node_local_table_follows_its_axes checks a
-       node-local table against ngspice operating points.
-       tests/test_model.py::test_local_arc_round_trips,
-       test_local_arc_with_garbled_variables_fails and
+       test_local_terms_of_kit_cells, test_xnor_output_splits_between_its_two_stacks,
+       test_free_node_joins_its_transistors_into_one_term,
+       test_local_terms_refuse_a_free_cluster_of_four_voltages,
+       test_two_free_branch_nodes_split_the_output and test_driven_stage_outputs check the
+       rule. tests/test_characterise.py::test_node_local_table_follows_its_axes checks a
+       node-local table against ngspice operating points, and
+       test_split_currents_sum_to_the_whole_target and
+       test_split_capacitances_sum_to_the_whole_target check that the terms of xnor2_1's
+       split output add up to the whole output in ngspice.
+       tests/test_non_unate.py::test_split_term_off_the_grid compares a term of xnor2_1
+       and of mux2i_1 with fresh ngspice points off the grid.
+       tests/test_model.py::test_local_arc_round_trips, test_split_arc_round_trips,
+       test_local_arc_with_garbled_variables_fails,
+       test_split_arc_with_garbled_targets_fails and
        test_local_arc_with_wrong_table_shape_fails check the model file.
        tests/test_playback.py::test_node_arcs_match_closed_form plays one-node and
-       two-node arcs against the closed form of the linear cell, and
-       test_local_arc_without_rest_point_fails checks a missing rest point.
+       two-node arcs, and a two-node arc whose output is split, against the closed form of
+       the linear cell, and test_local_arc_without_rest_point_fails checks a missing rest
+       point. tests/test_light_stages.py holds the light-load development stages of the
+       arcs of xnor2_1 and mux2i_1 that missed with quasi-static stack nodes to the bound.
    * - 22
      - The m3* check divides each load's m3* difference by the largest m3* magnitude on
        the net. On a star of 4 kohm with 100 fF, 1.2 kohm with 50 fF and 200 ohm with
