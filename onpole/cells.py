@@ -252,7 +252,9 @@ def modelled_nodes(subcircuit, pin, state):
     Every other internal node is tied to a rail and stays quasi-static, except an
     internal stage output that the switching input drives (see driven_outputs).
     """
+    # Take no output that the input drives as held, since that input's gate charge moves it
     driven = driven_outputs(subcircuit, pin)
+    state = {name: level for name, level in state.items() if name not in driven}
     starts = set(subcircuit.outputs)
     for device in subcircuit.devices:
         if device.gate == pin:
@@ -338,7 +340,7 @@ def arc_nodes(subcircuit, pin, state, held=None):
 class Term:
     """One node-local table: the current and charge that a group of transistors puts on a state.
 
-    target is a modelled node or the output port, state its index among the nodes and the output, devices the
+    target is a modelled node or "out", state its index among the nodes and the output, devices the
     transistors on the target that the term holds (every one when the target has a single term), and variables
     the three voltages it is tabled over, each "in", a node name or "out".
     """
@@ -387,6 +389,7 @@ def local_terms(subcircuit, pin, nodes):
     modelled = set(nodes)
     terms = []
     for number, target in enumerate(list(nodes) + [output]):
+        label = names[target]
         touching = [d for d in subcircuit.devices if target in (d.drain, d.source, d.gate)]
         clusters = []
         placed = set()
@@ -396,7 +399,7 @@ def local_terms(subcircuit, pin, nodes):
             cluster = _free_cluster(subcircuit, device, target, modelled)
             members = tuple(d.name for d in touching if d.name in cluster)
             placed.update(members)
-            seen = {names[target]}
+            seen = {label}
             for member in cluster.values():
                 seen |= {names[t] for t in (member.gate, member.drain, member.source) if t in names}
             if len(seen) > 3:
@@ -421,5 +424,5 @@ def local_terms(subcircuit, pin, nodes):
             for name in order:
                 if len(variables) < 3 and name not in variables:
                     variables = [v for v in order if v in set(variables) | {name}]
-            terms.append(Term(target, number, tuple(members), tuple(variables), len(groups) > 1))
+            terms.append(Term(label, number, tuple(members), tuple(variables), len(groups) > 1))
     return terms

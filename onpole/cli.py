@@ -40,10 +40,6 @@ ERRORS = (
 
 TAIL_POINTS = 12
 
-# The stage bound, the larger of a share of the truth and a floor
-STAGE_SHARE = 0.05
-STAGE_FLOOR = 2e-12
-
 TIME_SUFFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 FEMTOSECOND = 1e-15
 
@@ -464,14 +460,12 @@ def _check_rails(path, shape, vdd, arc):
     for where, value in (("starts", shape.volts[0]), ("ends", shape.volts[-1])):
         if min(abs(value), abs(value - vdd)) > stage.VOLTAGE_STEP:
             raise stage.StageError(f"{path}: the waveform {where} at {value:.6g} V, not at a rail of 0 or {vdd:g} V")
-    low = max(arc.current_axis[0], arc.capacitance_axis[0])
-    high = min(arc.current_axis[-1], arc.capacitance_axis[-1])
-    outside = np.flatnonzero((shape.volts < low) | (shape.volts > high))
+    outside = np.flatnonzero((shape.volts < arc.low) | (shape.volts > arc.high))
     if len(outside):
         point = int(outside[0])
         raise stage.StageError(f"{path}: point {point + 1} at {shape.times[point]:.6g} s is at "
-                               f"{shape.volts[point]:.6g} V, outside the model's input range of {low:.4g} to "
-                               f"{high:.4g} V")
+                               f"{shape.volts[point]:.6g} V, outside the model's input range of {arc.low:.4g} to "
+                               f"{arc.high:.4g} V")
 
 
 def _case_set(args):
@@ -581,7 +575,7 @@ def stage_of(description, args, models, designs, thresholds):
 
 def _share(error, truth_value):
     """An error as a share of the stage bound, the larger of 5 % of the truth and 2 ps."""
-    return abs(error) / max(STAGE_SHARE * abs(truth_value), STAGE_FLOOR)
+    return abs(error) / max(budget.GATE_SHARE * abs(truth_value), budget.GATE_FLOOR)
 
 
 def _stage_rows(description, item, edge, result, measured):
@@ -674,7 +668,7 @@ def stage_command(args):
     _print_stage_rows(rows)
     summary = f"{len(built)} stages, {len(rows)} rows, {failed} failed"
     if args.truth:
-        summary += f", {missed} past the larger of {100 * STAGE_SHARE:g} % and {STAGE_FLOOR * 1e12:g} ps"
+        summary += f", {missed} past the larger of {100 * budget.GATE_SHARE:g} % and {budget.GATE_FLOOR * 1e12:g} ps"
     print(f"{summary}; integration {1e3 * seconds / max(len(built), 1):.1f} ms a stage")
     if args.truth:
         _print_worst(rows)

@@ -162,11 +162,17 @@ def duration_text(seconds):
     return f"{seconds:.4g} s"
 
 
-def table_slews(waveform, vdd, thresholds):
-    """The table slew of each segment: that of the Liberty ramp with the segment's slope, inf where it is flat."""
+def _slew_band(waveform, thresholds):
+    """Each segment's slew thresholds as shares of the supply, by the edge of its own slope."""
     rising = np.diff(waveform.volts) > 0
     lower = np.where(rising, thresholds.slew_lower_rise, thresholds.slew_lower_fall)
     upper = np.where(rising, thresholds.slew_upper_rise, thresholds.slew_upper_fall)
+    return lower, upper
+
+
+def table_slews(waveform, vdd, thresholds):
+    """The table slew of each segment: that of the Liberty ramp with the segment's slope, inf where it is flat."""
+    lower, upper = _slew_band(waveform, thresholds)
     swing = np.abs(np.diff(waveform.volts))
     with np.errstate(divide="ignore"):
         return (upper - lower) * vdd * np.diff(waveform.times) / (swing * thresholds.slew_derate)
@@ -200,9 +206,7 @@ def slew_range_error(waveform, vdd, thresholds, fastest, slowest, name):
 
     # Judge the slowest segment through the slew band
     volts = waveform.volts
-    rising = np.diff(volts) > 0
-    lower = vdd * np.where(rising, thresholds.slew_lower_rise, thresholds.slew_lower_fall)
-    upper = vdd * np.where(rising, thresholds.slew_upper_rise, thresholds.slew_upper_fall)
+    lower, upper = (vdd * share for share in _slew_band(waveform, thresholds))
     top = np.maximum(volts[1:], volts[:-1])
     bottom = np.minimum(volts[1:], volts[:-1])
     through = moving[(top[moving] > lower[moving]) & (bottom[moving] < upper[moving])]

@@ -76,15 +76,17 @@ def term_currents(cell, arc, term, points):
     """The current of one node-local term at each point, from a fresh ngspice run of the term's own deck."""
     setup = ch.setup(cell, CORNER)
     nodes = list(arc.node)
-    state = arc.terms[term]
-    target = "out" if state == len(nodes) else nodes[state]
-    variables = arc.variables[term]
-    devices = _term_devices(setup, arc, term)
+    found = cells.local_terms(setup.subcircuit, arc.pin, arc.node)
+    assert [list(t.variables) for t in found] == arc.variables, (found, arc.variables)
+    target, variables = found[term].target, arc.variables[term]
+    devices = found[term].devices if found[term].split else None
     sources, lines = ch._local_sources(setup, arc.pin, nodes)
     name = f"{cell.split('__')[1]}_{arc.pin}_term{term}_off_grid"
     raw = f"{name}.raw"
+
+    # Hold the other nodes where the characterisation holds them, with the input low
     steps = ["set appendwrite"]
-    steps += [f"alter {sources[n][0]} dc = {value:.9g}" for n, value in zip(nodes, rest_values(arc)) if n not in variables]
+    steps += [f"alter {sources[n][0]} dc = {value:.9g}" for n, value in zip(nodes, arc.rest["0"]) if n not in variables]
     for point in points:
         steps += [f"alter {sources[v][0]} dc = {value:.9g}" for v, value in zip(variables, point)]
         steps += ["op", f"write {raw} i({sources[target][0]})", "destroy"]
@@ -94,18 +96,6 @@ def term_currents(cell, arc, term, points):
     plots = ngspice.run(ngspice.render("csm_local_dc", **values), name).plots
     assert len(plots) == len(points)
     return np.array([-plot[f"i({sources[target][0].lower()})"][0].real for plot in plots])
-
-
-def rest_values(arc):
-    """The modelled nodes' voltages with the input low, which the characterisation holds them at."""
-    return arc.rest["0"][:len(arc.node)]
-
-
-def _term_devices(setup, arc, term):
-    """The transistors of a term, found again from the netlist, or None where its state has one term."""
-    terms = cells.local_terms(setup.subcircuit, arc.pin, arc.node)
-    assert [list(t.variables) for t in terms] == arc.variables, (terms, arc.variables)
-    return terms[term].devices if terms[term].split else None
 
 
 def compare_term(cell, arc, term):

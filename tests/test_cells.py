@@ -191,11 +191,11 @@ def test_two_free_branch_nodes_split_the_output(branches):
     terms = cells.local_terms(branches, "A", nodes)
     for term in terms:
         print(term)
-    output = [term for term in terms if term.target == "Y"]
+    output = [term for term in terms if term.target == "out"]
     assert [term.variables for term in output] == [("in", "n1", "out"), ("in", "n2", "out")]
     assert [term.devices for term in output] == [("X0", "X4", "X6", "X9"), ("X2",)]
     assert all(term.split for term in output)
-    assert not any(term.split for term in terms if term.target != "Y")
+    assert not any(term.split for term in terms if term.target != "out")
 
 
 @pytest.mark.parametrize("cell, pin, state, variables", [
@@ -222,14 +222,14 @@ def test_xnor_output_splits_between_its_two_stacks():
     for term in terms:
         print(term)
     assert nodes == ("a_377_297#", "a_47_47#")
-    output = [(term.devices, term.variables) for term in terms if term.target == "Y"]
+    output = [(term.devices, term.variables) for term in terms if term.target == "out"]
     assert output == [(("X1",), ("in", "a_377_297#", "out")), (("X2", "X9"), ("in", "a_47_47#", "out"))]
 
 
 def test_free_node_joins_its_transistors_into_one_term():
     subcircuit = cells.read_subcircuit(kit.netlist_path(), PREFIX + "xnor2_1")
     terms = cells.local_terms(subcircuit, "B", ("a_377_297#", "a_47_47#"))
-    output = [term for term in terms if term.target == "Y" and "X9" in term.devices][0]
+    output = [term for term in terms if term.target == "out" and "X9" in term.devices][0]
     print(f"X9's source a_285_47# is free and X4, gated by B, is on it: {output.variables}")
     assert "in" in output.variables
 

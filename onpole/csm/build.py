@@ -55,11 +55,10 @@ def _sweeps(pin, state, nodes, terms, voltages, inputs):
     held = {n: voltages[bits][n] for n in nodes}
     jobs = {}
     for number, term in enumerate(terms):
-        target = "out" if term.state == len(nodes) else term.target
         devices = term.devices if term.split else None
         names = list(term.variables)
-        jobs[("current", number)] = ("local_dc", pin, state, nodes, target, names, held, devices)
-        jobs[("capacitance", number)] = ("local_ac", pin, state, nodes, target, names, held, devices)
+        jobs[("current", number)] = ("local_dc", pin, state, nodes, term.target, names, held, devices)
+        jobs[("capacitance", number)] = ("local_ac", pin, state, nodes, term.target, names, held, devices)
     return jobs
 
 
@@ -73,15 +72,9 @@ def _stage_outputs(setup, pin, state, voltages):
 
 
 def _held_outputs(setup, pin, state, voltages):
-    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points.
-
-    An output whose stage the switching input drives is never held, since that input's gate charge moves it.
-    """
+    """Internal stage outputs that an arc leaves at one rail, with their levels, from the DC operating points."""
     held = {}
-    driven = cells.driven_outputs(setup.subcircuit, pin)
     for output, volts in _stage_outputs(setup, pin, state, voltages).items():
-        if output in driven:
-            continue
         for level, rail in ((0, 0.0), (1, setup.vdd)):
             if max(abs(v - rail) for v in volts) < 0.1 * setup.vdd:
                 held[output] = level
