@@ -260,10 +260,9 @@ def collect(built, descriptions, truth_function, kit_liberty, own_liberty, thres
             if own_reason:
                 record.figures["own_reason"] = own_reason
             for label, value in (("onpole", result), ("half step", halved)):
-                if value.failure:
-                    problems.append(f"{label}: {value.failure}")
-                elif _onpole_at(value, load).failure:
-                    problems.append(f"{label}: {_onpole_at(value, load).failure}")
+                failure = value.failure or _onpole_at(value, load).failure
+                if failure:
+                    problems.append(f"{label}: {failure}")
             if number not in runs:
                 record.failure = "; ".join(problems) or "no truth runs"
                 continue

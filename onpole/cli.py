@@ -44,20 +44,26 @@ TIME_SUFFIXES = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "
 FEMTOSECOND = 1e-15
 
 
-def left_out(corner, pending=PENDING):
-    """Cells that signoff/pending lists as not present in the corner's Liberty, with their reasons."""
+def pending_rows(pending, pattern):
+    """(line number, match, reason) of each row of the pending list that pattern matches, its reason stripped."""
     pending = Path(pending)
     if not pending.is_file():
         raise PendingError(f"{pending}: pending list not found")
-    rows = {}
-    pattern = re.compile(r"^onpole:liberty:(\S+)/(\S+)/present(?:\s+(.*))?$")
     for number, line in enumerate(pending.read_text().splitlines(), 1):
-        match = pattern.match(line.strip())
-        if not match or match.group(2) != corner:
+        match = re.match(rf"^{pattern}(?:\s+(.*))?$", line.strip())
+        if match:
+            yield number, match, (match.groups()[-1] or "").strip()
+
+
+def left_out(corner, pending=PENDING):
+    """Cells that signoff/pending lists as not present in the corner's Liberty, with their reasons."""
+    rows = {}
+    for number, match, reason in pending_rows(pending, r"onpole:liberty:(\S+)/(\S+)/present"):
+        if match.group(2) != corner:
             continue
-        if not (match.group(3) or "").strip():
+        if not reason:
             raise PendingError(f"{pending}:{number}: row for {match.group(1)} has no reason")
-        rows[match.group(1)] = match.group(3).strip()
+        rows[match.group(1)] = reason
     return rows
 
 
@@ -298,16 +304,9 @@ def own_liberty(build_folder, corner):
 
 def budget_listed(pending):
     """The budget lines that the pending list names as project:budget:NAME_share, with their reasons."""
-    pending = Path(pending)
-    if not pending.is_file():
-        raise PendingError(f"{pending}: pending list not found")
     rows = {}
-    pattern = re.compile(r"^project:budget:(\S+)_share(?:\s+(.*))?$")
-    for number, line in enumerate(pending.read_text().splitlines(), 1):
-        match = pattern.match(line.strip())
-        if not match:
-            continue
-        name, reason = match.group(1), (match.group(2) or "").strip()
+    for number, match, reason in pending_rows(pending, r"project:budget:(\S+)_share"):
+        name = match.group(1)
         if name not in budget.BUDGET:
             raise PendingError(f"{pending}:{number}: project:budget:{name}_share names no budget line; the lines are "
                                f"{', '.join(budget.BUDGET)}")
