@@ -696,12 +696,10 @@ def worker_count(text):
     if text is None:
         return None
     try:
-        value = int(text)
+        return ngspice.worker_count(int(text))
     except ValueError:
-        value = 0
-    if value < 1:
-        raise OptionError(f"--workers {text}: give a whole number of 1 or more, or leave --workers out for one a core")
-    return value
+        raise OptionError(f"--workers {text}: give a whole number of 1 or more, or leave --workers out for one a "
+                          f"core") from None
 
 
 def interrupted(command, interrupt):
