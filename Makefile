@@ -16,7 +16,7 @@ export OMP_NUM_THREADS := 1
 # Main job: CSM models and Liberty of the first cells at one corner
 lib: $(VENV)/.installed
 	$(ONPOLE) characterise --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
-	$(ONPOLE) liberty --corner $(CORNER)
+	$(ONPOLE) liberty --corner $(CORNER) $(if $(WORKERS),--workers $(WORKERS))
 
 # Wire study and gate on the validation nets against ngspice
 study: $(VENV)/.installed

@@ -88,8 +88,8 @@ Findings of the design review
        poles_from_m0_to_m3 and residue_from_driving_point run tests/test_reference_nets.py,
        which fails on the pole and moment values. The [[fault]] entry
        current_table_transposed replays the stored models with ``onpole liberty``, which
-       fails on the stalled points and their last voltages (inv_1 stalls at 129 of its
-       288 points and stops at 0.3730 V). Every affected cell has stalled points and is
+       fails on the stalled points and their last voltages (inv_1 stalls at 468 of the
+       1058 points of its first refinement pass and stops at 0.3730 V at 4.26 fF). Every affected cell has stalled points and is
        left out, so signoff's arcs check, which the architecture names as the catcher,
        never sees a wrong delay. That part is listed as
        ``project:fault:current_table_transposed``.
@@ -208,13 +208,24 @@ Findings of the design review
        integration took 0.2 s, so a 12 x 12 playback of 40 transitions would take 10 to
        86 min on 2 cores.
      - serious
-     - Liberty tables use 12 x 12 geometric grids from 10 ps and 0.5 fF up to a range set
-       for each cell (``grid`` in onpole/liberty.py). Playback integrates every point of a
-       cell's tables at once, with an implicit trapezoidal step vectorised over points
-       (``play_batch`` in onpole/csm/playback.py). ``onpole liberty`` prints the number of
-       waveforms and the time.
+     - Each arc's Liberty tables start from a 12 x 12 geometric grid from 10 ps and 0.5 fF
+       up to a range set for each cell (``grid`` in onpole/liberty.py). The axes then gain
+       the midpoint of every interval whose played midpoint departs from linear
+       interpolation by more than 40 % of the bound, and one point inside each grid cell
+       that refinement never played is held to half the bound (``play_cell``). At
+       tt_025C_1v80 the tables have 12 x 12 to 17 x 15 points, and the worst such point
+       departs by 40 % of the bound. Playback integrates every point of a batch at once,
+       with an implicit trapezoidal step vectorised over points (``play_batch`` in
+       onpole/csm/playback.py). ``onpole liberty`` plays the cells in a pool of workers
+       and prints the number of waveforms and the time.
      - tests/test_liberty.py::test_grid_spans_the_kit_range and test_grid_is_geometric check
-       the grid. tests/test_playback.py::test_linear_cell_matches_closed_form,
+       the start grid, and ``test_midpoint_marks_its_interval``,
+       ``test_centre_marks_the_interval_whose_edges_depart_more``,
+       ``test_refinement_grows_coarse_axes_until_midpoints_hold`` and
+       ``test_between_points_judged_against_the_unseen_share`` check the refinement.
+       tests/test_liberty_between_points.py holds the written tables within half the bound
+       of the playback at four points where the 12 x 12 grid missed against ngspice.
+       tests/test_playback.py::test_linear_cell_matches_closed_form,
        test_miller_cell_matches_closed_form and test_derated_slew_matches_closed_form
        compare the playback delay with a closed-form hand calculation.
        tools/benchmark_playback.py prints the cost a waveform. In its run on this machine

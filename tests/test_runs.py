@@ -50,9 +50,9 @@ def poll(condition, count):
 # Worker counts
 
 @pytest.mark.parametrize("words", [
-    ("characterise", "--cells", INV), ("study", "wire"), ("study", "budget"),
+    ("characterise", "--cells", INV), ("liberty", "--cells", INV), ("study", "wire"), ("study", "budget"),
     ("stage", "--cases", "tests/cases/stages/development.json", "--truth"),
-], ids=["characterise", "study wire", "study budget", "stage"])
+], ids=["characterise", "liberty", "study wire", "study budget", "stage"])
 @pytest.mark.parametrize("value", ["0", "-1", "two"])
 def test_workers_must_be_one_or_more(tmp_path, words, value):
     done = onpole(*words, f"--workers={value}", "--build", str(tmp_path))
@@ -76,7 +76,7 @@ def test_make_passes_workers_through():
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     lines = [line for line in done.stdout.splitlines() if "bin/onpole " in line]
-    for subcommand in ("characterise", "study wire", "stage", "study budget"):
+    for subcommand in ("characterise", "liberty", "study wire", "stage", "study budget"):
         found = [line for line in lines if f"bin/onpole {subcommand} " in line]
         assert len(found) == 1 and found[0].split()[-2:] == ["--workers", "3"], subcommand
 

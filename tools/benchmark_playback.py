@@ -19,25 +19,27 @@ def main():
     args = parser.parse_args()
 
     header = kit.read_liberty_header(kit.liberty_path(args.corner))
-    print(f"playback of the 12 x 12 grid, both input edges, median of {args.repeats} runs")
+    print(f"playback of the {liberty.START_POINTS} x {liberty.START_POINTS} start grid, both input edges, "
+          f"median of {args.repeats} runs")
     for cell in args.cells:
         cell_model = model.load(build.model_path(args.build, args.corner, cell))
         slews, loads = liberty.grid(header, cell)
+        slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
+        points = {liberty.arc_key(arc): (slew_grid.ravel(), load_grid.ravel()) for arc in cell_model.arcs}
         times = []
         for _ in range(args.repeats):
             # Rebuild the interpolants each time so that the figure includes them.
             for arc in cell_model.arcs:
                 arc._splines.clear()
             started = time.perf_counter()
-            _, _, tables = liberty.play_cell(cell_model, header.thresholds, slews, loads)
+            liberty.play_points(cell_model, header.thresholds, points)
             times.append(time.perf_counter() - started)
-        waveforms = sum(2 * t.rise_delay.size for t in tables)
+        waveforms = 2 * slew_grid.size * len(points)
         median = statistics.median(times)
         kinds = ", ".join(sorted({"node" if a.node else "plain" for a in cell_model.arcs}))
         print(f"{cell}: {waveforms} waveforms ({kinds} arcs) in {median:.2f} s, {1e3 * median / waveforms:.2f} ms a waveform")
 
         # Time each arc with modelled nodes on its own, since those cost the most.
-        slew_grid, load_grid = np.meshgrid(slews, loads, indexing="ij")
         size = slew_grid.size
         for arc in cell_model.arcs:
             if arc.node is None:

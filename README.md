@@ -32,11 +32,15 @@ Each side state of a pin is an arc of its own. Where a pin has several, the Libe
 
 The node-local tables lose nothing against one table over every modelled voltage, because a node's current and charge are sums over the transistors on it, and each transistor's share depends only on its own terminals. Transistors joined by a free node, one that is neither modelled nor a rail, share one table, since that node follows all of them. onpole groups the transistors on a state in netlist order into as few terms as keep three modelled voltages a term. Each term is characterised in a deck whose other transistors see a copy of the state's node that a unity voltage-controlled source holds at the same voltage, so the forcing source carries the term's current and charge alone. On xnor2_1's B with A high the output splits into X1 over (V_in, V_a_377_297#, V_out) and X2 with X9 over (V_in, V_a_47_47#, V_out). A group of transistors joined by free nodes that sees more than three modelled voltages is refused. Then an arc that moves an internal stage output models that output alone with the one-node tables and leaves its stack nodes quasi-static.
 
-The Liberty tables come from playing the model into lumped loads with a linear ramp by the kit header's slew thresholds. The grid is 12 x 12 and geometric. Its slew axis spans index_1 of the cell's cell_rise and cell_fall tables in the kit's Liberty of the same corner, and its load axis spans their index_2 up to at least the output's max_capacitance. These ranges are read when the Liberty is written, so a new cell or corner needs no code change.
+The Liberty tables come from playing the model into lumped loads with a linear ramp by the kit header's slew thresholds. Each arc's grid starts with 12 geometric points an axis. Its slew axis spans index_1 of the cell's cell_rise and cell_fall tables in the kit's Liberty of the same corner, and its load axis spans their index_2 up to at least the output's max_capacitance. These ranges are read when the Liberty is written, so a new cell or corner needs no code change.
+
+`onpole liberty` then refines each arc's grid until linear interpolation holds between its points. It plays the midpoint of every interval of both axes and the centre of every grid cell. Where one of the arc's four tables departs there from the mean of the neighbouring grid points by more than 40 % of the Liberty bound (the larger of 5 % and 2 ps), that midpoint becomes a grid point, and the new intervals are played in turn. An axis may hold at most 40 points. Last, the command plays one point inside every grid cell that refinement never played, a third of the way along its slew interval and two thirds along its load interval. A table that departs there from the playback by more than half the bound fails its cell, which leaves the other half of the bound to the model's own error against ngspice. The four tables of an arc share its axes, and each table shape has a template of its own, such as `onpole_delay_17x15`.
+
+`onpole liberty --corner tt_025C_1v80` on the models of the commit that made the grids adaptive gives tables of 12 x 12 to 17 x 15 points. Its worst departure between points is 40 % of the bound, in a21oi_1's rise_transition at 183.4 ps and 0.69 fF. The command prints each cell's table sizes and its worst departure between points, and it plays the cells in parallel, one worker a core unless you give `--workers`.
 
 ### Which cells are written
 
-`onpole liberty` writes every cell whose playback completed, less the cells that `signoff/pending` lists as not present at that corner (`onpole:liberty:CELL/CORNER/present`). A cell with a failed playback point is left out, and the command fails until that cell is listed with the error it prints. onpole does not compare the written tables with ngspice itself. That is the work of signoff's liberty and arcs checks. A cell that fails signoff's arcs check is left out by listing it with the error that `build/signoff/onpole/report.json` gives. A listed cell is not played or judged again, so you remove its row when you have improved its model, and the next signoff run judges it.
+`onpole liberty` writes every cell whose playback completed, less the cells that `signoff/pending` lists as not present at that corner (`onpole:liberty:CELL/CORNER/present`). A cell with a failed playback point, or with a table that departs from the playback between grid points by more than half the bound, is left out, and the command fails until that cell is listed with the error it prints. onpole does not compare the written tables with ngspice itself. That is the work of signoff's liberty and arcs checks. A cell that fails signoff's arcs check is left out by listing it with the error that `build/signoff/onpole/report.json` gives. A listed cell is not played or judged again, so you remove its row when you have improved its model, and the next signoff run judges it.
 
 ### Mapping a design onto the written Liberty
 
@@ -112,7 +116,7 @@ The `onpole` command behind them has these subcommands.
 | subcommand | options |
 |---|---|
 | `onpole characterise` | `--corner`, `--cells`, `--workers`, `--force`, `--build`, `--debug` |
-| `onpole liberty` | `--corner`, `--cells`, `--build`, `--pending`, `--debug` |
+| `onpole liberty` | `--corner`, `--cells`, `--workers`, `--build`, `--pending`, `--debug` |
 | `onpole wire SPEF --ramp TIME` | `--net`, `--no-pin-cap`, `--edge`, `--hold`, `--json`, `--corner`, `--build`, `--debug` |
 | `onpole study wire [SPEF ...]` | `--ramps`, `--holders`, `--gate`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
 | `onpole study budget` | `--cases`, `--sample`, `--name`, `--pending`, `--workers`, `--corner`, `--build`, `--debug` |
@@ -227,7 +231,7 @@ The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three driv
 
 signoff's faults check plants each patch of `tests/faults` in a copy of the project and runs the command that its `[[fault]]` entry names. Both wire faults (the Padé fit from y0 to y3, and load residues from the driving-point moments) must make `tests/test_reference_nets.py` fail on a pole or moment value against the dense solve of the same net.
 
-The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Such an arc then stalls at many of its playback points, with the output resting near a threshold voltage. inv_1, for example, stalls at 129 of its 288 points, and its falling output stops at 0.3730 V at a 10 ps input into 4.26 fF, short of the 20 % slew threshold at 0.36 V. `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so the `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty. That cannot happen while every affected cell has a stalled point and is left out whole, so that part stays in `signoff/pending`.
+The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Such an arc then stalls at many of its playback points, with the output resting near a threshold voltage. inv_1, for example, stalls at 468 of the 1,058 points of its first refinement pass, and its falling output stops at 0.3730 V at a 10 ps input into 4.26 fF, short of the 20 % slew threshold at 0.36 V. `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so the `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty. That cannot happen while every affected cell has a stalled point and is left out whole, so that part stays in `signoff/pending`.
 
 `lib/tt_025C_1v80/` holds a committed sample of the Liberty that `make lib` writes. The `[[rebuilt]]` entry of `signoff/onpole.toml` has signoff's rebuilt check compare it with the file just built under `build/lib/`, and the check fails unless their figures agree within 1 %. When a change alters the written Liberty, you commit the rebuilt file with it.
 
@@ -256,7 +260,7 @@ The LEF reader for cell area is a few lines of Python, because only the SIZE sta
 | `onpole/spice/` | deck templates |
 | `onpole/cells.py` | subcircuit reader, channel-connected stages, logic function, modelled stack nodes |
 | `onpole/csm/` | characterisation, model files and interpolation, playback |
-| `onpole/liberty.py` | the table grid and the Liberty writer |
+| `onpole/liberty.py` | the table grids and their refinement, and the Liberty writer |
 | `onpole/mapping.py` | Yosys mapping of a design onto a written Liberty, with its equivalence proof |
 | `tests/cases/designs/` | the comparator that the mapping test maps |
 | `lib/` | the committed sample of the written Liberty, which signoff's rebuilt check compares with the built one |
