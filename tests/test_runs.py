@@ -108,8 +108,11 @@ def test_two_characterisations_share_a_build_folder(tmp_path):
 
 @pytest.mark.ngspice
 def test_interrupt_stops_the_ngspice_runs(tmp_path):
+    # Give the command Ctrl-C's default action, since a shell without job control starts a background job with
+    # SIGINT ignored and Python then keeps ignoring it.
     run = subprocess.Popen(command(tmp_path, "--workers", "2"), cwd=ROOT, stdout=subprocess.PIPE,
-                           stderr=subprocess.PIPE, text=True, start_new_session=True)
+                           stderr=subprocess.PIPE, text=True, start_new_session=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         running = poll(lambda: ngspice_runs(run.pid) or run.poll() is not None, START_POLLS)
         print(f"ngspice runs before the interrupt: {ngspice_runs(run.pid)}")

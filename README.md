@@ -231,7 +231,7 @@ The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three driv
 
 signoff's faults check plants each patch of `tests/faults` in a copy of the project and runs the command that its `[[fault]]` entry names. Both wire faults (the Padé fit from y0 to y3, and load residues from the driving-point moments) must make `tests/test_reference_nets.py` fail on a pole or moment value against the dense solve of the same net.
 
-The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Such an arc then stalls at many of its playback points, with the output resting near a threshold voltage. inv_1, for example, stalls at 468 of the 1,058 points of its first refinement pass, and its falling output stops at 0.3730 V at a 10 ps input into 4.26 fF, short of the 20 % slew threshold at 0.36 V. `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so the `[[fault]]` entry runs that replay of the stored models and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty. That cannot happen while every affected cell has a stalled point and is left out whole, so that part stays in `signoff/pending`.
+The third fault, `current_table_transposed.patch`, reads the CSM current table of every arc without a modelled node with its input and output axes swapped. Such an arc then stalls at many of its playback points, with the output resting near a threshold voltage. inv_1, for example, stalls at 468 of the 1,058 points of its first refinement pass, and its falling output stops at 0.3730 V at a 10 ps input into 4.26 fF, short of the 20 % slew threshold at 0.36 V. `onpole liberty` prints each stalled point with its last voltage, leaves the cell out and fails, so the `[[fault]]` entry runs that replay of the stored models of inv_1, nand2_1, nand3_2 and a21oi_1, the cells with such arcs, and expects "output did not reach its thresholds". The architecture asks signoff's arcs check to catch this fault on the rebuilt Liberty. That cannot happen while every affected cell has a stalled point and is left out whole, so that part stays in `signoff/pending`.
 
 `lib/tt_025C_1v80/` holds a committed sample of the Liberty that `make lib` writes. The `[[rebuilt]]` entry of `signoff/onpole.toml` has signoff's rebuilt check compare it with the file just built under `build/lib/`, and the check fails unless their figures agree within 1 %. When a change alters the written Liberty, you commit the rebuilt file with it.
 
