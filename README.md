@@ -197,33 +197,33 @@ The study ends with its verdict on a line of its own, `verdict: within budget` o
 
 ### Run times
 
-These figures come from `.ci/run` on a clean clone of the commit that models every stack node of xnor2_1 and mux2i_1, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The figures of the studies, the stages and signoff come from running those commands again alone in the same clone, pinned the same way, after the truth caches were removed.
+These figures come from `.ci/run` on a clean clone of the commit that refines the Liberty grids, pinned to 2 cores with `taskset -c 0,1` so that they stand for the 2-core CI machine. The figures of the studies, the stages and signoff come from running those commands again alone in the same clone, pinned the same way, after the truth caches were removed. This machine ran ngspice about half as fast on that day as in the CI run of the commit before, which took 1037 s to characterise the same cells with the same code.
 
 | step | wall time on 2 cores |
 |---|---|
-| characterisation of the eight cells (162 ngspice runs) | 1037 s |
-| playback of 6,624 waveforms into the Liberty grid | 47 s, 7.1 ms a waveform |
-| pytest (1299 tests) | 189 s |
-| wire study and gate, 420 records with their ngspice runs (`make study`) | 13 s |
-| six development stages with their ngspice runs (`make stages`) | 7.5 s |
-| error budget of the six stages, with their ngspice runs (`make budget`) | 13 s |
-| `signoff run signoff/onpole.toml`, with its three faults | 124 s |
-| whole CI run, with installs | 24.7 min |
+| characterisation of the eight cells (162 ngspice runs) | 1922 s |
+| playback of 35,916 waveforms into the refined Liberty grids, on 2 workers | 202 s |
+| pytest (1330 tests) | 377 s |
+| wire study and gate, 420 records with their ngspice runs (`make study`) | 20 s |
+| six development stages with their ngspice runs (`make stages`) | 11 s |
+| error budget of the six stages, with their ngspice runs (`make budget`) | 22 s |
+| `signoff run signoff/onpole.toml`, with its three faults | 225 s |
+| whole CI run, with installs | 47.0 min |
 
 Characterisation is the largest item. The time that ngspice spent on each cell in the same run, summed over its runs on the two workers, shows where it goes:
 
 | cell | ngspice runs | ngspice time |
 |---|---|---|
-| inv_1 | 6 | 3 s |
-| nand2_1 | 10 | 25 s |
-| nand3_2 | 18 | 162 s |
-| a21oi_1 | 26 | 152 s |
-| mux2i_1 | 44 | 888 s |
-| xnor2_1 | 46 | 709 s |
-| clkbuf_4 | 6 | 36 s |
-| buf_8 | 6 | 60 s |
+| inv_1 | 6 | 4 s |
+| nand2_1 | 10 | 49 s |
+| nand3_2 | 18 | 351 s |
+| a21oi_1 | 26 | 272 s |
+| mux2i_1 | 44 | 1575 s |
+| xnor2_1 | 46 | 1296 s |
+| clkbuf_4 | 6 | 76 s |
+| buf_8 | 6 | 126 s |
 
-The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three drives for each node-local term and for each one-node arc. xnor2_1 has 17 terms and one one-node arc, and mux2i_1 has 11 terms and four one-node arcs. The architecture asks 6 min a corner for the eight cells on 2 cores, and the measured 17 min stands in `signoff/pending`.
+The node tables take most of it: a 45^3 DC set and a 23^3 AC set with three drives for each node-local term and for each one-node arc. xnor2_1 has 17 terms and one one-node arc, and mux2i_1 has 11 terms and four one-node arcs. The architecture asks 6 min a corner for the eight cells on 2 cores, and the measured 32 min stands in `signoff/pending`.
 
 ## Sign-off
 
