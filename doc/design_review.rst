@@ -89,10 +89,10 @@ Findings of the design review
        which fails on the pole and moment values. The [[fault]] entry
        current_table_transposed replays the stored models with ``onpole liberty``, which
        fails on the stalled points and their last voltages (inv_1 stalls at 468 of the
-       1058 points of its first refinement pass and stops at 0.3730 V at 4.26 fF). Every affected cell has stalled points and is
-       left out, so signoff's arcs check, which the architecture names as the catcher,
-       never sees a wrong delay. That part is listed as
-       ``project:fault:current_table_transposed``.
+       1058 points of its first refinement pass and stops at 0.3730 V at 4.26 fF). Every
+       affected cell has stalled points and is left out, so signoff's arcs check, which
+       the architecture names as the catcher, never sees a wrong delay. That part is
+       listed as ``project:fault:current_table_transposed``.
      - tests/test_playback.py::test_step_limit_fails_the_point and
        test_output_that_settles_short_fails (a playback that stalls short of its
        thresholds is a failed item with its last voltage), and

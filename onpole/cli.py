@@ -157,10 +157,9 @@ def liberty_command(args):
             written, error = membership(cell, args.corner, failures, args.pending)
             if written:
                 entries.append((model.load(build.model_path(args.build, args.corner, cell)), tables))
-                worst = max((t.between for t in tables), key=lambda departure: departure.share)
                 print(f"{cell}: {len(tables)} arcs played on {shapes(tables)} points, "
                       f"{tables[0].slews[-1] * 1e12:.4g} ps and {tables[0].loads[-1] * 1e15:.4g} fF at most, "
-                      f"in {seconds:.1f} s; between points {worst.text()}", flush=True)
+                      f"in {seconds:.1f} s; between points {liberty.worst_between(tables).text()}", flush=True)
             else:
                 print(f"{cell}: left out with {len(failures)} {'failure' if len(failures) == 1 else 'failures'}",
                       flush=True)

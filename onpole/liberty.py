@@ -192,6 +192,11 @@ def worst_departure(entry, played, slews, loads):
     return worst
 
 
+def worst_between(tables):
+    """The arc tables' largest departure between grid points."""
+    return max((entry.between for entry in tables), key=lambda departure: departure.share)
+
+
 def arc_name(entry):
     """The arc's pin with its side state, such as 'B1 with A1=0 A2=1'."""
     state = " ".join(f"{pin}={value}" for pin, value in sorted(entry.state.items()))

@@ -501,6 +501,21 @@ def test_worst_departure_picks_the_larger(order):
         assert worst.share == pytest.approx(0.4, rel=1e-6)
 
 
+@pytest.mark.parametrize("order", ["larger first", "larger last"])
+def test_worst_between_picks_the_larger_arc(order):
+    shares = [0.31, 0.27] if order == "larger first" else [0.27, 0.31]
+    tables = []
+    for pin, share in zip(("A1", "A2"), shares):
+        entry = between_entry()
+        entry.pin = pin
+        entry.between = liberty.Departure("fall_delay", 1e-10, 1e-15, 20e-12, 20e-12 + share * 2e-12, share)
+        tables.append(entry)
+    worst = liberty.worst_between(tables)
+    print(f"{order}: {worst.text()}")
+    assert worst.share == 0.31
+    assert worst is tables[0 if order == "larger first" else 1].between
+
+
 @pytest.mark.parametrize("share, fails", [(liberty.UNSEEN_SHARE * 1.001, True), (liberty.UNSEEN_SHARE * 0.999, False)],
                          ids=["just past", "just within"])
 def test_between_points_judged_against_the_unseen_share(share, fails):
